@@ -1,0 +1,10 @@
+* mod_wide: whole modulator, wide range, -6 dBFS sine at 20 kHz
+* ==============================================================================
+* mod_wide.sp   Whole modulator on the wide range
+* ==============================================================================
+
+.param range_v = 0
+.param amp     = 0.3
+.include spice/ganvar.spice
+.include benches/mod.inc
+.end

@@ -1,0 +1,83 @@
+# ==============================================================================
+# settle.py   Settling time of a step within one P2 phase
+# ==============================================================================
+
+import sys
+
+import numpy as np
+
+from meas import MeasError, cli, wrdata
+from meas.waveform import check_time, crossings, sample
+
+SMALLEST_STEP = 1e-6
+
+
+def settling(time, vout, p2, vdd, tolerance=1e-3, guard=1e-9, after=0.0):
+    if not 0 < tolerance < 1:
+        raise MeasError(f"tolerance must lie between 0 and 1, got {tolerance}")
+    if guard < 0:
+        raise MeasError(f"guard must not be negative, got {guard}")
+    time = check_time(time)
+    vout = np.asarray(vout, dtype=float)
+
+    # Window from the rise of P2 to its fall, less the guard
+    rises = crossings(time, p2, vdd / 2, "rise")
+    rises = rises[rises > after]
+    if not len(rises):
+        raise MeasError(f"no rising edge of p2 after {after * 1e9:.6g} ns")
+    start = rises[0]
+    falls = crossings(time, p2, vdd / 2, "fall")
+    falls = falls[falls > start]
+    if not len(falls):
+        raise MeasError(f"p2 does not fall after its rise at {start * 1e9:.6g} ns")
+    stop = falls[0] - guard
+    if stop <= start:
+        raise MeasError(f"p2 is high for {(falls[0] - start) * 1e9:.6g} ns, no longer than the guard")
+
+    initial, final = sample(time, vout, [start, stop])
+    step = final - initial
+    if abs(step) < SMALLEST_STEP:
+        raise MeasError(f"step of {step:.3g} V, too small to settle")
+    band = tolerance * abs(step)
+
+    # Error against the final value on the window's own grid
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    level = np.concatenate(([initial], vout[inside], [final]))
+    outside = np.flatnonzero(np.abs(level - final) > band)
+    last = outside[-1]
+
+    # The end point lies in the band by definition, so at least one simulated
+    # point must do the same before it counts as settled.
+    if last == len(grid) - 2:
+        raise MeasError(
+            f"vout never enters the {tolerance:.3g} band before {stop * 1e9:.6g} ns")
+
+    target = final + np.sign(level[last] - final) * band
+    fraction = (target - level[last]) / (level[last + 1] - level[last])
+    instant = grid[last] + fraction * (grid[last + 1] - grid[last])
+    return instant - start, step
+
+
+def main(argv=None):
+    parser = cli.parser("settle", "Settling time of vout within the first P2 phase after a given time.")
+    parser.add_argument("--file", default="settle.txt")
+    parser.add_argument("--tolerance", type=float, default=1e-3, help="band as a fraction of the step")
+    parser.add_argument("--guard-ns", type=float, default=1.0, help="final value taken this long before P2 falls")
+    parser.add_argument("--after-ns", type=float, default=0.0, help="first P2 rise after this time")
+    parser.add_argument("--vdd", type=float)
+    args = parser.parse_args(argv)
+
+    def measure():
+        vdd = cli.supply(args.vdd)
+        table = wrdata.read(cli.run_path(args.file))
+        duration, step = settling(
+            table.real("time"), table.real("vout"), table.real("p2"), vdd,
+            args.tolerance, args.guard_ns * 1e-9, args.after_ns * 1e-9)
+        return [("t_settle_ns", 1e9 * duration), ("step_v", step)]
+
+    return cli.finish("settle", measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+* ==============================================================================
+* int1.spice   First integrator with range-select sampling array
+* ==============================================================================
+
+* Unit A (Cu) samples the input in P1 and is the DAC capacitor in P2. Units B
+* to D join it on the low range only. Top plates face the summing nodes, and
+* P1E opens them before P1 opens the input side (bottom-plate sampling).
+
+.subckt int1 INP INN VREFP VREFN VCM VCMI X1P X1N
++ P1 P1B P1E P1EB P2 P2B P1L P1LB P2L P2LB P1EW P1EWB P2W P2WB
++ DP DPB DN DNB EN1 EN1B RST RSTB VBN VBP VDD VSS
+
+* ------------------------------------------------------------------------------
+* Array, positive side
+* ------------------------------------------------------------------------------
+
+* unit A, 2.0 pF
+XCAP   TAP  BAP  cap_cmim w=36.5u l=36.5u
+* units B to D, drawn as three units so each keeps its own mismatch
+XCBP1  TBP  BBP  cap_cmim w=36.5u l=36.5u
+XCBP2  TBP  BBP  cap_cmim w=36.5u l=36.5u
+XCBP3  TBP  BBP  cap_cmim w=36.5u l=36.5u
+
+* input side: R_on*C under 1 ns at the 100 ohm source
+XSAP1  BAP  INP   P1   P1B   VDD VSS tgate wn=10u wp=20u
+XSBP1  BBP  INP   P1L  P1LB  VDD VSS tgate wn=30u wp=60u
+* DAC levels, PMOS-heavy toward VREFP and NMOS-heavy toward VREFN
+XSAPP  BAP  VREFP DP   DPB   VDD VSS tgate wn=10u wp=20u
+XSAPN  BAP  VREFN DN   DNB   VDD VSS tgate wn=20u wp=10u
+XSBPC  BBP  VCM   P2W  P2WB  VDD VSS tgate wn=30u wp=30u
+
+* summing-node side, NMOS-heavy because mid-rail PMOS is weak at ss_cold
+XSAPE  TAP  VCMI  P1E  P1EB  VDD VSS tgate wn=10u wp=4u
+XSBPE  TBP  VCMI  P1EW P1EWB VDD VSS tgate wn=30u wp=12u
+XSAPS  TAP  SUMP  P2   P2B   VDD VSS tgate wn=20u wp=20u
+XSBPS  TBP  SUMP  P2L  P2LB  VDD VSS tgate wn=60u wp=60u
+
+* ------------------------------------------------------------------------------
+* Array, negative side
+* ------------------------------------------------------------------------------
+
+XCAN   TAN  BAN  cap_cmim w=36.5u l=36.5u
+XCBN1  TBN  BBN  cap_cmim w=36.5u l=36.5u
+XCBN2  TBN  BBN  cap_cmim w=36.5u l=36.5u
+XCBN3  TBN  BBN  cap_cmim w=36.5u l=36.5u
+
+XSAN1  BAN  INN   P1   P1B   VDD VSS tgate wn=10u wp=20u
+XSBN1  BBN  INN   P1L  P1LB  VDD VSS tgate wn=30u wp=60u
+XSANP  BAN  VREFN DP   DPB   VDD VSS tgate wn=20u wp=10u
+XSANN  BAN  VREFP DN   DNB   VDD VSS tgate wn=10u wp=20u
+XSBNC  BBN  VCM   P2W  P2WB  VDD VSS tgate wn=30u wp=30u
+
+XSANE  TAN  VCMI  P1E  P1EB  VDD VSS tgate wn=10u wp=4u
+XSBNE  TBN  VCMI  P1EW P1EWB VDD VSS tgate wn=30u wp=12u
+XSANS  TAN  SUMN  P2   P2B   VDD VSS tgate wn=20u wp=20u
+XSBNS  TBN  SUMN  P2L  P2LB  VDD VSS tgate wn=60u wp=60u
+
+* ------------------------------------------------------------------------------
+* Integrating capacitors and amplifier
+* ------------------------------------------------------------------------------
+
+* Cint1 = 2 Cu, a1 = 0.5
+XCIP1  SUMP X1P  cap_cmim w=36.5u l=36.5u
+XCIP2  SUMP X1P  cap_cmim w=36.5u l=36.5u
+XCIN1  SUMN X1N  cap_cmim w=36.5u l=36.5u
+XCIN2  SUMN X1N  cap_cmim w=36.5u l=36.5u
+
+* the positive-side charge enters the inverting input, so X1P follows INP
+XAMP   SUMN SUMP X1P X1N EN1 EN1B VBN VBP VCM VDD VSS svma1
+
+* ------------------------------------------------------------------------------
+* Reset and parking
+* ------------------------------------------------------------------------------
+
+* X1 is parked at VCM through all of P1, which moves the sampled charge
+* onward through Cs2 and Cff1, so the output carries no series switch.
+XPKP   X1P  VCM   P1   P1B   VDD VSS tgate wn=10u wp=10u
+XPKN   X1N  VCM   P1   P1B   VDD VSS tgate wn=10u wp=10u
+XRSP   SUMP VCMI  RST  RSTB  VDD VSS tgate wn=2u  wp=1u
+XRSN   SUMN VCMI  RST  RSTB  VDD VSS tgate wn=2u  wp=1u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* bottom plates: MIM bottom plate to substrate plus the input bus
+XWBAP  BAP  VSS cparasitic c=30f
+XWBAN  BAN  VSS cparasitic c=30f
+XWBBP  BBP  VSS cparasitic c=90f
+XWBBN  BBN  VSS cparasitic c=90f
+XWTAP  TAP  VSS cparasitic c=10f
+XWTAN  TAN  VSS cparasitic c=10f
+XWTBP  TBP  VSS cparasitic c=20f
+XWTBN  TBN  VSS cparasitic c=20f
+XWSP   SUMP VSS cparasitic c=30f
+XWSN   SUMN VSS cparasitic c=30f
+XWXP   X1P  VSS cparasitic c=50f
+XWXN   X1N  VSS cparasitic c=50f
+.ends int1
