@@ -69,7 +69,7 @@ def expand(patterns):
 
 def tag(path):
     name = path.stem
-    if not re.fullmatch(r"[A-Za-z0-9_]+", name):
+    if not re.fullmatch(r"[A-Za-z0-9_]+", name) or name in ("dm", "cm"):
         raise MeasError(f"{path}: file name {name!r} cannot be used in a figure name")
     return name
 

@@ -38,7 +38,9 @@ def check(table, vdd, full_scale, skip=32, length=64, delay=1):
     error = worst_error(measured, reference, length)
 
     idd_mean = mean(time, idd, instants[skip], instants[-1])
-    return {"error_pct": 100 * error, "idd_ua": 1e6 * idd_mean, "periods": periods}
+    if idd_mean < 0:
+        raise MeasError(f"mean idd is {idd_mean:.4g} A, it must be positive when drawn from the supply")
+    return {"error_pct": 100 * error, "idd_ua": 1e6 * float(idd_mean), "periods": periods}
 
 
 def main(argv=None):

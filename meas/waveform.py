@@ -7,10 +7,10 @@ import numpy as np
 from meas import MeasError
 
 
-def check_time(time, least=2):
+def check_time(time):
     time = np.asarray(time, dtype=float)
-    if time.ndim != 1 or len(time) < least:
-        raise MeasError(f"{len(time)} time points, at least {least} are needed")
+    if time.ndim != 1 or len(time) < 2:
+        raise MeasError(f"{len(time)} time points, at least 2 are needed")
     if np.any(np.diff(time) < 0):
         step = int(np.argmax(np.diff(time) < 0))
         raise MeasError(f"time runs backwards after {time[step]:.6g} s")

@@ -1,11 +1,8 @@
 # ==============================================================================
 # wrdata.py   Strict reader for ngspice wrdata files
 # ==============================================================================
-#
-# The decks set wr_singlescale and wr_vecnames, so the file holds one header
-# line of names, the scale in the first column and one column per real vector.
-# A complex vector takes two adjacent columns (real, imaginary) under the same
-# name, and the AC scale (frequency) is written as one real column.
+
+from pathlib import Path
 
 import numpy as np
 
@@ -28,9 +25,6 @@ class Table:
 
     def __len__(self):
         return len(self.scale)
-
-    def __contains__(self, name):
-        return name.lower() in self.columns
 
     def column(self, name):
         key = name.lower()
@@ -71,7 +65,8 @@ def _layout(path, header):
     if any(_is_number(word) for word in words):
         raise MeasError(f"{path}: first line is not a header of vector names (is wr_vecnames set?)")
 
-    # Each entry is (name, first column, complex)
+    # ngspice writes a complex vector as two adjacent columns, real and
+    # imaginary, under one name. The AC scale is written real.
     layout = []
     index = 0
     while index < len(words):
@@ -81,7 +76,7 @@ def _layout(path, header):
         index += 2 if pair else 1
 
     names = [name for name, _, _ in layout]
-    for name in set(names):
+    for name in names:
         if names.count(name) > 1:
             hint = " (is wr_singlescale set?)" if name == names[0] else ""
             raise MeasError(f"{path}: column name {name!r} is repeated{hint}")
@@ -99,7 +94,7 @@ def _first_bad_row(path, rows, width):
         number = offset + 2
         words = line.split()
         if len(words) != width:
-            return f"{path}:{number}: {len(words)} fields where the header has {width}"
+            return f"{path}:{number}: {len(words)} fields where the header names {width} columns"
         for word in words:
             try:
                 float(word)
@@ -109,6 +104,7 @@ def _first_bad_row(path, rows, width):
 
 
 def read(path):
+    path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:

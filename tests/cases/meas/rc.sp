@@ -1,6 +1,6 @@
 RC cell for the wrdata reader tests
 * ==============================================================================
-* rc.sp   RC cell written out in both wrdata layouts
+* rc.sp   Transient and AC wrdata files of an RC cell
 * ==============================================================================
 
 v1 a 0 dc 0 ac 1 pulse(0 1.2 5n 0.5n 0.5n 10n 40n)

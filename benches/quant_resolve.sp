@@ -1,0 +1,144 @@
+quant_resolve: StrongARM decision time, sign and kickback
+* ==============================================================================
+* quant_resolve.sp   Comparator decision time, sign and kickback
+* ==============================================================================
+
+.param period = 195.3125n
+.param vcm    = {vdd/2}
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+VDDQ vddq 0 {vdd}
+VDDB vddb 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Strobe, rising 100 ns into each period
+* ------------------------------------------------------------------------------
+
+VSTB strobe_src 0 PULSE(0 {vdd} 100n 0.5n 0.5n 95n {period})
+RSTB strobe_src strobe 50
+
+* ------------------------------------------------------------------------------
+* Summer-like inputs
+* ------------------------------------------------------------------------------
+
+* Differential input per period: +10, -1, +1, -1, 0, 0 mV. Each level is
+* loaded while the switches are closed and held on 1.2 pF once they open.
+VINP src_p 0 PWL(0 {vcm+5m} 150n {vcm+5m} 151n {vcm-0.5m} 345n {vcm-0.5m} 346n {vcm+0.5m}
++ 541n {vcm+0.5m} 542n {vcm-0.5m} 736n {vcm-0.5m} 737n {vcm} 2u {vcm})
+VINN src_n 0 PWL(0 {vcm-5m} 150n {vcm-5m} 151n {vcm+0.5m} 345n {vcm+0.5m} 346n {vcm-0.5m}
++ 541n {vcm-0.5m} 542n {vcm+0.5m} 736n {vcm+0.5m} 737n {vcm} 2u {vcm})
+RINP src_p drive_p 50
+RINN src_n drive_n 50
+
+* switches open 5 ns before the strobe rises and close 3 ns after it falls
+VSW  sw_src  0 PULSE({vdd} 0 94.5n 0.5n 0.5n 103.5n {period})
+VSWB swb_src 0 PULSE(0 {vdd} 94.5n 0.5n 0.5n 103.5n {period})
+RSW  sw_src  sw  50
+RSWB swb_src swb 50
+XSNP inp  sw  drive_p 0    sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XSPP inp  swb drive_p vddb sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XSNN inn  sw  drive_n 0    sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XSPN inn  swb drive_n vddb sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+XCP inp 0 cap_cmim w=28.3u l=28.3u
+XCN inn 0 cap_cmim w=28.3u l=28.3u
+
+* ------------------------------------------------------------------------------
+* Comparator and its load
+* ------------------------------------------------------------------------------
+
+XDUT inp inn strobe d db vddq 0 quant
+
+* inverter and NAND input of the clock generator, plus wiring
+XLN1 dl d 0 0       sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XLP1 dl d vddb vddb sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLN2 dn d 0 0       sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XLP2 dn d vddb vddb sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCWD d 0 cparasitic c=10f
+
+.options method=gear reltol=1e-4
+.save v(vddq) v(strobe) v(inp) v(inn) v(d) v(db) i(VDDQ)
+
+.control
+tran 20p 1.2u
+meas tran supply find v(vddq) at=1n
+let vmid = supply/2
+let vd = v(inp) - v(inn)
+let vc = (v(inp) + v(inn))/2
+
+* decision times
+meas tran strobe_1 when v(strobe)=$&vmid rise=2
+meas tran strobe_2 when v(strobe)=$&vmid rise=3
+meas tran strobe_3 when v(strobe)=$&vmid rise=4
+meas tran d_fall_1 when v(d)=$&vmid fall=1 td=290n
+meas tran d_rise_2 when v(d)=$&vmid rise=1 td=485n
+meas tran d_fall_3 when v(d)=$&vmid fall=1 td=680n
+let neg_1 = (d_fall_1 - strobe_1)*1e9
+let neg_3 = (d_fall_3 - strobe_3)*1e9
+let t_pos = (d_rise_2 - strobe_2)*1e9
+let t_neg = max(neg_1, neg_3)
+let t_all = max(t_pos, t_neg)
+echo "t_resolve_pos_ns = $&t_pos"
+echo "t_resolve_neg_ns = $&t_neg"
+echo "t_resolve_ns = $&t_all"
+
+* decisions, sampled late in each strobe
+meas tran d_0 find v(d) at=290n
+meas tran d_1 find v(d) at=485n
+meas tran d_2 find v(d) at=680n
+meas tran d_3 find v(d) at=876n
+let sign = (d_0 gt vmid) * (d_1 lt vmid) * (d_2 gt vmid) * (d_3 lt vmid)
+echo "sign_ok = $&sign"
+
+* input at the decision instant
+meas tran vd_1 find vd at=294n
+meas tran vd_2 find vd at=489n
+meas tran vd_3 find vd at=685n
+let vin_1 = vd_1*1e3
+let vin_2 = vd_2*1e3
+let vin_3 = vd_3*1e3
+echo "vin_neg_first_mv = $&vin_1"
+echo "vin_pos_mv = $&vin_2"
+echo "vin_neg_second_mv = $&vin_3"
+
+* kickback, strobe rise to just before the switches close
+meas tran kick_max_1 max vd from=294n to=392n
+meas tran kick_min_1 min vd from=294n to=392n
+meas tran kick_max_2 max vd from=489n to=587n
+meas tran kick_min_2 min vd from=489n to=587n
+meas tran kick_max_3 max vd from=685n to=783n
+meas tran kick_min_3 min vd from=685n to=783n
+let kick_1 = max(kick_max_1 - vd_1, vd_1 - kick_min_1)
+let kick_2 = max(kick_max_2 - vd_2, vd_2 - kick_min_2)
+let kick_3 = max(kick_max_3 - vd_3, vd_3 - kick_min_3)
+let kick = max(max(kick_1, kick_2), kick_3)*1e3
+echo "kickback_mv = $&kick"
+meas tran cm_before find vc at=489n
+meas tran cm_max max vc from=489n to=587n
+meas tran cm_min min vc from=489n to=587n
+let kick_cm = max(cm_max - cm_before, cm_before - cm_min)*1e3
+echo "kickback_cm_mv = $&kick_cm"
+
+* zero input, twice: the latch must still hold a valid level
+meas tran d_4 find v(d) at=1071n
+meas tran db_4 find v(db) at=1071n
+meas tran d_5 find v(d) at=1166n
+meas tran db_5 find v(db) at=1166n
+let valid = (abs(d_4 - db_4) gt 0.8*supply) * (abs(d_5 - db_5) gt 0.8*supply)
+echo "zero_valid = $&valid"
+let zero_4 = d_4 gt vmid
+let zero_5 = d_5 gt vmid
+echo "zero_decision_first = $&zero_4"
+echo "zero_decision_second = $&zero_5"
+
+* supply current over four whole periods
+meas tran iavg avg i(VDDQ) from=195.3125n to=976.5625n
+let idd = -iavg*1e6
+echo "idd_ua = $&idd"
+rusage totalcputime
+.endc
+
+.end

@@ -1,0 +1,100 @@
+.. ==============================================================================
+.. design_review.rst   Findings against the plan and their coverage
+.. ==============================================================================
+
+==========================
+Ganvar plan review results
+==========================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had no part in it and
+had only the specification and the plan. Each finding below was shown with a
+concrete failing case. The plan carries every fix. The last column names the
+bench or run that covers the finding and its state in the current design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and state
+   * - DR1
+     - serious
+     - Wide-range peak SNDR falls to 79.5 to 80.1 dB at ff_hot with 20 uV of
+       thermal noise and integrator leaks from 40 dB and 30 dB amplifiers.
+     - Unit A is also the DAC capacitor (one kT/C charge, noise gain 1.3).
+       A0 of at least 46 dB (SVMA1) and 40 dB (SVMA2) at 0.35 V per side.
+       Cu grows to 2.5 pF if the model shows less than 1.5 dB of margin.
+     - amp_gain (A0 at the swing edges) and amp_noise (.noise estimate of
+       SVMA1 in its P2 network) are run at every corner, see section 2. The
+       model bench is not built yet and stands in the pending list.
+   * - DR2
+     - serious
+     - The 86 dB stretch row lies above the ideal SQNR of a second-order
+       single-bit loop at OSR 128.
+     - The stretch row stays printed and unmet. Only a third-order loop can
+       reach it.
+     - Belongs to the model, not built yet (pending).
+   * - DR3
+     - serious
+     - At ss_cold a PMOS pair of L = 1 um leaves no tail headroom below a
+       0.54 V common mode, and a coupling-capacitor level shift would store x1.
+     - Each pair is checked on its own with 50 mV of tail margin, long
+       channels in weak inversion, summing nodes reset to VCMI from a replica.
+     - stab1 and stab2 print each tail's Vds - Vdsat at every corner.
+   * - DR4
+     - serious
+     - Two series P2 switches of 5 ns each make low-range settling 118 to
+       133 ns at ss_cold.
+     - Gm of at least 2.5 mS, R_on C under 0.5 ns for each P2 switch and 1 ns
+       for each P1 switch, NMOS-heavy mid-rail switches, shared DAC unit.
+     - settle at every corner, ss_cold included.
+   * - DR5
+     - serious
+     - A 1 kOhm source leaves a 0.2 to 1 % residual on the 8.4 pF low-range
+       array and puts the ratio error past 0.3 %.
+     - Inputs are driven through 100 Ohm per side and P1 switches meet
+       R_on C under 1 ns.
+     - int1_dc drives both ranges through 100 Ohm at every corner. The
+       low-range HD3 run at -1 dBFS is not built yet (pending).
+   * - DR6
+     - serious
+     - Comparing two free-running loops turns one flipped decision into a
+       full-scale x1 error.
+     - The model replays the transistor bitstream with its noise off and
+       compares x1 at each end of P2.
+     - Belongs to the agreement bench, not built yet (pending).
+   * - DR7
+     - minor
+     - With a2 = 0.5, x2 leaves the 0.35 V linear range near -3 dBFS.
+     - a2 = 0.25 and f2 = 8.
+     - mod_wide and mod_low print the peak x1 and x2. The model's own print
+       is pending with the model.
+   * - DR8
+     - minor
+     - Charge dumped by an amplifier as it turns off reaches the summing node
+       while its own switches still conduct.
+     - EN1 and EN2 fall about 1 ns after P2 and P1.
+     - int1_dc prints the step per period at +FS, 0 and -FS on both ranges.
+   * - DR9
+     - minor
+     - An unclipped model never recovers from an overload.
+     - The model clips x1 and x2 at their measured swing.
+     - Belongs to the model and agreement benches (pending).
+   * - DR10
+     - minor
+     - A 256-period run may take 15 to 30 CPU minutes and push CI past
+       30 minutes.
+     - A 16-period run at ss_cold is timed first, runs save only DOUT and the
+       integrator outputs, and faults aim at short benches.
+     - CPU times are recorded in section 3.
+   * - DR11
+     - minor
+     - The input pairs add 0.5 to 0.8 pF per side at the summing node.
+     - Noise and settling budgets use Cvg = 1.3 Cu (wide) and 4.3 Cu (low).
+     - stab1 and amp_noise use the real network with the real pairs.
