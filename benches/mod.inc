@@ -34,10 +34,10 @@ CDOUT  dout  0     50f
 * Run
 * ------------------------------------------------------------------------------
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3 klu
 .save v(dout) v(xdut.xcore.p1e) v(srcp) v(srcn) i(vvdd)
 +     v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
-.tran 0.2n {tstop}
+.tran 2n {tstop}
 
 .control
 run

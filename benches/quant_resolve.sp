@@ -43,8 +43,9 @@ XSPP inp  swb drive_p vddb sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u 
 XSNN inn  sw  drive_n 0    sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XSPN inn  swb drive_n vddb sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-XCP inp 0 cap_cmim w=28.3u l=28.3u
-XCN inn 0 cap_cmim w=28.3u l=28.3u
+* 1.2 pF per side, as the summer presents
+XCP  inp 0 cap_cmim w=28.3u l=28.3u
+XCN  inn 0 cap_cmim w=28.3u l=28.3u
 
 * ------------------------------------------------------------------------------
 * Comparator and its load
@@ -52,18 +53,20 @@ XCN inn 0 cap_cmim w=28.3u l=28.3u
 
 XDUT inp inn strobe d db vddq 0 quant
 
-* inverter and NAND input of the clock generator, plus wiring
-XLN1 dl d 0 0       sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XLP1 dl d vddb vddb sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XLN2 dn d 0 0       sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XLP2 dn d vddb vddb sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the three gate inputs that D meets in the clock generator, plus wiring
+XLN1 load1 d 0    0    sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XLP1 load1 d vddb vddb sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XLN2 load2 d 0    0    sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XLP2 load2 d vddb vddb sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XLN3 load3 d 0    0    sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XLP3 load3 d vddb vddb sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XCWD d 0 cparasitic c=10f
 
 .options method=gear reltol=1e-4
 .save v(vddq) v(strobe) v(inp) v(inn) v(d) v(db) i(VDDQ)
 
 .control
-tran 20p 1.2u
+tran 20p 1.2u 0 1n
 meas tran supply find v(vddq) at=1n
 let vmid = supply/2
 let vd = v(inp) - v(inn)
@@ -85,7 +88,7 @@ echo "t_resolve_pos_ns = $&t_pos"
 echo "t_resolve_neg_ns = $&t_neg"
 echo "t_resolve_ns = $&t_all"
 
-* decisions, sampled late in each strobe
+* decisions, read just before the next strobe
 meas tran d_0 find v(d) at=290n
 meas tran d_1 find v(d) at=485n
 meas tran d_2 find v(d) at=680n
@@ -138,7 +141,7 @@ echo "zero_decision_second = $&zero_5"
 meas tran iavg avg i(VDDQ) from=195.3125n to=976.5625n
 let idd = -iavg*1e6
 echo "idd_ua = $&idd"
-rusage totalcputime
+rusage totalcputime traniter tranpoints
 .endc
 
 .end

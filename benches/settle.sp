@@ -27,7 +27,7 @@ RDSL   dsls  dsel  50
 
 .options method=gear reltol=1e-4
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.p2)
-.tran 0.05n {tstop}
+.tran 0.5n {tstop}
 
 .control
 run

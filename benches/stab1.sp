@@ -1,0 +1,252 @@
+stab1: SVMA1 loop gain in its P2 network, differential and common mode
+* ==============================================================================
+* stab1.sp   SVMA1 loop gain in the P2 network
+* ==============================================================================
+
+* The differential loop is broken at the amplifier inputs and the common-mode
+* loop between the sense capacitors and the CMFB control node, both by Tian's
+* two injections. The control node is inside svma1, so the series voltage of
+* the common-mode break is applied as the equivalent pair of currents s*Ccm*V
+* per sense capacitor, taken from a copy of that capacitor (XCREF).
+
+* ------------------------------------------------------------------------------
+* Supplies and bench sources
+* ------------------------------------------------------------------------------
+
+VDD    vdd    0      {vdd}
+VSS    vss    0      0
+VCMS   vcm_s  0      {vdd/2}
+RCM    vcm_s  vcm    50
+VRPS   vrp_s  0      {vdd/2+0.3}
+RRP    vrp_s  vrefp  50
+VRNS   vrn_s  0      {vdd/2-0.3}
+RRN    vrn_s  vrefn  50
+IBIAS  vdd    ibias  10u
+
+* P2 phase levels, held for the small-signal analysis
+VONS   on_s   0      {vdd}
+RON    on_s   hi     50
+VOFFS  off_s  0      0
+ROFF   off_s  lo     50
+* low range joins units B to D, wide range leaves them off
+VLOWS  low_s  0      0
+RLOW   low_s  low    50
+VLOWBS lowb_s 0      {vdd}
+RLOWB  lowb_s lowb   50
+
+XBIAS  ibias  vbn    vbp    vcmi   vdd    vss    bias
+
+* ------------------------------------------------------------------------------
+* Amplifier and differential break
+* ------------------------------------------------------------------------------
+
+XDUT   ip     in     op     on     hi     lo     vbn    vbp    vcm    vdd    vss    svma1
+VBRKP  ip     hold_p dc 0 ac 0
+VBRKN  in     hold_n dc 0 ac 0 180
+
+* With gain -1 the two sources below take the common-mode AC off the
+* amplifier inputs and pass the differential part, which opens the input
+* common-mode loop through Cint1 while the CMFB loop is measured. The sense
+* is high-passed at 0.16 Hz, so the operating point does not move.
+EHOLDP hold_p sum_p  hp     0      0
+EHOLDN hold_n sum_n  hp     0      0
+ESUM   sum_cm 0      vol='0.5*(v(sum_p)+v(sum_n))'
+CHP    sum_cm hp     1
+RHP    hp     0      1
+IINJP  0      sum_p  dc 0 ac 0
+IINJN  0      sum_n  dc 0 ac 0 180
+
+* ------------------------------------------------------------------------------
+* Summing-node network, positive side
+* ------------------------------------------------------------------------------
+
+* unit A on VREFP, units B to D on VCM, Cint1 to the opposite output
+XCAP   ta_p   ba_p   cap_cmim w=36.5u l=36.5u
+XSAPS  ta_p   sum_p  hi   lo   vdd vss tgate wn=20u wp=20u
+XSAPR  ba_p   vrefp  hi   lo   vdd vss tgate wn=10u wp=20u
+XCBP1  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
+XCBP2  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
+XCBP3  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
+XSBPS  tb_p   sum_p  low  lowb vdd vss tgate wn=60u wp=60u
+XSBPC  bb_p   vcm    hi   lo   vdd vss tgate wn=30u wp=30u
+XCIP1  sum_p  on     cap_cmim w=36.5u l=36.5u
+XCIP2  sum_p  on     cap_cmim w=36.5u l=36.5u
+XWSP   sum_p  vss    cparasitic c=30f
+
+* ------------------------------------------------------------------------------
+* Summing-node network, negative side
+* ------------------------------------------------------------------------------
+
+XCAN   ta_n   ba_n   cap_cmim w=36.5u l=36.5u
+XSANS  ta_n   sum_n  hi   lo   vdd vss tgate wn=20u wp=20u
+XSANR  ba_n   vrefn  hi   lo   vdd vss tgate wn=10u wp=20u
+XCBN1  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
+XCBN2  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
+XCBN3  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
+XSBNS  tb_n   sum_n  low  lowb vdd vss tgate wn=60u wp=60u
+XSBNC  bb_n   vcm    hi   lo   vdd vss tgate wn=30u wp=30u
+XCIN1  sum_n  op     cap_cmim w=36.5u l=36.5u
+XCIN2  sum_n  op     cap_cmim w=36.5u l=36.5u
+XWSN   sum_n  vss    cparasitic c=30f
+
+* ------------------------------------------------------------------------------
+* Output loads
+* ------------------------------------------------------------------------------
+
+* Cs2 against VCMI, Cff1 against the summer reset, park switch open
+XCSP   op     cs_p   cap_cmim w=12.9u l=12.9u
+XSCP   cs_p   hi     vcmi   vss    sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCFP   op     ff_p   cap_cmim w=11.5u l=11.5u
+XSFP   ff_p   vcm    hi   lo   vdd vss tgate wn=2u wp=2u
+XPKP   op     vcm    lo   hi   vdd vss tgate wn=10u wp=10u
+XWOP   op     vss    cparasitic c=50f
+
+XCSN   on     cs_n   cap_cmim w=12.9u l=12.9u
+XSCN   cs_n   hi     vcmi   vss    sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCFN   on     ff_n   cap_cmim w=11.5u l=11.5u
+XSFN   ff_n   vcm    hi   lo   vdd vss tgate wn=2u wp=2u
+XPKN   on     vcm    lo   hi   vdd vss tgate wn=10u wp=10u
+XWON   on     vss    cparasitic c=50f
+
+* ------------------------------------------------------------------------------
+* DC paths for charge-holding nodes
+* ------------------------------------------------------------------------------
+
+* The summing nodes return to VCMI, steered by the output so that the
+* operating point sits at zero differential output. The control node returns
+* to VBN plus the output common-mode error, as its charge does after the
+* reset. Each path is 1 Mohm, which holds the offset from gate leakage of the
+* input pairs at ff_hot near a millivolt, in series with 1e12 H, so it is
+* open at AC. The sweep starts at 1 kHz because that leakage and the
+* junctions of the off switches shunt the charge-holding nodes below it.
+EDCP   dc_p   0      vol='v(vcmi)-0.5*(v(op)-v(on))'
+EDCN   dc_n   0      vol='v(vcmi)+0.5*(v(op)-v(on))'
+ECM    dc_c   0      vol='v(vbn)+0.5*(v(op)+v(on))-v(vcm)'
+RDCP   sum_p  lp_p   1meg
+LDCP   lp_p   dc_p   1e12
+RDCN   sum_n  lp_n   1meg
+LDCN   lp_n   dc_n   1e12
+RDTP   tb_p   lt_p   1meg
+LDTP   lt_p   vcmi   1e12
+RDTN   tb_n   lt_n   1meg
+LDTN   lt_n   vcmi   1e12
+RDCC   xdut.cmfb lp_c 1meg
+LDCC   lp_c   dc_c   1e12
+
+* ------------------------------------------------------------------------------
+* Common-mode break
+* ------------------------------------------------------------------------------
+
+VTEST  test   0      dc 0 ac 0
+XCREF  test   ref    cap_cmim w=10u l=10u
+VREF   ref    0      0
+FCMC   0      xdut.cmfb vref 2
+FCMP   op     0      vref 1
+FCMN   on     0      vref 1
+IINJC  0      xdut.cmfb dc 0 ac 0
+
+* ------------------------------------------------------------------------------
+* Tail replicas for Vdsat
+* ------------------------------------------------------------------------------
+
+ETGN   rtg_n  0      vol='v(xdut.tailgate_n)'
+ETDN   rtd_n  0      vol='v(xdut.tail_n)'
+XRTN   rtd_n  rtg_n  0      0      sg13_lv_nmos w=125u l=0.5u ng=25 as=22.1p ad=22.1p ps=138.84u pd=138.84u
+ETGP   rtg_p  0      vol='v(xdut.tailgate_p)'
+ETDP   rtd_p  0      vol='v(xdut.tail_p)'
+XRTP   rtd_p  rtg_p  vdd    vdd    sg13_lv_pmos w=12.8u l=0.5u ng=2 as=4.352p ad=2.176p ps=26.96u pd=13.48u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save all @n.xrtn.nsg13_lv_nmos[vdss] @n.xrtp.nsg13_lv_pmos[vdss]
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+
+op
+let vcmi_v = v(vcmi)
+let tail_margin_n_mv = 1000*(v(xdut.tail_n)-@n.xrtn.nsg13_lv_nmos[vdss])
+let tail_margin_p_mv = 1000*(v(vdd)-v(xdut.tail_p)-@n.xrtp.nsg13_lv_pmos[vdss])
+let idd_ua = -1e6*i(vdd)
+echo "vcmi_v = $&vcmi_v"
+echo "tail_margin_n_mv = $&tail_margin_n_mv"
+echo "tail_margin_p_mv = $&tail_margin_p_mv"
+let vsup = v(vdd)
+set vsupply = $&vsup
+echo "op point: op $&v(op) ip $&v(ip) cmfb $&v(xdut.cmfb) vbn $&v(vbn) vbp $&v(vbp) replicas $&v(xbias.rep_n) $&v(xbias.rep_p) idd $&idd_ua uA"
+
+* ------------------------------------------------------------------------------
+* Loop gains, wide then low range
+* ------------------------------------------------------------------------------
+
+foreach low 0 1
+  set range = wide
+  if $low > 0
+    set range = low
+    alter vlows = $vsupply
+    alter vlowbs = 0
+  end
+
+  alter @vbrkp[acmag] = 0.5
+  alter @vbrkn[acmag] = 0.5
+  ac dec 20 1k 10g
+  set vplot = $curplot
+  alter @vbrkp[acmag] = 0
+  alter @vbrkn[acmag] = 0
+  alter @iinjp[acmag] = 0.5
+  alter @iinjn[acmag] = 0.5
+  ac dec 20 1k 10g
+  alter @iinjp[acmag] = 0
+  alter @iinjn[acmag] = 0
+  let tv = -({$vplot}.v(sum_p)-{$vplot}.v(sum_n))/({$vplot}.v(ip)-{$vplot}.v(in))
+  let ib = i(vbrkn)-i(vbrkp)
+  let ti = (1-ib)/ib
+  let lg = (tv*ti-1)/(tv+ti+2)
+  wrdata lg_dm_{$range}.txt lg
+
+  alter eholdp gain = -1
+  alter eholdn gain = -1
+  alter @vtest[acmag] = 1
+  ac dec 20 1k 10g
+  set vplot = $curplot
+  alter @vtest[acmag] = 0
+  alter @iinjc[acmag] = 1
+  ac dec 20 1k 10g
+  alter @iinjc[acmag] = 0
+  alter eholdp gain = 0
+  alter eholdn gain = 0
+  let ycap = {$vplot}.i(vref)
+  let tv = -({$vplot}.v(xdut.cmfb)-1)/{$vplot}.v(xdut.cmfb)
+  let ia = ycap*(2*v(xdut.cmfb)-v(op)-v(on))
+  let ti = ia/(1-ia)
+  let lg = (tv*ti-1)/(tv+ti+2)
+  wrdata lg_cm_{$range}.txt lg
+
+  alter @vbrkn[acphase] = 0
+  alter @iinjn[acphase] = 0
+  alter @vbrkp[acmag] = 0.5
+  alter @vbrkn[acmag] = 0.5
+  ac dec 20 1k 10g
+  set vplot = $curplot
+  alter @vbrkp[acmag] = 0
+  alter @vbrkn[acmag] = 0
+  alter @iinjp[acmag] = 0.5
+  alter @iinjn[acmag] = 0.5
+  ac dec 20 1k 10g
+  alter @iinjp[acmag] = 0
+  alter @iinjn[acmag] = 0
+  alter @vbrkn[acphase] = 180
+  alter @iinjn[acphase] = 180
+  let tv = -({$vplot}.v(sum_p)+{$vplot}.v(sum_n))/({$vplot}.v(ip)+{$vplot}.v(in))
+  let ib = -(i(vbrkn)+i(vbrkp))
+  let ti = (1-ib)/ib
+  let lg = (tv*ti-1)/(tv+ti+2)
+  wrdata lg_input_cm_{$range}.txt lg
+  let peak = vecmax(abs(lg))
+  echo "input_cm_peak_{$range} = $&peak"
+end
+.endc
+
+.end
