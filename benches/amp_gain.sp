@@ -6,8 +6,11 @@ amp_gain: open-loop gain, transconductance and supply current of SVMA1 and SVMA2
 * Each amplifier is held by a DC servo at a differential output of -0.7 V,
 * 0 or +0.7 V (+/-0.35 V per side) with its inputs centred on VCMI. The servo
 * reaches the input through 1e12 H, so the AC drive through 1 F alone sets
-* the small-signal input. The gain is read at 1 kHz, far below the output
-* pole, and Gm with the outputs shorted to AC ground.
+* the small-signal input. Its output is bounded to 50 mV, because an
+* unbounded servo let the operating point settle with the inputs at tens of
+* volts. The gain is read at 1 kHz, far below the output pole. Gm is the
+* differential output current per differential input with the outputs
+* shorted to AC ground, which is the half-circuit Gm of the settling budget.
 
 * ------------------------------------------------------------------------------
 * Supplies and bench sources

@@ -64,7 +64,7 @@ RRNG   rngs  range 50
 
 .options method=gear reltol=1e-4
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.p2)
-.tran 0.1n {tstop}
+.tran 1n {tstop}
 
 .control
 run

@@ -20,6 +20,13 @@ VVRN   vrns  0     pwl(0 0 0.05u 0 {tramp} {vdd/2-0.3})
 RVCM   vcms  vcm   50
 RVRP   vrps  vrefp 50
 RVRN   vrns  vrefn 50
+
+* Pad and ESD capacitance of the reference pins. Without it the 50 ohm nodes
+* switched by several picofarads stopped the low-range run with a time step
+* too small at reltol = 1e-3.
+CVCM   vcm   0     2p
+CVRP   vrefp 0     2p
+CVRN   vrefn 0     2p
 IIB    vdd   ibias 10u
 
 * ------------------------------------------------------------------------------

@@ -3,11 +3,19 @@ stab2: SVMA2 loop gain in its P1 network, differential and common mode
 * stab2.sp   SVMA2 loop gain in the P1 network
 * ==============================================================================
 
-* The breaks follow stab1. The differential loop is broken at the amplifier
-* inputs and the common-mode loop between the sense capacitors and the CMFB
-* control node, by Tian's two injections. The series voltage of the
-* common-mode break is applied as the equivalent pair of currents s*Ccm*V per
-* sense capacitor, taken from a copy of that capacitor (XCREF).
+* The differential loop is broken at the amplifier inputs and the CMFB loop
+* between the sense capacitors and the control node, both by Tian's two
+* injections. The control node is inside the amplifier, so the series voltage
+* of that break is applied as the equivalent pair of currents s*Ccm*V per
+* sense capacitor, taken from a copy of the capacitor (XCREF).
+
+* The output common mode also returns to the inputs through Cint2. With the
+* CMFB open that path alone has a positive gain of 1 to 3 over corners, set
+* by the output resistance of the NMOS tail, and it would turn the CMFB return
+* ratio negative. The CMFB loop is therefore measured with the input common mode
+* held, and the input loop with the CMFB closed is printed as its peak
+* magnitude (input_cm_peak), which must stay below one. Together the two
+* cover the common-mode characteristic.
 
 * ------------------------------------------------------------------------------
 * Supplies and bench sources
@@ -108,6 +116,7 @@ LDCC   lp_c   dc_c   1e12
 * Common-mode break
 * ------------------------------------------------------------------------------
 
+* XCREF must equal the sense capacitors XC1 and XC2 of svma2.
 VTEST  test   0      dc 0 ac 0
 XCREF  test   ref    cap_cmim w=6u l=6u
 VREF   ref    0      0
@@ -122,6 +131,7 @@ IINJN  0      sum_n  dc 0 ac 0 180
 * Tail replicas for Vdsat
 * ------------------------------------------------------------------------------
 
+* The replicas copy XM5 and XM8 of svma2 and must follow their sizes.
 ETGN   rtg_n  0      vol='v(xdut.tailgate_n)'
 ETDN   rtd_n  0      vol='v(xdut.tail_n)'
 XRTN   rtd_n  rtg_n  0      0      sg13_lv_nmos w=15.6u l=0.5u ng=3 as=3.536p ad=3.536p ps=22.16u pd=22.16u
