@@ -1,4 +1,4 @@
-clkgen_phases: phase timing, reset state and supply current of the clock generator
+clkgen_phases: phase timing, range gating, reset state and supply current of the clock generator
 * ==============================================================================
 * clkgen_phases.sp   Phase gaps, leads, lags and reset state of clkgen
 * ==============================================================================
@@ -210,6 +210,66 @@ echo "strobe_rise_skew_ns = $&str_rise"
 echo "strobe_fall_min_ns = $&str_fall_early"
 echo "strobe_fall_max_ns = $&str_fall_late"
 echo "strobe_to_p2_ns = $&decide"
+
+* ------------------------------------------------------------------------------
+* Range-gated phases, periods 10 to 13
+* ------------------------------------------------------------------------------
+
+* RL is high here. The gaps are those between switches that share a plate:
+* P1L and P2W on the bottom plates of units B to D, P1EW and P2L on their top
+* plates, P1L and P2L across the array.
+let rgap_lo = 1
+let ew_lead = 1
+let sr_lead = 1
+let k = 10
+while k lt 14
+  let t1 = k*per + 10e-9 + per/4
+  let t2 = k*per + 10e-9 + 3*per/4
+  meas tran g_p1ew_f when v(p1ew)=$&vmid fall=1 td=$&t1
+  meas tran g_p1l_f  when v(p1l)=$&vmid  fall=1 td=$&t1
+  meas tran g_p2w_r  when v(p2w)=$&vmid  rise=1 td=$&t1
+  meas tran g_p2l_r  when v(p2l)=$&vmid  rise=1 td=$&t1
+  meas tran g_sr_f   when v(sr)=$&vmid   fall=1 td=$&t2
+  meas tran g_p2_f   when v(p2)=$&vmid   fall=1 td=$&t2
+  meas tran g_p2w_f  when v(p2w)=$&vmid  fall=1 td=$&t2
+  meas tran g_p2l_f  when v(p2l)=$&vmid  fall=1 td=$&t2
+  meas tran g_p1l_r  when v(p1l)=$&vmid  rise=1 td=$&t2
+  meas tran g_p1ew_r when v(p1ew)=$&vmid rise=1 td=$&t2
+  let rgap_lo = min(rgap_lo, min(g_p2w_r - g_p1l_f, g_p1l_r - g_p2w_f))
+  let rgap_lo = min(rgap_lo, min(g_p2l_r - g_p1ew_f, g_p1ew_r - g_p2l_f))
+  let rgap_lo = min(rgap_lo, min(g_p2l_r - g_p1l_f, g_p1l_r - g_p2l_f))
+  let ew_lead = min(ew_lead, g_p1l_f - g_p1ew_f)
+  let sr_lead = min(sr_lead, g_p2_f - g_sr_f)
+  let k = k + 1
+end
+let range_gap_min = rgap_lo*1e9
+let p1ew_lead = ew_lead*1e9
+let sr_lead_ns = sr_lead*1e9
+echo "range_gap_min_ns = $&range_gap_min"
+echo "p1ew_lead_ns = $&p1ew_lead"
+echo "sr_lead_ns = $&sr_lead_ns"
+
+* RANGE rises in period 8 and is taken at edge 9. RL must change in the gap
+* after P2, so P2W and P1EW fall inside that gap, the next P1L pulse is as long
+* as P1, and neither P1L nor P2L pulses before.
+let t8 = 8*per + 10e-9
+let t9 = 9*per + 10e-9
+let t9m = 9*per + 10e-9 - per/4
+let t9p = 9*per + 10e-9 + per/4
+meas tran s_p1l_pre max v(p1l) from=$&t8 to=$&t9
+meas tran s_p2l_pre max v(p2l) from=$&t8 to=$&t9p
+meas tran s_p2_f   when v(p2)=$&vmid   fall=1 td=$&t9m
+meas tran s_p1_r   when v(p1)=$&vmid   rise=1 td=$&t9
+meas tran s_p1_f   when v(p1)=$&vmid   fall=1 td=$&t9
+meas tran s_p2w_f  when v(p2w)=$&vmid  fall=1 td=$&t9m
+meas tran s_p1ew_f when v(p1ew)=$&vmid fall=1 td=$&t9m
+meas tran s_p1l_r  when v(p1l)=$&vmid  rise=1 td=$&t9
+meas tran s_p1l_f  when v(p1l)=$&vmid  fall=1 td=$&t9
+let step_in_gap = (s_p2w_f gt s_p2_f) * (s_p2w_f lt s_p1_r) * (s_p1ew_f gt s_p2_f) * (s_p1ew_f lt s_p1_r)
+let step_width = abs((s_p1l_f - s_p1l_r) - (s_p1_f - s_p1_r)) lt 0.5e-9
+let step_quiet = (s_p1l_pre lt vlow) * (s_p2l_pre lt vlow)
+let range_step = step_in_gap * step_width * step_quiet
+echo "range_step_ok = $&range_step"
 
 * ------------------------------------------------------------------------------
 * Edges and complement skew, period 10 onward

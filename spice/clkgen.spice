@@ -14,9 +14,10 @@ XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(w
 XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends clkgen_inv
 
-.subckt clkgen_nand2 A B Y VDD VSS wn=0.7u wp=1u
+* lb lengthens the NMOS on B, which then sets the delay of the falling output
+.subckt clkgen_nand2 A B Y VDD VSS wn=0.7u wp=1u lb=0.13u
 XMN1 Y     A stack VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XMN2 stack B VSS   VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMN2 stack B VSS   VSS sg13_lv_nmos w={wn} l={lb}  as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 XMP1 Y     A VDD   VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 XMP2 Y     B VDD   VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends clkgen_nand2
@@ -28,14 +29,15 @@ XMP1 stack A VDD   VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} p
 XMP2 Y     B stack VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends clkgen_nor2
 
-.subckt clkgen_nor3 A B C Y VDD VSS wn=0.5u wp=3u
-XMN1 Y      A VSS    VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XMN2 Y      B VSS    VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XMN3 Y      C VSS    VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XMP1 stack1 A VDD    VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XMP2 stack2 B stack1 VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XMP3 Y      C stack2 VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-.ends clkgen_nor3
+* Y = not ((A or B) and C), lc as lb above
+.subckt clkgen_oai21 A B C Y VDD VSS wn=0.7u wp=2u lc=0.13u
+XMN1 Y     A lower VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMN2 Y     B lower VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMN3 lower C VSS   VSS sg13_lv_nmos w={wn} l={lc}  as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMP1 stack A VDD   VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMP2 Y     B stack VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMP3 Y     C VDD   VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends clkgen_oai21
 
 * Y = not (A and B or C)
 .subckt clkgen_aoi21 A B C Y VDD VSS wn=0.7u wp=2u
@@ -47,49 +49,35 @@ XMP2 upper B VDD   VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} p
 XMP3 Y     C upper VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends clkgen_aoi21
 
-* Y = not (A and B or C and D)
-.subckt clkgen_aoi22 A B C D Y VDD VSS wn=0.7u wp=2u
-XMN1 Y      A stack1 VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XMN2 stack1 B VSS    VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XMN3 Y      C stack2 VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XMN4 stack2 D VSS    VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XMP1 upper  A VDD    VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XMP2 upper  B VDD    VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XMP3 Y      C upper  VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XMP4 Y      D upper  VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-.ends clkgen_aoi22
+* Transmission gate, on while CK is high. Minimum size, since the register
+* outputs change once a period at most.
+.subckt clkgen_pass A Y CK CKB VDD VSS
+XMN Y CK  A VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP Y CKB A VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends clkgen_pass
 
-* Static latch, transparent while CK is high. QB is the inverted data, Q the
-* feedback copy of the data.
-.subckt clkgen_latch D QB Q CK CKB VDD VSS
-* minimum transmission gates, the register outputs change once a period at most
-XMN1 store CK  D VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP1 store CKB D VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XINV store QB VDD VSS clkgen_inv
-XFB  QB    Q  VDD VSS clkgen_inv
-XMN2 store CKB Q VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP2 store CK  Q VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Static latch, transparent while CK is high. S follows D and is held by a weak
+* keeper, QB is its inverse.
+.subckt clkgen_latch D S QB CK CKB VDD VSS wn=0.5u wp=1u
+XPASS D  S  CK  CKB VDD VSS clkgen_pass
+XMN1  QB S  VSS VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMP1  QB S  VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+* keeper, W/L 0.15 so that the transmission gate overwrites it at every corner
+XMN2  S  QB VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP2  S  QB VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends clkgen_latch
 
-* Non-inverting delay. A starved long-channel inverter charges two gate-oxide
-* capacitors, one to each rail, so rising and falling edges are delayed alike.
-.subckt clkgen_delay A Y VDD VSS wc=2u
+* Non-inverting delay. A starved long-channel inverter charges the gate of a
+* long restoring inverter, whose NMOS and PMOS act as one gate-oxide capacitor
+* to each rail, so rising and falling edges are delayed alike.
+.subckt clkgen_delay A Y VDD VSS wr=4.5u lr=0.7u
 * NMOS W/L 0.3, PMOS four times wider to match its edge
-XMN1 slow A    VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP1 slow A    VDD VDD sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-* 2 um length, where the threshold is lowest and the gate stays inverted
-XMCN VSS  slow VSS VSS sg13_lv_nmos w={wc} l=2u as={wc*0.34u} ad={wc*0.34u} ps={2*(wc+0.34u)} pd={2*(wc+0.34u)}
-XMCP VDD  slow VDD VDD sg13_lv_pmos w={wc} l=2u as={wc*0.34u} ad={wc*0.34u} ps={2*(wc+0.34u)} pd={2*(wc+0.34u)}
-* restores the edge and drives a tap with several gates
-XOUT slow Y    VDD VSS clkgen_inv wn=1u wp=2u
+XMN1 slow A    VSS VSS sg13_lv_nmos w=0.3u     l=1u   as=0.102p     ad=0.102p     ps=1.28u             pd=1.28u
+XMP1 slow A    VDD VDD sg13_lv_pmos w=1.2u     l=1u   as=0.408p     ad=0.408p     ps=3.08u             pd=3.08u
+* gate area sets the delay, width the edge it gives the gates of its side
+XMN2 Y    slow VSS VSS sg13_lv_nmos w={wr}     l={lr} as={wr*0.34u} ad={wr*0.34u} ps={2*(wr+0.34u)}   pd={2*(wr+0.34u)}
+XMP2 Y    slow VDD VDD sg13_lv_pmos w={2*wr}   l={lr} as={wr*0.68u} ad={wr*0.68u} ps={2*(2*wr+0.34u)} pd={2*(2*wr+0.34u)}
 .ends clkgen_delay
-
-* Short non-inverting delay from a long-channel inverter alone
-.subckt clkgen_lag A Y VDD VSS
-XMN1 slow A VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP1 slow A VDD VDD sg13_lv_pmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XOUT slow Y VDD VSS clkgen_inv wn=1u wp=2u
-.ends clkgen_lag
 
 * ------------------------------------------------------------------------------
 * Clock generator
@@ -100,29 +88,27 @@ XOUT slow Y VDD VSS clkgen_inv wn=1u wp=2u
 + SR SRB DOUT VDD VSS
 
 * ------------------------------------------------------------------------------
-* Clock buffer and registers
+* Registers
 * ------------------------------------------------------------------------------
 
 XCKB   CLK        clock_b             VDD VSS clkgen_inv
-XCK    clock_b    clock               VDD VSS clkgen_inv   wn=1u   wp=2u
-XCWCK  clock      VSS                 cparasitic c=10f
+XCWCK  clock_b    VSS                 cparasitic c=10f
 
-* enable register
-XENM   EN         enable_mb enable_m  clock_b clock   VDD VSS clkgen_latch
-XENS   enable_mb  enr       enable_s  clock   clock_b VDD VSS clkgen_latch
-XRSTI  enr        reset               VDD VSS clkgen_inv
-XCWRS  reset      VSS                 cparasitic c=10f
+* enable register, its slave drives RSTB directly
+XENM   EN        enable_m  enable_mb  clock_b CLK     VDD VSS clkgen_latch
+XENS   enable_mb enable_s  RSTB       CLK     clock_b VDD VSS clkgen_latch wn=1u wp=2u
+XRST   RSTB      RST                  VDD VSS clkgen_inv   wn=1u   wp=2u
 
-* RANGE is sampled on the rising edge like EN, but the slave opens only in the
-* gap after P2 (n1 high while on1 is still high), where P1L, P2L and P1E are all
-* off. A range change then never cuts a phase short or joins a summing node to
-* VCMI through units B to D. In reset the slave follows the clock.
-XRGM   RANGE      range_mb  range_m   clock_b clock    VDD VSS clkgen_latch
-XRGS   range_mb   rl        rlb       window  window_b VDD VSS clkgen_latch
-XWINB  on1 n1 reset clock window_b    VDD VSS clkgen_aoi22
-XWIN   window_b   window              VDD VSS clkgen_inv
-XCWRL  rl         VSS                 cparasitic c=10f
-XCWRB  rlb        VSS                 cparasitic c=10f
+* RANGE is sampled on the rising edge like EN, but its slave passes data only
+* while CLK is high and P2 is low, from the end of P2 to the falling edge. It
+* takes the new value in the gap after P2, where P1L, P2L and P1E are all off,
+* so a range change never cuts a phase short or joins a summing node to VCMI
+* through units B to D. In reset P2 stays low and the slave follows the clock.
+XRGM   RANGE     range_m   range_mb   clock_b CLK     VDD VSS clkgen_latch
+XRGP   range_mb  range_p              CLK     clock_b VDD VSS clkgen_pass
+XRGS   range_p   rlb       rl         P2B     P2      VDD VSS clkgen_latch
+XCWRL  rl        VSS                  cparasitic c=10f
+XCWRB  rlb       VSS                  cparasitic c=10f
 
 * decision input
 XDQB   D          dqb                 VDD VSS clkgen_inv
@@ -131,118 +117,86 @@ XDQB   D          dqb                 VDD VSS clkgen_inv
 * Non-overlap generator
 * ------------------------------------------------------------------------------
 
-* The gated clock is held high in reset, which parks the generator in P1.
-XG0    clock reset gate_b             VDD VSS clkgen_nor2
-XG1    gate_b     gate                VDD VSS clkgen_inv
+* Each side starts only after the other's loaded complement has risen. Reset
+* holds n1b low, which parks the generator in P1 and so keeps n2b high. The
+* long NMOS on the complement input slows only the start of a side, which sets
+* the enable lag and adds to the gap.
+XN1B   CLK RST P2B n1b                VDD VSS clkgen_oai21 wn=1u wp=2u lc=0.5u
+XN2B   clock_b P1B n2b                VDD VSS clkgen_nand2 wn=1u wp=2u lb=0.5u
 
-* each side starts only after the other's loaded output has fallen
-XN1    gate_b P2  n1                  VDD VSS clkgen_nor2
-XN2    gate   P1  n2                  VDD VSS clkgen_nor2
-
-* The short stage sets the enable lag, the capacitive one the early-phase
-* lead. Both use long channels, which vary less over corners than the gates.
-XDA1   n1         a1                  VDD VSS clkgen_lag
-XDA2   a1         a2                  VDD VSS clkgen_delay wc=2.4u
-XDB1   n2         b1                  VDD VSS clkgen_lag
-XDB2   b1         b2                  VDD VSS clkgen_delay wc=2.4u
-XCWA2  a2         VSS                 cparasitic c=10f
-XCWB2  b2         VSS                 cparasitic c=10f
+* The delays set the gap and the early-phase lead. They use long channels,
+* which vary less over corners than the gates. r1 and r2 are the complements of
+* P1 and P2 and drive every gate of their side.
+XDA    n1b        r1                  VDD VSS clkgen_delay
+XDB    n2b        r2                  VDD VSS clkgen_delay
 
 * ------------------------------------------------------------------------------
 * First phase
 * ------------------------------------------------------------------------------
 
-* drivers for 0.4 pF, under 1 ns edges at ss_cold
-XA2B   a2         a2b                 VDD VSS clkgen_inv
-XP1    a2b        P1                  VDD VSS clkgen_inv   wn=2.5u wp=5u
-XP1B   a2         P1B                 VDD VSS clkgen_inv   wn=2.5u wp=5u
+* Each pair has one gate driving its line and one inverter for the complement.
+* The inverter is sized well above the gate, which keeps the skew down.
 
-XE1B   a1 a2      e1b                 VDD VSS clkgen_nand2
-XE1    e1b        e1                  VDD VSS clkgen_inv
-XP1E   e1b        P1E                 VDD VSS clkgen_inv   wn=2.5u wp=5u
-XP1EB  e1         P1EB                VDD VSS clkgen_inv   wn=2.5u wp=5u
+* drivers for 0.4 pF, under 1 ns edges at ss_cold
+XP1    r1         P1                  VDD VSS clkgen_inv   wn=6u   wp=12u
+XP1B   P1         P1B                 VDD VSS clkgen_inv   wn=10u  wp=20u
+
+XP1E   n1b r1     P1E                 VDD VSS clkgen_nor2  wn=5u   wp=14u
+XP1EB  P1E        P1EB                VDD VSS clkgen_inv   wn=8u   wp=16u
 
 * range gating, 0.15 pF
-XL1B   a2 rl      l1b                 VDD VSS clkgen_nand2
-XL1    l1b        l1                  VDD VSS clkgen_inv
-XP1L   l1b        P1L                 VDD VSS clkgen_inv   wn=1u   wp=2u
-XP1LB  l1         P1LB                VDD VSS clkgen_inv   wn=1u   wp=2u
+XP1L   r1 rlb     P1L                 VDD VSS clkgen_nor2  wn=1.5u wp=6u
+XP1LB  P1L        P1LB                VDD VSS clkgen_inv   wn=3u   wp=6u
 
-XW1B   a1 a2 rlb  w1b                 VDD VSS clkgen_aoi21
-XW1    w1b        w1                  VDD VSS clkgen_inv
-XP1EW  w1b        P1EW                VDD VSS clkgen_inv   wn=1u   wp=2u
-XP1EWB w1         P1EWB               VDD VSS clkgen_inv   wn=1u   wp=2u
+XP1EWB P1E rlb    P1EWB               VDD VSS clkgen_nor2  wn=1.5u wp=6u
+XP1EW  P1EWB      P1EW                VDD VSS clkgen_inv   wn=3u   wp=6u
 
-* first amplifier, on from the end of P1 until a1 rises, 0.1 pF
-XEN1   a1 P1      on1                 VDD VSS clkgen_nor2
-XEN1I  on1        on1_b               VDD VSS clkgen_inv
-XEN1O  on1_b      EN1                 VDD VSS clkgen_inv   wn=0.7u wp=1.4u
-XEN1BO on1        EN1B                VDD VSS clkgen_inv   wn=0.7u wp=1.4u
+* first amplifier, on from the end of P1 until n1b falls, 0.1 pF
+XEN1B  n1b P1B    EN1B                VDD VSS clkgen_nand2 wn=2u   wp=2.8u
+XEN1   EN1B       EN1                 VDD VSS clkgen_inv   wn=2u   wp=4u
 
-* comparator evaluates from the fall of P1E to the end of P2
-XSTR   e1 n1      strobe_on           VDD VSS clkgen_nor2
-XSTRI  strobe_on  strobe_b            VDD VSS clkgen_inv
-XSTRO  strobe_b   STROBE              VDD VSS clkgen_inv   wn=1u   wp=2u
+* Comparator evaluates from the fall of P1E to the end of P2. STROBE takes the
+* clock and P2B directly, so the enable lag in n1b does not reach it.
+XSTR   CLK P2B P1E STROBE             VDD VSS clkgen_aoi21 wn=1u   wp=3u
 
 * ------------------------------------------------------------------------------
 * Second phase
 * ------------------------------------------------------------------------------
 
-XB2B   b2         b2b                 VDD VSS clkgen_inv
-XP2    b2b        P2                  VDD VSS clkgen_inv   wn=2.5u wp=5u
-XP2B   b2         P2B                 VDD VSS clkgen_inv   wn=2.5u wp=5u
+XP2    r2         P2                  VDD VSS clkgen_inv   wn=6u   wp=12u
+XP2B   P2         P2B                 VDD VSS clkgen_inv   wn=10u  wp=20u
 
-XF2B   b1 b2      f2b                 VDD VSS clkgen_nand2
-XF2    f2b        f2                  VDD VSS clkgen_inv
-XP2E   f2b        P2E                 VDD VSS clkgen_inv   wn=2.5u wp=5u
-XP2EB  f2         P2EB                VDD VSS clkgen_inv   wn=2.5u wp=5u
+XP2E   n2b r2     P2E                 VDD VSS clkgen_nor2  wn=5u   wp=14u
+XP2EB  P2E        P2EB                VDD VSS clkgen_inv   wn=8u   wp=16u
 
-XL2B   b2 rl      l2b                 VDD VSS clkgen_nand2
-XL2    l2b        l2                  VDD VSS clkgen_inv
-XP2L   l2b        P2L                 VDD VSS clkgen_inv   wn=1u   wp=2u
-XP2LB  l2         P2LB                VDD VSS clkgen_inv   wn=1u   wp=2u
+XP2L   r2 rlb     P2L                 VDD VSS clkgen_nor2  wn=1.5u wp=6u
+XP2LB  P2L        P2LB                VDD VSS clkgen_inv   wn=3u   wp=6u
 
-XW2B   b2 rlb     w2b                 VDD VSS clkgen_nor2
-XW2    w2b        w2                  VDD VSS clkgen_inv
-XP2W   w2b        P2W                 VDD VSS clkgen_inv   wn=1u   wp=2u
-XP2WB  w2         P2WB                VDD VSS clkgen_inv   wn=1u   wp=2u
+XP2W   r2 rl      P2W                 VDD VSS clkgen_nand2 wn=3u   wp=4u
+XP2WB  P2W        P2WB                VDD VSS clkgen_inv   wn=3u   wp=6u
 
 * DAC selects
-XDPB   b2 D       dacp_b              VDD VSS clkgen_nand2
-XDPI   dacp_b     dacp                VDD VSS clkgen_inv
-XDP    dacp_b     DP                  VDD VSS clkgen_inv   wn=1u   wp=2u
-XDPBO  dacp       DPB                 VDD VSS clkgen_inv   wn=1u   wp=2u
+XDP    r2 dqb     DP                  VDD VSS clkgen_nor2  wn=1.5u wp=6u
+XDPB   DP         DPB                 VDD VSS clkgen_inv   wn=3u   wp=6u
 
-XDNB   b2 dqb     dacn_b              VDD VSS clkgen_nand2
-XDNI   dacn_b     dacn                VDD VSS clkgen_inv
-XDN    dacn_b     DN                  VDD VSS clkgen_inv   wn=1u   wp=2u
-XDNBO  dacn       DNB                 VDD VSS clkgen_inv   wn=1u   wp=2u
+XDN    r2 D       DN                  VDD VSS clkgen_nor2  wn=1.5u wp=6u
+XDNB   DN         DNB                 VDD VSS clkgen_inv   wn=3u   wp=6u
 
 * parking and summer reset, held on in reset, 0.1 pF
-XPK2B  b2 reset   park_b              VDD VSS clkgen_nor2
-XPK2I  park_b     park                VDD VSS clkgen_inv
-XPK2   park_b     PK2                 VDD VSS clkgen_inv   wn=0.7u wp=1.4u
-XPK2BO park       PK2B                VDD VSS clkgen_inv   wn=0.7u wp=1.4u
+XPK2   r2 RSTB    PK2                 VDD VSS clkgen_nand2 wn=2u   wp=2.8u
+XPK2B  PK2        PK2B                VDD VSS clkgen_inv   wn=2u   wp=4u
 
-XSRB   b1 b2 reset sum_reset_b        VDD VSS clkgen_aoi21
-XSRI   sum_reset_b sum_reset          VDD VSS clkgen_inv
-XSR    sum_reset_b SR                 VDD VSS clkgen_inv   wn=0.7u wp=1.4u
-XSRBO  sum_reset  SRB                 VDD VSS clkgen_inv   wn=0.7u wp=1.4u
+XSRB   P2E RST    SRB                 VDD VSS clkgen_nor2  wn=1u   wp=4u
+XSR    SRB        SR                  VDD VSS clkgen_inv   wn=2u   wp=4u
 
-* second amplifier, on from the end of P2 until b1 rises, off in reset
-XEN2   b1 P2 reset on2                VDD VSS clkgen_nor3
-XEN2I  on2        on2_b               VDD VSS clkgen_inv
-XEN2O  on2_b      EN2                 VDD VSS clkgen_inv   wn=0.7u wp=1.4u
-XEN2BO on2        EN2B                VDD VSS clkgen_inv   wn=0.7u wp=1.4u
+* second amplifier, on from the end of P2 until n2b falls, off in reset
+XEN2B  n2b PK2B   EN2B                VDD VSS clkgen_nand2 wn=2u   wp=2.8u
+XEN2   EN2B       EN2                 VDD VSS clkgen_inv   wn=2u   wp=4u
 
 * ------------------------------------------------------------------------------
-* Reset and bitstream outputs
+* Bitstream output
 * ------------------------------------------------------------------------------
 
-XRST   enr        RST                 VDD VSS clkgen_inv   wn=1u   wp=2u
-XRSTB  reset      RSTB                VDD VSS clkgen_inv   wn=1u   wp=2u
-
-XDOB   D enr      dout_b              VDD VSS clkgen_nand2
-XDOUT  dout_b     DOUT                VDD VSS clkgen_inv   wn=1u   wp=2u
+XDOUT  dqb RST    DOUT                VDD VSS clkgen_nor2  wn=1u   wp=4u
 
 .ends clkgen
