@@ -97,6 +97,11 @@ XCWCK  clock_b    VSS                 cparasitic c=10f
 * enable register, its slave drives RSTB directly
 XENM   EN        enable_m  enable_mb  clock_b CLK     VDD VSS clkgen_latch
 XENS   enable_mb enable_s  RSTB       CLK     clock_b VDD VSS clkgen_latch wn=1u wp=2u
+
+* Gate capacitance to VDD pulls the slave up with the supply ramp, so the
+* generator starts in reset. Without it the slave powered up either way, and a
+* comparator evaluating during the ramp stopped the run at its metastable point.
+XMPU   VDD       enable_s  VDD        VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRST   RSTB      RST                  VDD VSS clkgen_inv   wn=1u   wp=2u
 
 * RANGE is sampled on the rising edge like EN, but its slave passes data only
@@ -155,9 +160,12 @@ XP1EW  P1EWB      P1EW                VDD VSS clkgen_inv   wn=3u   wp=6u
 XEN1B  n1b P1B    EN1B                VDD VSS clkgen_nand2 wn=2u   wp=2.8u
 XEN1   EN1B       EN1                 VDD VSS clkgen_inv   wn=2u   wp=4u
 
-* Comparator evaluates from the fall of P1E to the end of P2. STROBE takes the
-* clock and P2B directly, so the enable lag in n1b does not reach it.
-XSTR   CLK P2B P1E STROBE             VDD VSS clkgen_aoi21 wn=1u   wp=3u
+* Comparator evaluates from the fall of P1E to the fall of P2E, and the
+* set-reset latch holds the decision through the rest of P2. A StrongARM still
+* evaluating at the edge of P2 flipped a 4 mV decision in the whole-modulator
+* run. STROBE takes the clock directly, so the enable lag in n1b does not
+* reach it.
+XSTR   CLK P2EB P1E STROBE            VDD VSS clkgen_aoi21 wn=1u   wp=3u
 
 * ------------------------------------------------------------------------------
 * Second phase

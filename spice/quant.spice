@@ -48,8 +48,18 @@ XMR4  xn   STROBE VDD  VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 * ------------------------------------------------------------------------------
 
 * Both outputs are high in reset, so the latch holds the last decision. outn
-* falls when INP is above INN and sets D.
-XSET   outn DB D  VDD VSS quant_nand2
-XRESET outp D  DB VDD VSS quant_nand2
+* falls when INP is above INN and sets the latch.
+XSET   outn held_b held   VDD VSS quant_nand2
+XRESET outp held   held_b VDD VSS quant_nand2
+
+* power-up state D = 0, from gate capacitance to each rail
+XMCH  VSS  held   VSS  VSS  sg13_lv_nmos w=1u   l=1u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCB  VDD  held_b VDD  VDD  sg13_lv_pmos w=1u   l=1u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* output buffers, so the DAC-select gates never load or kick the latch nodes
+XMDN  D    held_b VSS  VSS sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDP  D    held_b VDD  VDD sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBN  DB   held   VSS  VSS sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBP  DB   held   VDD  VDD sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends quant
