@@ -98,3 +98,40 @@ bench or run that covers the finding and its state in the current design.
      - The input pairs add 0.5 to 0.8 pF per side at the summing node.
      - Noise and settling budgets use Cvg = 1.3 Cu (wide) and 4.3 Cu (low).
      - stab1 and amp_noise use the real network with the real pairs.
+
+2 Findings of the second review
+===============================
+
+A second reading of the plan and the specification gave two more cases. Both
+held for the plan and are entered below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and state
+   * - DR12
+     - serious
+     - With DOUT constant at 1 (an input 1.2 times full scale), a sinc3 by 128
+       reaches +2^21 after 382 periods, which wraps a signed 22-bit word to
+       -2^21, so an over-range rail reads as negative full scale.
+     - The decimator output is two's complement and saturates at 2^21 - 1 and
+       -2^21.
+     - The decimator is not built yet. Its bench must hold constant-1 and
+       constant-0 inputs of at least 400 periods, and the case stands in the
+       pending list.
+   * - DR13
+     - serious
+     - A VCMI taken from an NMOS replica alone falls to about 0.25 V at
+       ff_hot. The summing node then floats near 0 V in P1 with x1 = 0.27 V,
+       the off NMOS switches leak exponentially with x1, and the nonlinear
+       leak costs about 12 dB of SNDR while every transistor row still passes.
+     - VCMI comes from an NMOS and a PMOS pair replica and sits 60 % of the way
+       from the NMOS limit to the PMOS limit.
+     - stab1 prints vcmi_v at every corner. int1_hold measures the charge lost
+       by Cint1 per period at x1 = +0.9, 0 and -0.9 of full scale. The curve
+       goes into the model when the model is built.

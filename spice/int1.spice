@@ -27,13 +27,17 @@ XSBP1  BBP  INP   P1L  P1LB  VDD VSS tgate wn=30u wp=60u
 * DAC levels, PMOS-heavy toward VREFP and NMOS-heavy toward VREFN
 XSAPP  BAP  VREFP DP   DPB   VDD VSS tgate wn=10u wp=20u
 XSAPN  BAP  VREFN DN   DNB   VDD VSS tgate wn=20u wp=10u
-XSBPC  BBP  VCM   P2W  P2WB  VDD VSS tgate wn=30u wp=30u
+* Units B to D return to VCM in P2 through this gate, which barely conducts
+* at mid-rail at ss_cold. At 30/30 um it held low-range settling there at
+* 76 ns, at 80/60 um 54 ns.
+XSBPC  BBP  VCM   P2W  P2WB  VDD VSS tgate wn=80u wp=60u
 
-* summing-node side, NMOS-heavy because mid-rail PMOS is weak at ss_cold
+* summing-node side, NMOS-heavy because mid-rail PMOS is weak at ss_cold,
+* R_on*C near 0.5 ns in P2
 XSAPE  TAP  VCMI  P1E  P1EB  VDD VSS tgate wn=10u wp=4u
 XSBPE  TBP  VCMI  P1EW P1EWB VDD VSS tgate wn=30u wp=12u
-XSAPS  TAP  SUMP  P2   P2B   VDD VSS tgate wn=20u wp=20u
-XSBPS  TBP  SUMP  P2L  P2LB  VDD VSS tgate wn=60u wp=60u
+XSAPS  TAP  SUMP  P2   P2B   VDD VSS tgate wn=40u wp=20u
+XSBPS  TBP  SUMP  P2L  P2LB  VDD VSS tgate wn=120u wp=60u
 
 * ------------------------------------------------------------------------------
 * Array, negative side
@@ -48,12 +52,12 @@ XSAN1  BAN  INN   P1   P1B   VDD VSS tgate wn=10u wp=20u
 XSBN1  BBN  INN   P1L  P1LB  VDD VSS tgate wn=30u wp=60u
 XSANP  BAN  VREFN DP   DPB   VDD VSS tgate wn=20u wp=10u
 XSANN  BAN  VREFP DN   DNB   VDD VSS tgate wn=10u wp=20u
-XSBNC  BBN  VCM   P2W  P2WB  VDD VSS tgate wn=30u wp=30u
+XSBNC  BBN  VCM   P2W  P2WB  VDD VSS tgate wn=80u wp=60u
 
 XSANE  TAN  VCMI  P1E  P1EB  VDD VSS tgate wn=10u wp=4u
 XSBNE  TBN  VCMI  P1EW P1EWB VDD VSS tgate wn=30u wp=12u
-XSANS  TAN  SUMN  P2   P2B   VDD VSS tgate wn=20u wp=20u
-XSBNS  TBN  SUMN  P2L  P2LB  VDD VSS tgate wn=60u wp=60u
+XSANS  TAN  SUMN  P2   P2B   VDD VSS tgate wn=40u wp=20u
+XSBNS  TBN  SUMN  P2L  P2LB  VDD VSS tgate wn=120u wp=60u
 
 * ------------------------------------------------------------------------------
 * Integrating capacitors and amplifier
