@@ -34,14 +34,14 @@ CDOUT  dout  0     50f
 * Run
 * ------------------------------------------------------------------------------
 
-* Gear at reltol = 1e-3 keeps a 256-period run near 10 CPU minutes, and its
-* bitstream matched reltol = 1e-4 bit for bit over 16 periods. KLU stopped
-* with a time step too small at node vcm at the fall of P2 on some corners,
-* so the default solver is kept here.
+* Gear at reltol = 5e-4 keeps a 256-period run near 15 CPU minutes. Tighter
+* settings cost twice that; looser ones, or steps of 2 ns in the quiet part of
+* a half period, stopped some corners with a time step too small at the next
+* clock edge.
 .options method=gear reltol=5e-4 klu itl4=50 vntol=1e-5
 .save v(dout) v(xdut.xcore.p1e) v(srcp) v(srcn) i(vvdd)
 +     v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
-.tran 2n {tstop}
+.tran 2n {tstop} 0 0.5n
 
 .control
 run
