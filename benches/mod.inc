@@ -34,7 +34,7 @@ CDOUT  dout  0     50f
 * Run
 * ------------------------------------------------------------------------------
 
-* Gear at reltol = 5e-4 keeps a 256-period run near 15 CPU minutes. Tighter
+* Gear at reltol = 5e-4 keeps a 256-period run near 16 CPU minutes. Tighter
 * settings cost twice that; looser ones, or steps of 2 ns in the quiet part of
 * a half period, stopped some corners with a time step too small at the next
 * clock edge.

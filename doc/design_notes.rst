@@ -44,6 +44,31 @@ and the fix that was made. Figures name the bench and corner that showed them.
    and the set-reset latch alone holds the decision, and D and DB leave the
    comparator through buffers, so the DAC-select gates do not load the latch.
 
+1.6 Slow phase edges from the delay node
+   When the clock generator was cut from 240 to 140 MOS, a phase driver hung
+   directly on the slow delay node followed its ramp, and P1/P2 edges took
+   1.4 ns at ss_cold with 0.7 ns of skew to their complements. Larger drivers
+   only slowed the node further. The delay now ends in a long restoring
+   inverter that drives every gate of its side.
+
+1.7 Complement skew
+   Complement inverters saw the slow edge of their loaded line, which gave
+   0.6 to 0.7 ns of skew at ss_cold. Gates sized for about 0.6 ns edges and
+   complement inverters twice the gate brought it under 0.5 ns.
+
+1.8 Gap and enable lag after the cut
+   Without the old lag cell the gap fell to 2.5 ns at tt and the enable lag to
+   0.5 ns. A 0.7 um restoring inverter and a 0.5 um NMOS on the feedback input
+   of the non-overlap gates restored the gap (2.27 ns at ff, -40 C, 1.32 V)
+   and a lag near 1 ns. STROBE taken from that slowed node fell 0.8 to 1.2 ns
+   late, so it takes the clock directly.
+
+1.9 RANGE register stuck at ss_cold
+   A keeper of 0.3/1 um nearly matched the long master inverter in the RANGE
+   register, and RL did not change at ss_cold. Keepers are now 0.3/2 um with
+   a normal master inverter. The slave is clocked by P2B and P2 behind a pass
+   gate on CLK, so it opens only after P2 ends and follows the clock in reset.
+
 2 Amplifiers and bias
 =====================
 
@@ -87,11 +112,12 @@ and the fix that was made. Figures name the bench and corner that showed them.
    class-AB peak is only A/C of the tail and the falling side is pulled by the
    CMFB sinks alone. The tail was raised from 90 to 250 uA and the mirror ratio
    from 1/4 to 1/3, which gave 85 ns at ss_cold. The settling row is still
-   missed at ss_cold (section 2.8).
+   missed at ss_cold, see section 2.8 for the attempts and the fix.
 
 2.8 Settling at ss_cold, recorded attempts
-   The low-range settling row (80 ns) is met at tt and ff_hot and missed at
-   ss_cold. The attempts so far, each run with settle at ss_cold:
+   The low-range settling row (80 ns) was met at tt and ff_hot and missed at
+   ss_cold until the first integrator's switches were resized. The attempts,
+   each run with settle at ss_cold:
 
    ========================================================  ==========
    Attempt                                                    t_settle
@@ -102,15 +128,17 @@ and the fix that was made. Figures name the bench and corner that showed them.
    bias decoupling doubled, amplifier unchanged               83.4 ns
    current moved to the PMOS pair, L = 1 um NMOS mirror       85.8 ns
    as above with larger tail-gate switches and decoupling     88.8 ns
+   STROBE ending with P2E (section 1.5), switches as before   80.6 ns
+   P2 summing-node gates doubled (40/20 and 120/60 um)        76.3 ns
+   as above, gate returning units B to D to VCM 80/60 um      53.8 ns
    ========================================================  ==========
 
-   The probes of the last attempt show the cause. Switching a tail gate on
-   takes its charge from the bias line, VBN drops by 14 mV and VBP rises by up
-   to 27 mV, and both recover over more than 90 ns. With A0 near 40 dB the
-   drifting operating point moves X1 by 2 to 5 mV between 60 and 90 ns, many
-   times the 0.6 mV band. Not tried yet: charge compensation of the bias lines
-   from the complementary enable, faster bias recovery, or shorter tails with
-   less gate charge.
+   The amplifier attempts moved the figure little. Their probes showed the
+   bias lines kicked by the tail gates (VBN down 14 mV, VBP up 27 mV) and a
+   slow drift of X1 late in P2. The limit was the 30/30 um gate that returns
+   the bottom plates of units B to D to VCM in P2, which barely conducts at
+   mid-rail at 1.08 V and -40 C. At 80/60 um the row is met at every corner
+   (62.1, 53.8 and 53.0 ns).
 
 3 Whole modulator and benches
 =============================
@@ -120,16 +148,27 @@ and the fix that was made. Figures name the bench and corner that showed them.
    and a 0.2 ns print step, which ngspice also takes as its largest time step,
    so 256 periods would have taken about 43 minutes. Gear integration with
    reltol = 1e-3, the KLU solver and a 2 ns print step cut a 25-period run from
-   215 to 63 s with the same bitstream, bit for bit. The short block benches
-   keep reltol = 1e-4, because they resolve steps to 0.01 %.
+   215 to 63 s with the same bitstream, bit for bit. The clock generator was
+   then cut from 240 to 140 MOS. Section 3.2 gives the settings that the runs
+   finally needed. The short block benches keep reltol = 1e-4, because they
+   resolve steps to 0.01 %.
 
-3.2 Time step too small at the reference pins
-   The low-range run stopped at 4.3 us with a time step too small at node vcm,
-   just after a falling edge of P2. The pins VCM, VREFP and VREFN now carry
-   2 pF of pad and ESD capacitance in the benches, which removed that stop.
-   Later runs still stopped in the same way at the same clock event at other
-   times (tt at 17.6 us, ff_hot at 37.7 and 45.1 us). itl4 = 50 with
-   vntol = 1e-5 removed the stop at tt.
+3.2 Time step too small in the whole-modulator runs
+   The runs stopped now and then with a time step too small at node vcm. The
+   stops came at clock edges (4.3, 17.6, 22.7, 30.8, 37.7 and 45.1 us on
+   different corners and settings) and once during the supply ramp, where the
+   comparator was evaluating at its metastable point because the clock
+   generator had powered up out of reset. Four changes removed every stop
+   seen:
+
+   * 2 pF of pad and ESD capacitance on VCM, VREFP and VREFN in the benches;
+   * a gate capacitor that pulls the EN register's slave to VDD during the
+     ramp, so the clock generator starts in reset, and a defined power-up
+     state of the comparator's set-reset latch;
+   * reltol = 5e-4 with itl4 = 50 and vntol = 1e-5;
+   * a largest time step of 0.5 ns. With 2 ns steps in the quiet part of a
+     half period, the first step after the next clock edge failed to
+     converge (ff_hot at 7.52 us, passed with 0.5 ns).
 
 3.3 Settling bench limited by its print step
    The settle deck first used a 0.05 ns print step, which made ngspice take at
@@ -138,7 +177,7 @@ and the fix that was made. Figures name the bench and corner that showed them.
 
 3.4 Mid-rail input switches at ss_cold
    int1_dc at ss_cold gives a low-range input gain 2.8 % below the wide range
-   (ratio_error_pct = -2.79, nominal, schematic), against about 0.05 % at tt.
+   (ratio_error_pct = -2.86, nominal, schematic), against 0.043 % at tt.
    At 1.08 V and -40 C the input transmission gates barely conduct near
    mid-rail, because the NMOS and PMOS thresholds with body effect add up to
    more than the supply. A sweep of a 10/20 um gate at L = 0.13 um gave

@@ -129,9 +129,69 @@ held for the plan and are entered below in the same form.
      - A VCMI taken from an NMOS replica alone falls to about 0.25 V at
        ff_hot. The summing node then floats near 0 V in P1 with x1 = 0.27 V,
        the off NMOS switches leak exponentially with x1, and the nonlinear
-       leak costs about 12 dB of SNDR while every transistor row still passes.
+       leak brings the SNDR near 68 dB while every transistor row still passes.
      - VCMI comes from an NMOS and a PMOS pair replica and sits 60 % of the way
        from the NMOS limit to the PMOS limit.
      - stab1 prints vcmi_v at every corner. int1_hold measures the charge lost
        by Cint1 per period at x1 = +0.9, 0 and -0.9 of full scale. The curve
        goes into the model when the model is built.
+
+3 Runs of the first circuit
+===========================
+
+The runs below cover the findings that the first circuit can show. Every
+figure comes from the schematic with junction areas and estimated wire loads,
+run with signoff sim on the bench named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - ID
+     - Run
+     - Result
+   * - DR1
+     - amp_gain and amp_noise at tt, ss_cold and ff_hot
+     - A0 of SVMA1 is 39.5, 39.3 and 39.3 dB at +/-0.35 V per side, and of
+       SVMA2 41.6, 40.7 and 41.4 dB. The in-band input-referred noise of SVMA1
+       in its P2 network, an estimate from .noise, is 23.0, 19.8 and 29.6 uV.
+       Both miss the plan's figures (46 dB, 10.5 uV) and stand in the pending
+       list. Their effect on SNDR is for the model to show.
+   * - DR3
+     - stab1 and stab2 at ss_cold
+     - Vds - Vdsat of the NMOS and PMOS tails is 62 and 62 mV for SVMA1 and
+       62 and 61 mV for SVMA2, above the 50 mV margin.
+   * - DR4
+     - settle at tt, ss_cold and ff_hot
+     - 62.1, 53.8 and 53.0 ns against 80 ns. The mid-rail gate that returns
+       units B to D to VCM in P2 set the settling at ss_cold (84 ns at 30/30 um,
+       54 ns at 80/60 um).
+   * - DR5
+     - int1_dc at tt, ss_cold and ff_hot, nominal, through 100 Ohm per side
+     - Ratio error 0.043, -2.86 and 0.090 %. At ss_cold the low-range input
+       gates barely conduct near mid-rail, so the array does not settle in P1.
+       This is open and stands in the pending list. The HD3 run at -1 dBFS is
+       not built yet.
+   * - DR8
+     - int1_dc, step per period at +FS, 0 and -FS against the matching DAC level
+     - Low range at tt: 4.86, 2.20 and 4.65 mV, at ss_cold -4.46, 1.21 and
+       12.56 mV, at ff_hot 6.45, 3.01 and 5.98 mV, of a 584 to 595 mV DAC
+       step. Wide range at tt: 1.46, 0.59 and 1.51 mV.
+   * - DR10
+     - CPU time of mod_wide over 16 periods at ss_cold, and of every 256-period
+       run
+     - 83 s for the 16-period run at ss_cold (25 periods with the supply ramp),
+       which scales to about 15 minutes for 266 periods. The six 256-period
+       runs took 902 to 969 CPU seconds each, run side by side on 8 cores
+       with other work. The plan's 10 minutes is exceeded by half, because the
+       settings that avoid the time-step stops of the design notes (section
+       3.2) cost about 40 %.
+   * - DR13
+     - int1_hold at tt, ss_cold and ff_hot, wide range
+     - The drift per period is proportional to x1 and of opposite sign, as a
+       finite-gain leak is: -2.2, +0.1 and +2.0 mV per period at tt with x1 at
+       +0.53, 0 and -0.53 V, and -2.4, +0.2 and +2.6 mV at ff_hot, where VCMI
+       is 0.647 V. No growth faster than linear was seen. The first period
+       after a reset delivered only part of its step on this bench (the rest
+       arrived one period later), which is not yet explained and is listed as
+       pending.

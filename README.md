@@ -65,7 +65,48 @@ EN is taken.
 
 ## 3 Results
 
-RESULTS_TABLE
+The table below lists every transistor row of the specification with its figure at each corner. Every figure
+comes from the schematic (junction areas and estimated wire loads, no extraction) and names the bench that made it,
+run with `signoff sim signoff/ganvar.toml BENCH --corner CORNER` on this revision. The mismatch rows come from 30
+fixed-seed samples at tt.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Bitstream against input after sinc2, wide (% FS) | <= 2 | 0.147 | 0.186 | 0.167 | mod_wide |
+| Bitstream against input after sinc2, low (% FS) | <= 2 | 0.140 | 0.977 | 0.140 | mod_low |
+| Mean supply current, wide (uA) | <= 420 at tt | 220 | 203 | 275 | mod_wide |
+| Mean supply current, low (uA) | <= 420 at tt | 230 | 211 | 287 | mod_low |
+| First-integrator settling, low range (ns) | <= 80 | 62.1 | 53.8 | 53.0 | settle |
+| Input-referred offset, low range, mean and 3 sigma (mV) | +/-4 | -0.73 to 2.91 | | | int1_dc, 30 samples |
+| Low-to-wide ratio error, mean and 3 sigma (%) | +/-0.3 | -0.020 to 0.093 | | | int1_dc, 30 samples |
+| Offset, nominal (mV) | | 1.13 | 0.63 | 1.57 | int1_dc |
+| Ratio error, nominal (%) | | 0.043 | -2.86 | 0.090 | int1_dc |
+| SVMA1 phase margin, differential, worst phase and range (deg) | >= 45 | 59.1 | 60.7 | 59.2 | stab1 |
+| SVMA1 phase margin, common mode (deg) | >= 45 | 96.6 | 106.5 | 96.8 | stab1 |
+| SVMA2 phase margin, differential (deg) | >= 45 | 65.1 | 68.7 | 65.5 | stab2 |
+| SVMA2 phase margin, common mode (deg) | >= 45 | 92.8 | 96.1 | 93.8 | stab2 |
+
+The low-range ratio error at ss_cold is outside the limit although the row, which the specification sets on mismatch
+at tt, is met. The input transmission gates barely conduct near mid-rail at 1.08 V and -40 C, so the 8 pF low-range
+array does not settle in P1 there. The case stands in signoff/pending.
+
+The plan's block targets were checked with the design-review benches (`make review`), with the results below.
+
+| Figure | Target | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| SVMA1 open-loop gain at +/-0.35 V per side (dB) | >= 46 | 39.5 | 39.3 | 39.3 | amp_gain |
+| SVMA2 open-loop gain (dB) | >= 40 | 41.6 | 40.7 | 41.4 | amp_gain |
+| SVMA1 transconductance (mS) | >= 2.5 at ss_cold | 2.46 | 2.99 | 2.22 | amp_gain |
+| SVMA1 current while on (uA) | <= 400 | 350 | 341 | 413 | amp_gain |
+| SVMA1 in-band noise, input-referred, estimate from .noise (uV) | 10.5 | 23.0 | 19.8 | 29.6 | amp_noise |
+| VCMI (V) | | 0.558 | 0.474 | 0.647 | stab1 |
+| Tail Vds - Vdsat, NMOS and PMOS pair of SVMA1 (mV) | >= 50 | 188, 155 | 62, 62 | 315, 249 | stab1 |
+| Non-overlap gap, smallest and largest (ns) | 2 to 6 | 3.29, 3.41 | 3.88, 4.01 | 3.10, 3.20 | clkgen_phases |
+| Comparator resolution of 1 mV (ns) | <= 3 at ss_cold | 0.60 | 1.23 | 0.39 | quant_resolve |
+| Comparator kickback, differential (mV) | < 2 | 0.84 | 0.59 | 1.31 | quant_resolve |
+
+The model, the agreement bench, the drawn first integrator and the decimator are not built yet, so the SNDR,
+agreement, area and decimator rows have no figure. signoff/pending lists them.
 
 ## 4 Use
 
@@ -85,7 +126,15 @@ Two commands do all the set-up on a fresh clone:
 design-review benches of benches/review.toml at all three corners. `.ci/run` installs what it needs, runs the tests
 and the sign-off, and prints the pending list.
 
-## 5 Documents
+## 5 Parts not built yet
+
+The real-number SystemVerilog model will take its integrator gain, leakage, settling, offset, kT/C and amplifier noise
+from the block benches at each corner. The decimator will be a sinc3 filter by 128 with a 22-bit output at 40 kHz
+that registers DOUT on the rising edge of CLK. Its output is two's complement and saturates at 2^21 - 1 and -2^21, so
+a rail over range reads as positive full scale and never wraps. Its bench must hold constant-1 and constant-0 inputs
+for at least 400 periods. The first integrator will then be drawn in KLayout and extracted.
+
+## 6 Documents
 
 doc/design_review.rst holds the findings against the plan with the run that covers each, and doc/design_notes.rst the
 design failures met on the way, with cause and fix.
