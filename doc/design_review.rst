@@ -164,8 +164,9 @@ run with signoff sim on the bench named.
    * - DR4
      - settle at tt, ss_cold and ff_hot
      - 62.1, 53.8 and 53.0 ns against 80 ns. The mid-rail gate that returns
-       units B to D to VCM in P2 set the settling at ss_cold (84 ns at 30/30 um,
-       54 ns at 80/60 um).
+       units B to D to VCM in P2 set the settling at ss_cold (76.3 ns at
+       30/30 um, 53.8 ns at 80/60 um, both with the doubled P2 summing-node
+       gates).
    * - DR5
      - int1_dc at tt, ss_cold and ff_hot, nominal, through 100 Ohm per side
      - Ratio error 0.043, -2.86 and 0.090 %. At ss_cold the low-range input

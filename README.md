@@ -28,7 +28,7 @@ comparator.
 ```
 
 The loop coefficients are a1 = 0.5, a2 = 0.25, f1 = 2 and f2 = 8, so the noise transfer function is (1 - z^-1)^2
-and the signal transfer function is 1.
+and the signal transfer function is 1. Each block is one file, listed below.
 
 | Block | File | Content |
 |---|---|---|
@@ -45,7 +45,8 @@ and the signal transfer function is 1.
 
 ## 2 Ports
 
-The top cell has the ports below. The benches drive every input through the source impedance given here.
+The top cell has the ports below. The benches drive every input through the source impedance given here, and put
+2 pF of pad capacitance on VCM, VREFP and VREFN.
 
 | Port | Kind | Description |
 |---|---|---|
@@ -68,7 +69,9 @@ EN is taken.
 The table below lists every transistor row of the specification with its figure at each corner. Every figure
 comes from the schematic (junction areas and estimated wire loads, no extraction) and names the bench that made it,
 run with `signoff sim signoff/ganvar.toml BENCH --corner CORNER` on this revision. The mismatch rows come from 30
-fixed-seed samples at tt.
+fixed-seed samples at tt. The bitstream error is the largest difference between DOUT and the ideal input after the
+same sinc2 of length 64, over the 224 periods after the first 32, in percent of full scale (0.6 V or 0.15 V
+differential peak).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
