@@ -21,7 +21,9 @@ XCBP1  TBP  BBP  cap_cmim w=36.5u l=36.5u
 XCBP2  TBP  BBP  cap_cmim w=36.5u l=36.5u
 XCBP3  TBP  BBP  cap_cmim w=36.5u l=36.5u
 
-* input side: R_on*C under 1 ns at the 100 ohm source
+* Input side, about 1 ns of R_on*C with the 2 pF unit at tt. Near mid-rail at
+* ss_cold these gates barely conduct (16 kOhm for 10/20 um at 0.6 V), which
+* sets the open low-range ratio error there.
 XSAP1  BAP  INP   P1   P1B   VDD VSS tgate wn=10u wp=20u
 XSBP1  BBP  INP   P1L  P1LB  VDD VSS tgate wn=30u wp=60u
 * DAC levels, PMOS-heavy toward VREFP and NMOS-heavy toward VREFN
@@ -32,8 +34,7 @@ XSAPN  BAP  VREFN DN   DNB   VDD VSS tgate wn=20u wp=10u
 * 76 ns, at 80/60 um 54 ns.
 XSBPC  BBP  VCM   P2W  P2WB  VDD VSS tgate wn=80u wp=60u
 
-* summing-node side, NMOS-heavy because mid-rail PMOS is weak at ss_cold,
-* R_on*C near 0.5 ns in P2
+* summing-node side, NMOS-heavy because mid-rail PMOS is weak at ss_cold
 XSAPE  TAP  VCMI  P1E  P1EB  VDD VSS tgate wn=10u wp=4u
 XSBPE  TBP  VCMI  P1EW P1EWB VDD VSS tgate wn=30u wp=12u
 XSAPS  TAP  SUMP  P2   P2B   VDD VSS tgate wn=40u wp=20u
