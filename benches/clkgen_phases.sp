@@ -38,7 +38,7 @@ RD   d_src d 50
 * complement nets carry a leading b, so the edge loop below can pair them
 XDUT clk en range d p1 bp1 p1e bp1e p2 bp2 p2e bp2e p1l bp1l p2l bp2l
 + p1ew bp1ew p2w bp2w dp bdp dn bdn en1 ben1 en2 ben2 strobe rst brst pk2 bpk2
-+ sr bsr dout vddc 0 clkgen
++ sr bsr dout wd bwd vddc 0 clkgen
 
 * main and early phases
 CP1   p1   0 0.4p

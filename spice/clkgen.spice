@@ -85,7 +85,7 @@ XMP2 Y    slow VDD VDD sg13_lv_pmos w={2*wr}   l={lr} as={wr*0.68u} ad={wr*0.68u
 
 .subckt clkgen CLK EN RANGE D P1 P1B P1E P1EB P2 P2B P2E P2EB P1L P1LB P2L P2LB
 + P1EW P1EWB P2W P2WB DP DPB DN DNB EN1 EN1B EN2 EN2B STROBE RST RSTB PK2 PK2B
-+ SR SRB DOUT VDD VSS
++ SR SRB DOUT WD WDB VDD VSS
 
 * ------------------------------------------------------------------------------
 * Registers
@@ -114,6 +114,10 @@ XRGP   range_mb  range_p              CLK     clock_b VDD VSS clkgen_pass
 XRGS   range_p   rlb       rl         P2B     P2      VDD VSS clkgen_latch
 XCWRL  rl        VSS                  cparasitic c=10f
 XCWRB  rlb       VSS                  cparasitic c=10f
+
+* static range lines for the wide-range load of the first integrator
+XWD    rl         WD                  VDD VSS clkgen_inv   wn=1u   wp=2u
+XWDB   WD         WDB                 VDD VSS clkgen_inv   wn=1u   wp=2u
 
 * decision input
 XDQB   D          dqb                 VDD VSS clkgen_inv

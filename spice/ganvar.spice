@@ -18,7 +18,7 @@ XCORE  VDD VSS INP INN VCM VREFP VREFN IBIAS CLK EN RANGE DOUT D D ganvar_core
 
 XCLK   CLK EN RANGE DSEL P1 P1B P1E P1EB P2 P2B P2E P2EB P1L P1LB P2L P2LB
 +      P1EW P1EWB P2W P2WB DP DPB DN DNB EN1 EN1B EN2 EN2B STROBE RST RSTB
-+      PK2 PK2B SR SRB DOUT VDD VSS clkgen
++      PK2 PK2B SR SRB DOUT WD WDB VDD VSS clkgen
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -32,7 +32,7 @@ XBIAS  IBIAS VBN VBP VCMI VDD VSS bias
 
 XINT1  INP INN VREFP VREFN VCM VCMI X1P X1N
 +      P1 P1B P1E P1EB P2 P2B P1L P1LB P2L P2LB P1EW P1EWB P2W P2WB
-+      DP DPB DN DNB EN1 EN1B RST RSTB VBN VBP VDD VSS int1
++      DP DPB DN DNB EN1 EN1B RST RSTB WD WDB VBN VBP VDD VSS int1
 XINT2  X1P X1N VCM VCMI X2P X2N P1 P1B P2E P2EB EN2 EN2B PK2 PK2B RST RSTB
 +      VBN VBP VDD VSS int2
 XSUM   INP INN X1P X1N X2P X2N VCM QP QN P1 P1B P2 P2B P1L P1LB
@@ -81,6 +81,8 @@ XW29   SR     VSS cparasitic c=10f
 XW30   SRB    VSS cparasitic c=10f
 XW31   STROBE VSS cparasitic c=10f
 XW32   DQ     VSS cparasitic c=10f
+XW33   WD     VSS cparasitic c=20f
+XW34   WDB    VSS cparasitic c=20f
 
 * analog nets between blocks
 XW40   X1P    VSS cparasitic c=30f

@@ -8,18 +8,22 @@
 
 .subckt int1 INP INN VREFP VREFN VCM VCMI X1P X1N
 + P1 P1B P1E P1EB P2 P2B P1L P1LB P2L P2LB P1EW P1EWB P2W P2WB
-+ DP DPB DN DNB EN1 EN1B RST RSTB VBN VBP VDD VSS
++ DP DPB DN DNB EN1 EN1B RST RSTB WD WDB VBN VBP VDD VSS
 
 * ------------------------------------------------------------------------------
 * Array, positive side
 * ------------------------------------------------------------------------------
 
-* unit A, 2.0 pF
-XCAP   TAP  BAP  cap_cmim w=36.5u l=36.5u
-* units B to D, drawn as three units so each keeps its own mismatch
+* Cu = 4 pF, each unit two 2 pF halves as drawn, so every half keeps its
+* own mismatch and the netlist matches the layout device for device
+XCAP1  TAP  BAP  cap_cmim w=36.5u l=36.5u
+XCAP2  TAP  BAP  cap_cmim w=36.5u l=36.5u
 XCBP1  TBP  BBP  cap_cmim w=36.5u l=36.5u
 XCBP2  TBP  BBP  cap_cmim w=36.5u l=36.5u
 XCBP3  TBP  BBP  cap_cmim w=36.5u l=36.5u
+XCBP4  TBP  BBP  cap_cmim w=36.5u l=36.5u
+XCBP5  TBP  BBP  cap_cmim w=36.5u l=36.5u
+XCBP6  TBP  BBP  cap_cmim w=36.5u l=36.5u
 
 * Input side, about 1 ns of R_on*C with the 2 pF unit at tt. Near mid-rail at
 * ss_cold these gates barely conduct (16 kOhm for 10/20 um at 0.6 V), which
@@ -44,10 +48,14 @@ XSBPS  TBP  SUMP  P2L  P2LB  VDD VSS tgate wn=120u wp=60u
 * Array, negative side
 * ------------------------------------------------------------------------------
 
-XCAN   TAN  BAN  cap_cmim w=36.5u l=36.5u
+XCAN1  TAN  BAN  cap_cmim w=36.5u l=36.5u
+XCAN2  TAN  BAN  cap_cmim w=36.5u l=36.5u
 XCBN1  TBN  BBN  cap_cmim w=36.5u l=36.5u
 XCBN2  TBN  BBN  cap_cmim w=36.5u l=36.5u
 XCBN3  TBN  BBN  cap_cmim w=36.5u l=36.5u
+XCBN4  TBN  BBN  cap_cmim w=36.5u l=36.5u
+XCBN5  TBN  BBN  cap_cmim w=36.5u l=36.5u
+XCBN6  TBN  BBN  cap_cmim w=36.5u l=36.5u
 
 XSAN1  BAN  INN   P1   P1B   VDD VSS tgate wn=10u wp=20u
 XSBN1  BBN  INN   P1L  P1LB  VDD VSS tgate wn=30u wp=60u
@@ -64,11 +72,15 @@ XSBNS  TBN  SUMN  P2L  P2LB  VDD VSS tgate wn=120u wp=60u
 * Integrating capacitors and amplifier
 * ------------------------------------------------------------------------------
 
-* Cint1 = 2 Cu, a1 = 0.5
+* Cint1 = 2 Cu = 8 pF, a1 = 0.5
 XCIP1  SUMP X1P  cap_cmim w=36.5u l=36.5u
 XCIP2  SUMP X1P  cap_cmim w=36.5u l=36.5u
+XCIP3  SUMP X1P  cap_cmim w=36.5u l=36.5u
+XCIP4  SUMP X1P  cap_cmim w=36.5u l=36.5u
 XCIN1  SUMN X1N  cap_cmim w=36.5u l=36.5u
 XCIN2  SUMN X1N  cap_cmim w=36.5u l=36.5u
+XCIN3  SUMN X1N  cap_cmim w=36.5u l=36.5u
+XCIN4  SUMN X1N  cap_cmim w=36.5u l=36.5u
 
 * the positive-side charge enters the inverting input, so X1P follows INP
 XAMP   SUMN SUMP X1P X1N EN1 EN1B VBN VBP VCM VDD VSS svma1
@@ -89,10 +101,10 @@ XRSN   SUMN VCMI  RST  RSTB  VDD VSS tgate wn=2u  wp=1u
 * ------------------------------------------------------------------------------
 
 * bottom plates: MIM bottom plate to substrate plus the input bus
-XWBAP  BAP  VSS cparasitic c=30f
-XWBAN  BAN  VSS cparasitic c=30f
-XWBBP  BBP  VSS cparasitic c=90f
-XWBBN  BBN  VSS cparasitic c=90f
+XWBAP  BAP  VSS cparasitic c=60f
+XWBAN  BAN  VSS cparasitic c=60f
+XWBBP  BBP  VSS cparasitic c=180f
+XWBBN  BBN  VSS cparasitic c=180f
 XWTAP  TAP  VSS cparasitic c=10f
 XWTAN  TAN  VSS cparasitic c=10f
 XWTBP  TBP  VSS cparasitic c=20f
