@@ -45,7 +45,7 @@ CDOUT  dout  0     50f
 
 .control
 run
-rusage totime
+rusage time
 let dout = v(dout)
 let p1e  = v(xdut.xcore.p1e)
 let uin  = v(srcp) - v(srcn)

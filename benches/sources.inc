@@ -27,7 +27,11 @@ RVRN   vrns  vrefn 50
 CVCM   vcm   0     2p
 CVRP   vrefp 0     2p
 CVRN   vrefn 0     2p
-IIB    vdd   ibias 10u
+
+* The bias current ramps with the supply, so the initial operating point is
+* the unpowered circuit. A full 10 uA into an unpowered chip had put IBIAS at
+* 4 V in the first time point.
+IIB    vdd   ibias pwl(0 0 0.05u 0 {tramp} 10u)
 
 * ------------------------------------------------------------------------------
 * Clock
