@@ -12,7 +12,7 @@ CORNERS := tt ss_cold ff_hot
 # own environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all main test signoff review faults clean
+.PHONY: all main test signoff review crossings clean FORCE
 
 all: test main
 
@@ -60,6 +60,30 @@ review: $(STAMP)
 	    signoff sim $(REVIEW) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# ------------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ------------------------------------------------------------------------------
+
+# Each block's shortest bench at every crossing. A failing run is logged and
+# the sweep goes on, so the table in doc/ can record it.
+CROSSINGS       := benches/crossings.toml
+CROSS_CORNERS   := ss_hot_low ff_hot_low ff_cold_high ss_cold_bcs ff_hot_wcs sf_typ fs_typ
+CROSS_BENCHES   := settle stab1 stab2 amp_gain quant_resolve clkgen_phases
+CROSS_LOGS      := build/crossings
+
+CROSS_RUNS      := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),$(CROSS_LOGS)/$(b).$(c).log))
+
+crossings: $(CROSS_RUNS)
+	@grep -l "^FAILED" $(CROSS_RUNS) || echo "every crossing run finished"
+
+$(CROSS_LOGS)/%.log: $(STAMP) FORCE
+	@mkdir -p $(CROSS_LOGS)
+	@bench=$$(echo $* | cut -d. -f1); corner=$$(echo $* | cut -d. -f2); \
+	if signoff sim $(CROSSINGS) $$bench --corner $$corner > $@ 2>&1; \
+	then echo "$$bench $$corner: done"; else echo "FAILED" >> $@; echo "$$bench $$corner: FAILED, see $@"; fi
+
+FORCE:
 
 clean:
 	rm -rf build

@@ -196,3 +196,135 @@ run with signoff sim on the bench named.
        after a reset delivered only part of its step on this bench (the rest
        arrived one period later), which is not yet explained and is listed as
        pending.
+
+4 Findings against the revised plan
+===================================
+
+The first circuit showed the noise, drive and switch faults DR14 to DR20, and
+the plan was revised to mend them. The revised plan was then read again by a
+reviewer who had no part in it, with the specification, the revised plan and
+the first circuit's netlists, benches and results, by hand calculation. That
+reading gave DR21 to DR27. Every fix below is carried by the revised plan, and
+the last column names the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR14
+     - serious
+     - The P2 network alone gives 23.0, 19.8 and 29.6 uV in band at tt,
+       ss_cold and ff_hot (amp_noise, Cu = 2 pF), about 31 uV at ff_hot with
+       the P1 sampling network, which leaves 78.7 dB peak SNDR in a loop run
+       with leaky integrators. The load devices of SVMA1 carry about three
+       times the channel noise power of its input pair.
+     - Cu = 4 pF with Cint1 = 8 pF, and an in-band estimate of at most 16 uV
+       at every corner (about 81.8 dB peak).
+     - noise (P2 network with SVMA1 plus P1 sampling, .noise estimate) at
+       every corner with the project's row noise_estimate_wide (16 uV).
+   * - DR15
+     - serious
+     - SVMA1 is class-AB on its pull-up side only. The PMOS pair runs at 4 uA
+       against 125 uA, so the pull-down is the fixed 41 uA CMFB sink and the
+       tail grew to 250 uA for slewing.
+     - Both output devices are driven class-AB, the pull-down through an NMOS
+       mirror folded from the NMOS pair's variable mirror.
+     - settle prints the peak source and sink current of each output device
+       against its quiescent current, with the project's rows on the smallest
+       ratio (at least 3) and the smallest peak at ss_cold (at least 55 uA).
+   * - DR16
+     - serious
+     - At 1.08 V and -40 C the mid-rail input and VCM-return gates nearly turn
+       off, so the nominal low-to-wide ratio error is -2.86 % at ss_cold
+       while the locked 30-sample row at tt passes.
+     - Bootstrapped input switches for units A and B to D and bootstrapped VCM
+       returns, each holding Vgs at VDD.
+     - int1_dc nominal offset and ratio as the project's rows at every corner.
+   * - DR17
+     - minor
+     - On int1_hold the first P2 after a reset delivers 42 to 70 % of its step
+       and the rest one period later.
+     - Cause found and mended, so every P2 after EN delivers its whole step.
+     - int1_hold at every corner with the project's row on the first step
+       against the later ones (1 %).
+   * - DR18
+     - minor
+     - SVMA1 gives 39.3 to 39.5 dB against the 46 dB of the first plan. A loop
+       run with both integrators at 40 dB loses under 1 dB of peak SQNR.
+     - A0 of at least 40 dB for both amplifiers, judged by the model.
+     - amp_gain at every corner; the model's rows once it is built.
+   * - DR19
+     - minor
+     - stab1 and stab2 copy tail and sense-capacitor sizes, and settle took
+       0.1 % of the step from the reset level.
+     - A test compares the copies with the amplifier netlists, and settling is
+       judged against 0.1 % of the final value.
+     - The project's tests (bench copies, settle with a step that starts away
+       from zero).
+   * - DR20
+     - minor
+     - A 256-period run takes 15 to 16 CPU minutes before int1 is extracted.
+     - Runs are timed and kept short.
+     - cpu_min printed by mod_wide and mod_low, and the time printed by CI.
+   * - DR21
+     - serious
+     - Cu = 4 pF alone gives about 22.5 uV at ff_hot with P1 sampling
+       (80.4 dB). Quieter load devices need 0.25 to 0.41 V of Vdsat, which
+       the 0.35 V swing does not leave, and a fixed 4 pF load on X1 pushes
+       low-range settling to about 90 ns at ss_cold.
+     - Load devices sized for the swing, and a cap_cmim load of 4 to 6 pF per
+       side switched onto X1 on the wide range only, parked with X1 in P1.
+     - noise at every corner; settle on the low range at ss_cold.
+   * - DR22
+     - serious
+     - Reset parks the clock generator in P1, so the bootstrapped input
+       switches stay on and their capacitors never charge, and on the wide
+       range the VCM returns stay on for good. The first sample after EN is
+       lost and settle would time half a step.
+     - In reset every phase, DAC select and STROBE is low, the first period
+       after EN starts with a full P1, and the VCM returns follow P2 on the
+       wide range.
+     - settle checks its step against the expected charge within 2 %
+       (step_error_pct); int1_hold checks the first step.
+   * - DR23
+     - serious
+     - At ff_hot with 1.2 times full scale an input reaches 1.02 V and a
+       boosted gate 2.34 V, and the usual discharge path leaves about 1.4 V
+       across its upper device.
+     - Every bootstrap device holds gate-source, gate-drain and drain-source
+       within VDD up to that overload, with a split discharge path.
+     - boot_stress at every corner, with the project's row on the largest of
+       those voltages against VDD.
+   * - DR24
+     - serious
+     - A PMOS pair carrying the pull-down current needs at least 14 times the
+       first circuit's 4 uA and about 69 mV more Vsg at ss_cold, where only
+       24 mV lie above the 50 mV tail rule.
+     - The pull-down is folded from the NMOS pair's variable mirror.
+     - stab1 prints the tail margins and Vds - Vdsat of the NMOS output device
+       at VCM - 0.35 V.
+   * - DR25
+     - minor
+     - Six 256-period runs, the model, three agreement runs, the extracted
+       int1, the flow and four faults put CI past 30 minutes at 20 CPU minutes
+       a run.
+     - About 14 CPU minutes a 256-period run with int1 extracted, a 64-period
+       agreement run, and a schedule of every bench in the README.
+     - cpu_min of each long run; the run time printed by CI.
+   * - DR26
+     - minor
+     - The first settling allocation adds up to 86 to 89 ns.
+     - The allocation follows the measured split: 3 ns to start, about 33 ns
+       of linear settling from 5 %, 44 ns of slewing at 55 uA or more.
+     - settle at ss_cold and the slew rows.
+   * - DR27
+     - minor
+     - With its dummy ring, SVMA1, six bootstrap circuits and routing, int1
+       comes to about 0.09 mm^2, not 0.08 mm^2.
+     - Narrow dummy strips and a target below 0.1 mm².
+     - int1.area_um2 from the drawn int1.
