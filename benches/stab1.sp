@@ -68,53 +68,82 @@ IINJN  0      sum_n  dc 0 ac 0 180
 * Summing-node network, positive side
 * ------------------------------------------------------------------------------
 
-* unit A on VREFP, units B to D on VCM, Cint1 to the opposite output
-XCAP   ta_p   ba_p   cap_cmim w=36.5u l=36.5u
-XSAPS  ta_p   sum_p  hi   lo   vdd vss tgate wn=20u wp=20u
+* unit A on VREFP, units B to D on VCM and joined on the low range only,
+* Cint1 to the opposite output
+XCAP1  ta_p   ba_p   cap_cmim w=36.5u l=36.5u
+XCAP2  ta_p   ba_p   cap_cmim w=36.5u l=36.5u
+XSAPS  ta_p   sum_p  hi   lo   vdd vss tgate wn=40u wp=20u
 XSAPR  ba_p   vrefp  hi   lo   vdd vss tgate wn=10u wp=20u
 XCBP1  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
 XCBP2  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
 XCBP3  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
-XSBPS  tb_p   sum_p  low  lowb vdd vss tgate wn=60u wp=60u
-XSBPC  bb_p   vcm    hi   lo   vdd vss tgate wn=30u wp=30u
+XCBP4  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
+XCBP5  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
+XCBP6  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
+XSBPS  tb_p   sum_p  low  lowb  vdd vss tgate wn=120u wp=60u
+XSBPC  bb_p   vcm    hi   lo   vdd vss tgate wn=80u wp=60u
 XCIP1  sum_p  on     cap_cmim w=36.5u l=36.5u
 XCIP2  sum_p  on     cap_cmim w=36.5u l=36.5u
+XCIP3  sum_p  on     cap_cmim w=36.5u l=36.5u
+XCIP4  sum_p  on     cap_cmim w=36.5u l=36.5u
+XWBAP  ba_p   vss    cparasitic c=60f
+XWTAP  ta_p   vss    cparasitic c=10f
 XWSP   sum_p  vss    cparasitic c=30f
 
 * ------------------------------------------------------------------------------
 * Summing-node network, negative side
 * ------------------------------------------------------------------------------
 
-XCAN   ta_n   ba_n   cap_cmim w=36.5u l=36.5u
-XSANS  ta_n   sum_n  hi   lo   vdd vss tgate wn=20u wp=20u
-XSANR  ba_n   vrefn  hi   lo   vdd vss tgate wn=10u wp=20u
+XCAN1  ta_n   ba_n   cap_cmim w=36.5u l=36.5u
+XCAN2  ta_n   ba_n   cap_cmim w=36.5u l=36.5u
+XSANS  ta_n   sum_n  hi   lo   vdd vss tgate wn=40u wp=20u
+XSANR  ba_n   vrefn  hi   lo   vdd vss tgate wn=20u wp=10u
 XCBN1  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
 XCBN2  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
 XCBN3  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
-XSBNS  tb_n   sum_n  low  lowb vdd vss tgate wn=60u wp=60u
-XSBNC  bb_n   vcm    hi   lo   vdd vss tgate wn=30u wp=30u
+XCBN4  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
+XCBN5  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
+XCBN6  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
+XSBNS  tb_n   sum_n  low  lowb  vdd vss tgate wn=120u wp=60u
+XSBNC  bb_n   vcm    hi   lo   vdd vss tgate wn=80u wp=60u
 XCIN1  sum_n  op     cap_cmim w=36.5u l=36.5u
 XCIN2  sum_n  op     cap_cmim w=36.5u l=36.5u
+XCIN3  sum_n  op     cap_cmim w=36.5u l=36.5u
+XCIN4  sum_n  op     cap_cmim w=36.5u l=36.5u
+XWBAN  ba_n   vss    cparasitic c=60f
+XWTAN  ta_n   vss    cparasitic c=10f
 XWSN   sum_n  vss    cparasitic c=30f
 
 * ------------------------------------------------------------------------------
-* Output loads
+* X1 loads
 * ------------------------------------------------------------------------------
 
-* Cs2 against VCMI, Cff1 against the summer reset, park switch open
+* Cs2 against VCMI, Cff1 against the summer reset, park switch open, the
+* wide-range load on VSS while
+* WD is high
 XCSP   op     cs_p   cap_cmim w=12.9u l=12.9u
 XSCP   cs_p   hi     vcmi   vss    sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCFP   op     ff_p   cap_cmim w=11.5u l=11.5u
 XSFP   ff_p   vcm    hi   lo   vdd vss tgate wn=2u wp=2u
 XPKP   op     vcm    lo   hi   vdd vss tgate wn=10u wp=10u
-XWOP   op     vss    cparasitic c=50f
+XCLP1  op     ld_p   cap_cmim w=36.5u l=36.5u
+XCLP2  op     ld_p   cap_cmim w=36.5u l=36.5u
+XCLP3  op     ld_p   cap_cmim w=36.5u l=36.5u
+XSLP   ld_p   lowb    vss    vss    sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XWLP   ld_p   vss    cparasitic c=60f
+XWOP   op     vss    cparasitic c=80f
 
 XCSN   on     cs_n   cap_cmim w=12.9u l=12.9u
 XSCN   cs_n   hi     vcmi   vss    sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCFN   on     ff_n   cap_cmim w=11.5u l=11.5u
 XSFN   ff_n   vcm    hi   lo   vdd vss tgate wn=2u wp=2u
 XPKN   on     vcm    lo   hi   vdd vss tgate wn=10u wp=10u
-XWON   on     vss    cparasitic c=50f
+XCLN1  on     ld_n   cap_cmim w=36.5u l=36.5u
+XCLN2  on     ld_n   cap_cmim w=36.5u l=36.5u
+XCLN3  on     ld_n   cap_cmim w=36.5u l=36.5u
+XSLN   ld_n   lowb    vss    vss    sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XWLN   ld_n   vss    cparasitic c=60f
+XWON   on     vss    cparasitic c=80f
 
 * ------------------------------------------------------------------------------
 * DC paths for charge-holding nodes
@@ -155,21 +184,24 @@ FCMN   on     0      vref 1
 IINJC  0      xdut.cmfb dc 0 ac 0
 
 * ------------------------------------------------------------------------------
-* Tail replicas for Vdsat
+* Replicas for Vdsat
 * ------------------------------------------------------------------------------
 
-* The replicas copy XM5 and XM8 of svma1 and must follow their sizes.
+* XRTN copies the tail XM5 of svma1 at its own bias. XROUT copies the NMOS
+* output XM21 with its quiescent gate and its drain at VCM - 0.35 V, the low
+* edge of the swing. Both must follow the sizes in svma1.
 ETGN   rtg_n  0      vol='v(xdut.tailgate_n)'
 ETDN   rtd_n  0      vol='v(xdut.tail_n)'
-XRTN   rtd_n  rtg_n  0      0      sg13_lv_nmos w=125u l=0.5u ng=25 as=22.1p ad=22.1p ps=138.84u pd=138.84u
-ETGP   rtg_p  0      vol='v(xdut.tailgate_p)'
-ETDP   rtd_p  0      vol='v(xdut.tail_p)'
-XRTP   rtd_p  rtg_p  vdd    vdd    sg13_lv_pmos w=12.8u l=0.5u ng=2 as=4.352p ad=2.176p ps=26.96u pd=13.48u
+XRTN   rtd_n  rtg_n  0      0      sg13_lv_nmos w=120u l=0.5u ng=24 as=21.08p ad=21.08p ps=133.76u pd=133.76u
+ETGO   rog    0      vol='v(xdut.fold_n)'
+ETDO   rod    0      vol='v(vcm)-0.35'
+XROUT  rod    rog    0      0      sg13_lv_nmos w=20u l=2u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save all @n.xrtn.nsg13_lv_nmos[vdss] @n.xrtp.nsg13_lv_pmos[vdss]
+save all @n.xrtn.nsg13_lv_nmos[vdss] @n.xrout.nsg13_lv_nmos[vdss]
 
 * ------------------------------------------------------------------------------
 * Operating point
@@ -178,14 +210,14 @@ save all @n.xrtn.nsg13_lv_nmos[vdss] @n.xrtp.nsg13_lv_pmos[vdss]
 op
 let vcmi_v = v(vcmi)
 let tail_margin_n_mv = 1000*(v(xdut.tail_n)-@n.xrtn.nsg13_lv_nmos[vdss])
-let tail_margin_p_mv = 1000*(v(vdd)-v(xdut.tail_p)-@n.xrtp.nsg13_lv_pmos[vdss])
+let out_margin_n_mv = 1000*(v(rod)-@n.xrout.nsg13_lv_nmos[vdss])
 let idd_ua = -1e6*i(vdd)
 echo "vcmi_v = $&vcmi_v"
 echo "tail_margin_n_mv = $&tail_margin_n_mv"
-echo "tail_margin_p_mv = $&tail_margin_p_mv"
+echo "out_margin_n_mv = $&out_margin_n_mv"
 let vsup = v(vdd)
 set vsupply = $&vsup
-echo "op point: op $&v(op) ip $&v(ip) cmfb $&v(xdut.cmfb) vbn $&v(vbn) vbp $&v(vbp) replicas $&v(xbias.rep_n) $&v(xbias.rep_p) idd $&idd_ua uA"
+echo "op point: op $&v(op) ip $&v(ip) cmfb $&v(xdut.cmfb) vbn $&v(vbn) replicas $&v(xbias.rep_n) $&v(xbias.rep_p) idd $&idd_ua uA"
 
 * ------------------------------------------------------------------------------
 * Loop gains, wide then low range

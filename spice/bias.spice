@@ -18,6 +18,8 @@ XM4   VBP        VCMI       tailp_feed VSS        sg13_lv_nmos w=19.2u   l=2u   
 XM5   VBP        VCMI       tailp_ref  tailp_ref  sg13_lv_pmos w=100u    l=2u    ng=5  as=20.4p ad=20.4p ps=122.04u pd=122.04u  ; PMOS pair density
 XM6   tailp_ref  VBP        VDD        VDD        sg13_lv_pmos w=8u      l=0.5u        as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; PMOS tail copy
 XC1   VBN        VSS        cap_cmim w=52u l=52u  ; absorbs the tail-gate kicks
+XC4   VBN        VSS        cap_cmim w=52u l=52u
+XC5   VBN        VSS        cap_cmim w=52u l=52u
 XC2   VBP        VDD        cap_cmim w=52u l=52u
 
 * ------------------------------------------------------------------------------

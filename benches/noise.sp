@@ -1,0 +1,202 @@
+noise: in-band thermal noise estimate of the first integrator, wide range
+* ==============================================================================
+* noise.sp   First-integrator noise estimate, wide range
+* ==============================================================================
+
+* ngspice has no periodic noise analysis, so the figure is an estimate from
+* .noise with each phase's network held in its on state. Both integrals run
+* to 1 GHz, far past every bandwidth, which gives the variance of the sample
+* taken as the phase ends. A sample folds evenly over fs/2, so its in-band
+* part is the variance divided by OSR = 128.
+*
+* P2: svma1 integrating with unit A on VREFP, the X1 loads and the wide-range
+* load switched in. The X1 noise is referred to the input by a1 = 0.5.
+* P1: unit A sampling through the 100 ohm source and the input switch, with
+* its top plate on VCMI. The charge noise on unit A is input-referred as is.
+* The two add as the root sum of squares.
+
+* ------------------------------------------------------------------------------
+* Supplies and bench sources
+* ------------------------------------------------------------------------------
+
+VDD    vdd    0      {vdd}
+VSS    vss    0      0
+VCMS   vcm_s  0      {vdd/2}
+RCM    vcm_s  vcm    50
+VRPS   vrp_s  0      dc {vdd/2+0.3} ac 1
+RRP    vrp_s  vrefp  50
+VRNS   vrn_s  0      {vdd/2-0.3}
+RRN    vrn_s  vrefn  50
+IBIAS  vdd    ibias  10u
+
+* phase levels, wide range
+VONS   on_s   0      {vdd}
+RON    on_s   hi     50
+VOFFS  off_s  0      0
+ROFF   off_s  lo     50
+
+XBIAS  ibias  vbn    vbp    vcmi   vdd    vss    bias
+
+* ==============================================================================
+* P2 network
+* ==============================================================================
+
+XDUT   sum_p  sum_n  op     on     hi     lo     vbn    vbp    vcm    vdd    vss    svma1
+
+* ------------------------------------------------------------------------------
+* Summing nodes, positive side
+* ------------------------------------------------------------------------------
+
+* unit A on VREFP, units B to D held at VCM and off the summing node,
+* Cint1 to the opposite output
+XCAP1  ta_p   ba_p   cap_cmim w=36.5u l=36.5u
+XCAP2  ta_p   ba_p   cap_cmim w=36.5u l=36.5u
+XSAPS  ta_p   sum_p  hi   lo   vdd vss tgate wn=40u wp=20u
+XSAPR  ba_p   vrefp  hi   lo   vdd vss tgate wn=10u wp=20u
+XCBP1  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
+XCBP2  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
+XCBP3  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
+XCBP4  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
+XCBP5  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
+XCBP6  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
+XSBPS  tb_p   sum_p  lo   hi   vdd vss tgate wn=120u wp=60u
+XSBPC  bb_p   vcm    hi   lo   vdd vss tgate wn=80u wp=60u
+XCIP1  sum_p  on     cap_cmim w=36.5u l=36.5u
+XCIP2  sum_p  on     cap_cmim w=36.5u l=36.5u
+XCIP3  sum_p  on     cap_cmim w=36.5u l=36.5u
+XCIP4  sum_p  on     cap_cmim w=36.5u l=36.5u
+XWBAP  ba_p   vss    cparasitic c=60f
+XWTAP  ta_p   vss    cparasitic c=10f
+XWSP   sum_p  vss    cparasitic c=30f
+
+* ------------------------------------------------------------------------------
+* Summing nodes, negative side
+* ------------------------------------------------------------------------------
+
+XCAN1  ta_n   ba_n   cap_cmim w=36.5u l=36.5u
+XCAN2  ta_n   ba_n   cap_cmim w=36.5u l=36.5u
+XSANS  ta_n   sum_n  hi   lo   vdd vss tgate wn=40u wp=20u
+XSANR  ba_n   vrefn  hi   lo   vdd vss tgate wn=20u wp=10u
+XCBN1  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
+XCBN2  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
+XCBN3  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
+XCBN4  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
+XCBN5  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
+XCBN6  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
+XSBNS  tb_n   sum_n  lo   hi   vdd vss tgate wn=120u wp=60u
+XSBNC  bb_n   vcm    hi   lo   vdd vss tgate wn=80u wp=60u
+XCIN1  sum_n  op     cap_cmim w=36.5u l=36.5u
+XCIN2  sum_n  op     cap_cmim w=36.5u l=36.5u
+XCIN3  sum_n  op     cap_cmim w=36.5u l=36.5u
+XCIN4  sum_n  op     cap_cmim w=36.5u l=36.5u
+XWBAN  ba_n   vss    cparasitic c=60f
+XWTAN  ta_n   vss    cparasitic c=10f
+XWSN   sum_n  vss    cparasitic c=30f
+
+* ------------------------------------------------------------------------------
+* X1 loads
+* ------------------------------------------------------------------------------
+
+* Cs2 against VCMI, Cff1 against the summer reset, park switch open, the
+* wide-range load on VSS
+XCSP   op     cs_p   cap_cmim w=12.9u l=12.9u
+XSCP   cs_p   hi     vcmi   vss    sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCFP   op     ff_p   cap_cmim w=11.5u l=11.5u
+XSFP   ff_p   vcm    hi   lo   vdd vss tgate wn=2u wp=2u
+XPKP   op     vcm    lo   hi   vdd vss tgate wn=10u wp=10u
+XCLP1  op     ld_p   cap_cmim w=36.5u l=36.5u
+XCLP2  op     ld_p   cap_cmim w=36.5u l=36.5u
+XCLP3  op     ld_p   cap_cmim w=36.5u l=36.5u
+XSLP   ld_p   hi     vss    vss    sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XWLP   ld_p   vss    cparasitic c=60f
+XWOP   op     vss    cparasitic c=80f
+
+XCSN   on     cs_n   cap_cmim w=12.9u l=12.9u
+XSCN   cs_n   hi     vcmi   vss    sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCFN   on     ff_n   cap_cmim w=11.5u l=11.5u
+XSFN   ff_n   vcm    hi   lo   vdd vss tgate wn=2u wp=2u
+XPKN   on     vcm    lo   hi   vdd vss tgate wn=10u wp=10u
+XCLN1  on     ld_n   cap_cmim w=36.5u l=36.5u
+XCLN2  on     ld_n   cap_cmim w=36.5u l=36.5u
+XCLN3  on     ld_n   cap_cmim w=36.5u l=36.5u
+XSLN   ld_n   hi     vss    vss    sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XWLN   ld_n   vss    cparasitic c=60f
+XWON   on     vss    cparasitic c=80f
+
+* ------------------------------------------------------------------------------
+* DC paths for charge-holding nodes
+* ------------------------------------------------------------------------------
+
+* 1 Mohm in series with 1e12 H, as in stab1. The inductor also keeps the
+* resistor's noise out of the band.
+EDCP   dc_p   0      vol='v(vcmi)-0.5*(v(op)-v(on))'
+EDCN   dc_n   0      vol='v(vcmi)+0.5*(v(op)-v(on))'
+ECM    dc_c   0      vol='v(vbn)+0.5*(v(op)+v(on))-v(vcm)'
+RDCP   sum_p  lp_p   1meg
+LDCP   lp_p   dc_p   1e12
+RDCN   sum_n  lp_n   1meg
+LDCN   lp_n   dc_n   1e12
+RDTP   tb_p   lt_p   1meg
+LDTP   lt_p   vcmi   1e12
+RDTN   tb_n   lt_n   1meg
+LDTN   lt_n   vcmi   1e12
+RDCC   xdut.cmfb lp_c 1meg
+LDCC   lp_c   dc_c   1e12
+
+* ==============================================================================
+* P1 network
+* ==============================================================================
+
+* Unit A samples the input through the bench source and its input switch,
+* with the top plate on VCMI. EQ gives the differential charge voltage.
+VINS   in_s   0      dc {vdd/2} ac 1
+RINP   in_s   sin_p  100
+RINN   in_s   sin_n  100
+XSMP1  sb_p   sin_p  hi   lo   vdd vss tgate wn=10u wp=20u
+XSMN1  sb_n   sin_n  hi   lo   vdd vss tgate wn=10u wp=20u
+XSMP2  st_p   sb_p   cap_cmim w=36.5u l=36.5u
+XSMP3  st_p   sb_p   cap_cmim w=36.5u l=36.5u
+XSMN2  st_n   sb_n   cap_cmim w=36.5u l=36.5u
+XSMN3  st_n   sb_n   cap_cmim w=36.5u l=36.5u
+XSMPE  st_p   vcmi   hi   lo   vdd vss tgate wn=10u wp=4u
+XSMNE  st_n   vcmi   hi   lo   vdd vss tgate wn=10u wp=4u
+XWSBP  sb_p   vss    cparasitic c=60f
+XWSBN  sb_n   vss    cparasitic c=60f
+XWSTP  st_p   vss    cparasitic c=10f
+XWSTN  st_n   vss    cparasitic c=10f
+EQ     q      0      vol='v(st_p)-v(sb_p)-v(st_n)+v(sb_n)'
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------------------
+* P2 network
+* ------------------------------------------------------------------------------
+
+noise v(op,on) vrps dec 20 1k 1g 1
+setplot noise2
+let x1_uv = 1e6*onoise_total
+let p2_uv = x1_uv/0.5/sqrt(128)
+echo "p2 network, X1 total: $&x1_uv uV rms, input-referred in band: $&p2_uv uV"
+echo "noise_p2_uv = $&p2_uv"
+set p2_held = "$&p2_uv"
+
+* ------------------------------------------------------------------------------
+* P1 network
+* ------------------------------------------------------------------------------
+
+reset
+noise v(q) vins dec 20 1k 1g 1
+setplot noise4
+let p1_uv = 1e6*onoise_total/sqrt(128)
+echo "noise_p1_uv = $&p1_uv"
+
+* ------------------------------------------------------------------------------
+* Estimate
+* ------------------------------------------------------------------------------
+
+let noise_uv = sqrt(p1_uv^2 + $p2_held^2)
+echo "noise_uv = $&noise_uv"
+.endc
+
+.end
