@@ -90,11 +90,12 @@ XAMP   SUMN SUMP X1P X1N EN1 EN1B VBN VBP VCM VDD VSS svma1
 * ------------------------------------------------------------------------------
 
 * 6 pF per side as three 2 pF halves. On the wide range WD ties the bottom
-* plates to VSS, which takes the noise estimate at ff_hot under 16 uV. On the low range they float and the load
-* hangs on X1 through its small bottom-plate parasitic alone, so low-range
-* settling keeps its margin. X1 parks at VCM in P1, which empties the load
-* every period. The switch sits at VSS, where its gate at VDD conducts well
-* at every corner, whereas a switch to VCM would barely conduct at ss_cold.
+* plates to VSS, which spreads the sampled noise of svma1 over a larger load.
+* On the low range they float and the load hangs on X1 through its small
+* bottom-plate parasitic alone, so low-range settling does not carry it. X1
+* parks at VCM in P1, which empties the load every period. The switch sits at
+* VSS, where its gate at VDD conducts well at every corner, whereas a switch
+* to VCM would barely conduct at ss_cold.
 XCLP1  X1P  LDP  cap_cmim w=36.5u l=36.5u
 XCLP2  X1P  LDP  cap_cmim w=36.5u l=36.5u
 XCLP3  X1P  LDP  cap_cmim w=36.5u l=36.5u
