@@ -192,7 +192,7 @@ IINJC  0      xdut.cmfb dc 0 ac 0
 * edge of the swing. Both must follow the sizes in svma1.
 ETGN   rtg_n  0      vol='v(xdut.tailgate_n)'
 ETDN   rtd_n  0      vol='v(xdut.tail_n)'
-XRTN   rtd_n  rtg_n  0      0      sg13_lv_nmos w=120u l=0.5u ng=24 as=22.1p ad=20.4p ps=138.84u pd=128.16u
+XRTN   rtd_n  rtg_n  0      0      sg13_lv_nmos w=135u l=0.5u ng=27 as=23.8p ad=23.8p ps=149.52u pd=149.52u
 ETGO   rog    0      vol='v(xdut.fold_n)'
 ETDO   rod    0      vol='v(vcm)-0.35'
 XROUT  rod    rog    0      0      sg13_lv_nmos w=20u l=2u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u

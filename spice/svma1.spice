@@ -7,9 +7,9 @@
 * ------------------------------------------------------------------------------
 * Input pair and switched tail
 * ------------------------------------------------------------------------------
-XM1   pgate_p    IP         tail_n     VSS        sg13_lv_nmos w=640u    l=2u    ng=32 as=115.6p ad=108.8p ps=691.56u pd=650.88u  ; weak inversion, 120 uA each
+XM1   pgate_p    IP         tail_n     VSS        sg13_lv_nmos w=640u    l=2u    ng=32 as=115.6p ad=108.8p ps=691.56u pd=650.88u  ; weak inversion, 135 uA each
 XM2   pgate_n    IN         tail_n     VSS        sg13_lv_nmos w=640u    l=2u    ng=32 as=115.6p ad=108.8p ps=691.56u pd=650.88u
-XM5   tail_n     tailgate_n VSS        VSS        sg13_lv_nmos w=120u    l=0.5u  ng=24 as=22.1p ad=20.4p ps=138.84u pd=128.16u  ; 24x the bias copy, 240 uA
+XM5   tail_n     tailgate_n VSS        VSS        sg13_lv_nmos w=135u    l=0.5u  ng=27 as=23.8p ad=23.8p ps=149.52u pd=149.52u  ; 27x the bias copy, 270 uA
 XM6   tailgate_n EN         VBN        VSS        sg13_lv_nmos w=2u      l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; tail gate settles in under 1 ns
 XM7   tailgate_n ENB        VSS        VSS        sg13_lv_nmos w=1u      l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -19,23 +19,27 @@ XM7   tailgate_n ENB        VSS        VSS        sg13_lv_nmos w=1u      l=0.13u
 * C:B:A = 3:2:1. With C - B = A the differential mirror gain is one, and at
 * rest each output copy carries A/(B+C) of its branch. In slew the far diode
 * turns off and a copy carries A/C of the whole tail, 3.3 times its rest.
-* L = 1.35 um keeps every copy at 40 um2 for offset. A wider unit would
-* lower the gate overdrive, which added mirror noise and cost phase margin.
-XM11  pgate_p    pgate_p    VDD        VDD        sg13_lv_pmos w=90u     l=1.35u ng=12 as=17.85p ad=15.3p ps=109.76u pd=94.08u  ; C
-XM12  pgate_p    pgate_n    VDD        VDD        sg13_lv_pmos w=60u     l=1.35u ng=8  as=12.75p ad=10.2p ps=78.4u pd=62.72u  ; B
-XM13  pgate_n    pgate_n    VDD        VDD        sg13_lv_pmos w=90u     l=1.35u ng=12 as=17.85p ad=15.3p ps=109.76u pd=94.08u
-XM14  pgate_n    pgate_p    VDD        VDD        sg13_lv_pmos w=60u     l=1.35u ng=8  as=12.75p ad=10.2p ps=78.4u pd=62.72u
-XM15  OP         pgate_p    VDD        VDD        sg13_lv_pmos w=30u     l=1.35u ng=4  as=7.65p ad=5.1p ps=47.04u pd=31.36u  ; A, narrow for noise, Vdsat below 0.15 V for the swing
-XM16  ON         pgate_n    VDD        VDD        sg13_lv_pmos w=30u     l=1.35u ng=4  as=7.65p ad=5.1p ps=47.04u pd=31.36u
+* The short, narrow unit keeps the mirror pole near twice the loop's unity
+* gain, which settling needs, and its overdrive keeps the mirror's noise low.
+* The output copies are 20 and 25 um2, under the 40 um2 of C and B, and
+* add about 0.1 mV of offset (0.2 mV sigma for svma1 over 30 samples at tt).
+XM11  pgate_p    pgate_p    VDD        VDD        sg13_lv_pmos w=66.6u   l=0.9u  ng=12 as=13.209p ad=11.322p ps=82.46u pd=70.68u  ; C
+XM12  pgate_p    pgate_n    VDD        VDD        sg13_lv_pmos w=44.4u   l=0.9u  ng=8  as=9.435p ad=7.548p ps=58.9u pd=47.12u  ; B
+XM13  pgate_n    pgate_n    VDD        VDD        sg13_lv_pmos w=66.6u   l=0.9u  ng=12 as=13.209p ad=11.322p ps=82.46u pd=70.68u
+XM14  pgate_n    pgate_p    VDD        VDD        sg13_lv_pmos w=44.4u   l=0.9u  ng=8  as=9.435p ad=7.548p ps=58.9u pd=47.12u
+XM15  OP         pgate_p    VDD        VDD        sg13_lv_pmos w=22.2u   l=0.9u  ng=4  as=5.661p ad=3.774p ps=35.34u pd=23.56u  ; A
+XM16  ON         pgate_n    VDD        VDD        sg13_lv_pmos w=22.2u   l=0.9u  ng=4  as=5.661p ad=3.774p ps=35.34u pd=23.56u
 
 * ------------------------------------------------------------------------------
 * Folded pull-down
 * ------------------------------------------------------------------------------
 * A copy of each side's output current is turned into an NMOS mirror that
 * pulls down the opposite output, so both output devices swing class-AB. The
-* mirror gives about 0.8 of the copy and the CMFB sinks make up the rest.
-XM17  fold_p     pgate_p    VDD        VDD        sg13_lv_pmos w=30u     l=1.35u ng=4  as=7.65p ad=5.1p ps=47.04u pd=31.36u
-XM18  fold_n     pgate_n    VDD        VDD        sg13_lv_pmos w=30u     l=1.35u ng=4  as=7.65p ad=5.1p ps=47.04u pd=31.36u
+* copy is 1.25 A, for the pull-down peak in slew, and the NMOS mirror of
+* 20/28 brings it to about 0.9 of the pull-up at rest. The CMFB sinks make up
+* the difference.
+XM17  fold_p     pgate_p    VDD        VDD        sg13_lv_pmos w=27.75u  l=0.9u  ng=5  as=5.661p ad=5.661p ps=35.34u pd=35.34u
+XM18  fold_n     pgate_n    VDD        VDD        sg13_lv_pmos w=27.75u  l=0.9u  ng=5  as=5.661p ad=5.661p ps=35.34u pd=35.34u
 XM19  fold_p     fold_p     VSS        VSS        sg13_lv_nmos w=28u     l=2u    ng=4  as=7.14p ad=4.76p ps=44.04u pd=29.36u
 XM20  fold_n     fold_n     VSS        VSS        sg13_lv_nmos w=28u     l=2u    ng=4  as=7.14p ad=4.76p ps=44.04u pd=29.36u
 XM21  OP         fold_n     VSS        VSS        sg13_lv_nmos w=20u     l=2u    ng=4  as=5.1p ad=3.4p ps=32.04u pd=21.36u  ; long for output resistance
