@@ -103,7 +103,7 @@ XCSP   op     cs_p   cap_cmim w=12.9u l=12.9u
 XSCP   cs_p   hi     vcmi   vss    sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCFP   op     ff_p   cap_cmim w=11.5u l=11.5u
 XSFP   ff_p   vcm    hi   lo   vdd vss tgate wn=2u wp=2u
-XPKP   op     vcm    lo   hi   vdd vss tgate wn=10u wp=10u
+XPKP   op     vcm    lo   hi   vdd vss tgate wn=30u wp=30u
 XCLP1  op     ld_p   cap_cmim w=36.5u l=36.5u
 XCLP2  op     ld_p   cap_cmim w=36.5u l=36.5u
 XCLP3  op     ld_p   cap_cmim w=36.5u l=36.5u
@@ -115,7 +115,7 @@ XCSN   on     cs_n   cap_cmim w=12.9u l=12.9u
 XSCN   cs_n   hi     vcmi   vss    sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCFN   on     ff_n   cap_cmim w=11.5u l=11.5u
 XSFN   ff_n   vcm    hi   lo   vdd vss tgate wn=2u wp=2u
-XPKN   on     vcm    lo   hi   vdd vss tgate wn=10u wp=10u
+XPKN   on     vcm    lo   hi   vdd vss tgate wn=30u wp=30u
 XCLN1  on     ld_n   cap_cmim w=36.5u l=36.5u
 XCLN2  on     ld_n   cap_cmim w=36.5u l=36.5u
 XCLN3  on     ld_n   cap_cmim w=36.5u l=36.5u

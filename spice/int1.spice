@@ -111,8 +111,8 @@ XSLN   LDN  WD   VSS  VSS  sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=6
 
 * X1 is parked at VCM through all of P1, which moves the sampled charge
 * onward through Cs2 and Cff1, so the output carries no series switch.
-XPKP   X1P  VCM   P1   P1B   VDD VSS tgate wn=10u wp=10u
-XPKN   X1N  VCM   P1   P1B   VDD VSS tgate wn=10u wp=10u
+XPKP   X1P  VCM   P1   P1B   VDD VSS tgate wn=30u wp=30u
+XPKN   X1N  VCM   P1   P1B   VDD VSS tgate wn=30u wp=30u
 XRSP   SUMP VCMI  RST  RSTB  VDD VSS tgate wn=2u  wp=1u
 XRSN   SUMN VCMI  RST  RSTB  VDD VSS tgate wn=2u  wp=1u
 
