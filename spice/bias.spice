@@ -20,6 +20,7 @@ XM6   tailp_ref  VBP        VDD        VDD        sg13_lv_pmos w=8u      l=0.5u 
 XC1   VBN        VSS        cap_cmim w=52u l=52u  ; absorbs the tail-gate kicks
 XC4   VBN        VSS        cap_cmim w=52u l=52u
 XC5   VBN        VSS        cap_cmim w=52u l=52u
+XC6   VBN        VSS        cap_cmim w=37u l=37u  ; 14 pF in all, holds the tail peak in slew
 XC2   VBP        VDD        cap_cmim w=52u l=52u
 
 * ------------------------------------------------------------------------------
