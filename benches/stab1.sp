@@ -119,8 +119,7 @@ XWSN   sum_n  vss    cparasitic c=30f
 * ------------------------------------------------------------------------------
 
 * Cs2 against VCMI, Cff1 against the summer reset, park switch open, the
-* wide-range load on VSS while
-* WD is high
+* wide-range load on VSS while WD is high
 XCSP   op     cs_p   cap_cmim w=12.9u l=12.9u
 XSCP   cs_p   hi     vcmi   vss    sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCFP   op     ff_p   cap_cmim w=11.5u l=11.5u
