@@ -86,13 +86,33 @@ XCIN4  SUMN X1N  cap_cmim w=36.5u l=36.5u
 XAMP   SUMN SUMP X1P X1N EN1 EN1B VBN VBP VCM VDD VSS svma1
 
 * ------------------------------------------------------------------------------
+* Wide-range load
+* ------------------------------------------------------------------------------
+
+* 6 pF per side as three 2 pF halves. On the wide range WD ties the bottom
+* plates to VSS, which spreads the sampled noise of svma1 over a larger load.
+* On the low range they float and the load hangs on X1 through its small
+* bottom-plate parasitic alone, so low-range settling does not carry it. X1
+* parks at VCM in P1, which empties the load every period. The switch sits at
+* VSS, where its gate at VDD conducts well at every corner, whereas a switch
+* to VCM would barely conduct at ss_cold.
+XCLP1  X1P  LDP  cap_cmim w=36.5u l=36.5u
+XCLP2  X1P  LDP  cap_cmim w=36.5u l=36.5u
+XCLP3  X1P  LDP  cap_cmim w=36.5u l=36.5u
+XCLN1  X1N  LDN  cap_cmim w=36.5u l=36.5u
+XCLN2  X1N  LDN  cap_cmim w=36.5u l=36.5u
+XCLN3  X1N  LDN  cap_cmim w=36.5u l=36.5u
+XSLP   LDP  WD   VSS  VSS  sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XSLN   LDN  WD   VSS  VSS  sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+
+* ------------------------------------------------------------------------------
 * Reset and parking
 * ------------------------------------------------------------------------------
 
 * X1 is parked at VCM through all of P1, which moves the sampled charge
 * onward through Cs2 and Cff1, so the output carries no series switch.
-XPKP   X1P  VCM   P1   P1B   VDD VSS tgate wn=10u wp=10u
-XPKN   X1N  VCM   P1   P1B   VDD VSS tgate wn=10u wp=10u
+XPKP   X1P  VCM   P1   P1B   VDD VSS tgate wn=30u wp=30u
+XPKN   X1N  VCM   P1   P1B   VDD VSS tgate wn=30u wp=30u
 XRSP   SUMP VCMI  RST  RSTB  VDD VSS tgate wn=2u  wp=1u
 XRSN   SUMN VCMI  RST  RSTB  VDD VSS tgate wn=2u  wp=1u
 
@@ -113,4 +133,6 @@ XWSP   SUMP VSS cparasitic c=30f
 XWSN   SUMN VSS cparasitic c=30f
 XWXP   X1P  VSS cparasitic c=50f
 XWXN   X1N  VSS cparasitic c=50f
+XWLP   LDP  VSS cparasitic c=60f
+XWLN   LDN  VSS cparasitic c=60f
 .ends int1
