@@ -27,9 +27,6 @@ RDSL   dsls  dsel  50
 
 .options method=gear reltol=1e-4
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.p2)
-* output devices of svma1, for the slew drive
-.save @n.xdut.xint1.xamp.xm15.nsg13_lv_pmos[ids] @n.xdut.xint1.xamp.xm16.nsg13_lv_pmos[ids]
-.save @n.xdut.xint1.xamp.xm21.nsg13_lv_nmos[ids] @n.xdut.xint1.xamp.xm22.nsg13_lv_nmos[ids]
 .tran 0.5n {tstop}
 
 .control
@@ -40,12 +37,5 @@ let p2   = v(xdut.p2)
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt vout p2
-
-* slew drive, source and sink of each output
-let src_p = @n.xdut.xint1.xamp.xm15.nsg13_lv_pmos[ids]
-let src_n = @n.xdut.xint1.xamp.xm16.nsg13_lv_pmos[ids]
-let snk_p = @n.xdut.xint1.xamp.xm21.nsg13_lv_nmos[ids]
-let snk_n = @n.xdut.xint1.xamp.xm22.nsg13_lv_nmos[ids]
-wrdata slew.txt vout p2 src_p src_n snk_p snk_n
 .endc
 .end

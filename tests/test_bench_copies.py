@@ -71,3 +71,56 @@ def test_network_copies_hold_the_integrator_capacitors(bench):
         assert count(bench, rf"{bench_prefix}\d+\s") == count("spice/int1.spice", rf"{int1_prefix}\d+\s"), bench_prefix
     half = instance("spice/int1.spice", "XCIP1")
     assert sizes(instance(bench, "XCIP1")) == sizes(half)
+
+
+# ------------------------------------------------------------------------------
+# Slew bench
+# ------------------------------------------------------------------------------
+
+def parameters(words):
+    found = {}
+    for word in words:
+        match = re.fullmatch(r"(\w+)=(\S+)", word)
+        if match:
+            found[match.group(1).lower()] = match.group(2)
+    return found
+
+
+def cell(words):
+    return [word for word in words if "=" not in word][-1].lower()
+
+
+def int1_switches():
+    names = []
+    for line in (ROOT / "spice/int1.spice").read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and re.fullmatch(r"X(S|PK|RS)\w+", words[0], re.IGNORECASE):
+            names.append(words[0])
+    return names
+
+
+def test_slew_network_holds_the_integrator_capacitors():
+    for prefix in ("XCAP", "XCAN", "XCBP", "XCBN", "XCIP", "XCIN", "XCLP", "XCLN"):
+        assert count("benches/slew1.sp", rf"{prefix}\d+\s") == count("spice/int1.spice", rf"{prefix}\d+\s"), prefix
+        assert sizes(instance("benches/slew1.sp", f"{prefix}1")) == sizes(instance("spice/int1.spice", f"{prefix}1"))
+    for copy, block in (("XCSP", "spice/int2.spice"), ("XCSN", "spice/int2.spice"),
+                        ("XC1P", "spice/summer.spice"), ("XC1N", "spice/summer.spice")):
+        assert sizes(instance("benches/slew1.sp", copy)) == sizes(instance(block, copy)), copy
+
+
+def test_slew_network_has_every_switch_of_the_integrator():
+    names = int1_switches()
+    for side in ("P", "N"):
+        assert {f"XSA{side}S", f"XSB{side}S", f"XSB{side}C", f"XSA{side}1", f"XSB{side}1"} <= set(names)
+    for name in names:
+        copy, original = instance("benches/slew1.sp", name), instance("spice/int1.spice", name)
+        assert cell(copy) == cell(original), name
+        assert parameters(copy) == parameters(original), name
+
+
+def test_a_changed_switch_is_caught():
+    original = instance("spice/int1.spice", "XSAPS")
+    altered = [re.sub(r"^wn=.*", "wn=20u", word) for word in original]
+    assert parameters(altered) != parameters(original)
+    rekinded = [("bootsw" if word == "tgate" else word) for word in original]
+    assert cell(rekinded) != cell(original)
