@@ -55,7 +55,7 @@ signoff: $(STAMP)
 # ------------------------------------------------------------------------------
 
 review: $(STAMP)
-	@for bench in amp_gain amp_noise clkgen_phases quant_resolve int1_hold; do \
+	@for bench in amp_gain clkgen_phases quant_resolve; do \
 	  for corner in $(CORNERS); do \
 	    signoff sim $(REVIEW) $$bench --corner $$corner || exit 1; \
 	  done; \

@@ -97,7 +97,7 @@ bench or run that covers the finding and its state in the current design.
      - minor
      - The input pairs add 0.5 to 0.8 pF per side at the summing node.
      - Noise and settling budgets use Cvg = 1.3 Cu (wide) and 4.3 Cu (low).
-     - stab1 and amp_noise use the real network with the real pairs.
+     - stab1 and noise use the real network with the real pairs.
 
 2 Findings of the second review
 ===============================
