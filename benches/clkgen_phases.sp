@@ -37,7 +37,7 @@ RD   d_src d 50
 
 * complement nets carry a leading b, so the edge loop below can pair them
 XDUT clk en range d p1 bp1 p1e bp1e p2 bp2 p2e bp2e p1l bp1l p2l bp2l
-+ p1ew bp1ew p2w bp2w dp bdp dn bdn en1 ben1 en2 ben2 strobe rst brst pk2 bpk2
++ p1ew bp1ew dp bdp dn bdn en1 ben1 en2 ben2 strobe rst brst pk2 bpk2
 + sr bsr dout wd bwd vddc 0 clkgen
 
 * main and early phases
@@ -57,8 +57,6 @@ CP2L  p2l   0 0.15p
 CP2LB bp2l  0 0.15p
 CP1W  p1ew  0 0.15p
 CP1WB bp1ew 0 0.15p
-CP2W  p2w   0 0.15p
-CP2WB bp2w  0 0.15p
 CDP   dp    0 0.15p
 CDPB  bdp   0 0.15p
 CDN   dn    0 0.15p
@@ -89,7 +87,7 @@ CQN  qn 0 1.2p
 
 .options method=gear reltol=1e-4
 .save v(vddc) v(p1) v(bp1) v(p1e) v(bp1e) v(p2) v(bp2) v(p2e) v(bp2e)
-+ v(p1l) v(bp1l) v(p2l) v(bp2l) v(p1ew) v(bp1ew) v(p2w) v(bp2w)
++ v(p1l) v(bp1l) v(p2l) v(bp2l) v(p1ew) v(bp1ew)
 + v(dp) v(bdp) v(dn) v(bdn) v(en1) v(ben1) v(en2) v(ben2)
 + v(pk2) v(bpk2) v(sr) v(bsr) v(rst) v(brst) v(strobe) v(dout) i(VDDC)
 
@@ -107,22 +105,38 @@ let vhigh = 0.9*supply
 
 let tr0 = 2*per + 10e-9
 let tr1 = 5*per + 5e-9
-meas tran rst_p1   min v(p1)     from=$&tr0 to=$&tr1
-meas tran rst_p1e  min v(p1e)    from=$&tr0 to=$&tr1
 meas tran rst_rst  min v(rst)    from=$&tr0 to=$&tr1
+meas tran rst_pk2  min v(pk2)    from=$&tr0 to=$&tr1
+meas tran rst_sr   min v(sr)     from=$&tr0 to=$&tr1
+meas tran rst_p1   max v(p1)     from=$&tr0 to=$&tr1
+meas tran rst_p1e  max v(p1e)    from=$&tr0 to=$&tr1
 meas tran rst_p2   max v(p2)     from=$&tr0 to=$&tr1
 meas tran rst_p2e  max v(p2e)    from=$&tr0 to=$&tr1
+meas tran rst_p1l  max v(p1l)    from=$&tr0 to=$&tr1
+meas tran rst_p2l  max v(p2l)    from=$&tr0 to=$&tr1
 meas tran rst_str  max v(strobe) from=$&tr0 to=$&tr1
 meas tran rst_en1  max v(en1)    from=$&tr0 to=$&tr1
 meas tran rst_en2  max v(en2)    from=$&tr0 to=$&tr1
 meas tran rst_dp   max v(dp)     from=$&tr0 to=$&tr1
 meas tran rst_dn   max v(dn)     from=$&tr0 to=$&tr1
 meas tran rst_dout max v(dout)   from=$&tr0 to=$&tr1
-let rst_high = (rst_p1 gt vhigh) * (rst_p1e gt vhigh) * (rst_rst gt vhigh)
-let rst_low1 = (rst_p2 lt vlow) * (rst_p2e lt vlow) * (rst_str lt vlow) * (rst_en1 lt vlow)
-let rst_low2 = (rst_en2 lt vlow) * (rst_dp lt vlow) * (rst_dn lt vlow) * (rst_dout lt vlow)
-let rst_all = rst_high * rst_low1 * rst_low2
+let rst_high = (rst_rst gt vhigh) * (rst_pk2 gt vhigh) * (rst_sr gt vhigh)
+let rst_low1 = (rst_p1 lt vlow) * (rst_p1e lt vlow) * (rst_p2 lt vlow) * (rst_p2e lt vlow)
+let rst_low2 = (rst_p1l lt vlow) * (rst_p2l lt vlow) * (rst_str lt vlow) * (rst_en1 lt vlow)
+let rst_low3 = (rst_en2 lt vlow) * (rst_dp lt vlow) * (rst_dn lt vlow) * (rst_dout lt vlow)
+let rst_all = rst_high * rst_low1 * rst_low2 * rst_low3
 echo "rst_ok = $&rst_all"
+
+* The first P1 after EN must be as long as the later ones, so every array
+* unit samples afresh.
+let tf0 = 5*per + 5e-9
+let tf1 = 7*per + 5e-9
+meas tran f_p1_r  when v(p1)=$&vmid rise=1 td=$&tf0
+meas tran f_p1_f  when v(p1)=$&vmid fall=1 td=$&tf0
+meas tran l_p1_r  when v(p1)=$&vmid rise=1 td=$&tf1
+meas tran l_p1_f  when v(p1)=$&vmid fall=1 td=$&tf1
+let first_short = ((l_p1_f - l_p1_r) - (f_p1_f - f_p1_r))*1e9
+echo "first_p1_short_ns = $&first_short"
 
 * ------------------------------------------------------------------------------
 * Phase timing, periods 5 to 13
@@ -216,7 +230,7 @@ echo "strobe_to_p2_ns = $&decide"
 * ------------------------------------------------------------------------------
 
 * RL is high here. The gaps are those between switches that share a plate:
-* P1L and P2W on the bottom plates of units B to D, P1EW and P2L on their top
+* P1L and P2 on the bottom plates of units B to D, P1EW and P2L on their top
 * plates, P1L and P2L across the array.
 let rgap_lo = 1
 let ew_lead = 1
@@ -227,15 +241,14 @@ while k lt 14
   let t2 = k*per + 10e-9 + 3*per/4
   meas tran g_p1ew_f when v(p1ew)=$&vmid fall=1 td=$&t1
   meas tran g_p1l_f  when v(p1l)=$&vmid  fall=1 td=$&t1
-  meas tran g_p2w_r  when v(p2w)=$&vmid  rise=1 td=$&t1
+  meas tran g_p2_r   when v(p2)=$&vmid   rise=1 td=$&t1
   meas tran g_p2l_r  when v(p2l)=$&vmid  rise=1 td=$&t1
   meas tran g_sr_f   when v(sr)=$&vmid   fall=1 td=$&t2
   meas tran g_p2_f   when v(p2)=$&vmid   fall=1 td=$&t2
-  meas tran g_p2w_f  when v(p2w)=$&vmid  fall=1 td=$&t2
   meas tran g_p2l_f  when v(p2l)=$&vmid  fall=1 td=$&t2
   meas tran g_p1l_r  when v(p1l)=$&vmid  rise=1 td=$&t2
   meas tran g_p1ew_r when v(p1ew)=$&vmid rise=1 td=$&t2
-  let rgap_lo = min(rgap_lo, min(g_p2w_r - g_p1l_f, g_p1l_r - g_p2w_f))
+  let rgap_lo = min(rgap_lo, min(g_p2_r - g_p1l_f, g_p1l_r - g_p2_f))
   let rgap_lo = min(rgap_lo, min(g_p2l_r - g_p1ew_f, g_p1ew_r - g_p2l_f))
   let rgap_lo = min(rgap_lo, min(g_p2l_r - g_p1l_f, g_p1l_r - g_p2l_f))
   let ew_lead = min(ew_lead, g_p1l_f - g_p1ew_f)
@@ -250,7 +263,7 @@ echo "p1ew_lead_ns = $&p1ew_lead"
 echo "sr_lead_ns = $&sr_lead_ns"
 
 * RANGE rises in period 8 and is taken at edge 9. RL must change in the gap
-* after P2, so P2W and P1EW fall inside that gap, the next P1L pulse is as long
+* after P2, so P1EW falls inside that gap, the next P1L pulse is as long
 * as P1, and neither P1L nor P2L pulses before.
 let t8 = 8*per + 10e-9
 let t9 = 9*per + 10e-9
@@ -261,11 +274,10 @@ meas tran s_p2l_pre max v(p2l) from=$&t8 to=$&t9p
 meas tran s_p2_f   when v(p2)=$&vmid   fall=1 td=$&t9m
 meas tran s_p1_r   when v(p1)=$&vmid   rise=1 td=$&t9
 meas tran s_p1_f   when v(p1)=$&vmid   fall=1 td=$&t9
-meas tran s_p2w_f  when v(p2w)=$&vmid  fall=1 td=$&t9m
 meas tran s_p1ew_f when v(p1ew)=$&vmid fall=1 td=$&t9m
 meas tran s_p1l_r  when v(p1l)=$&vmid  rise=1 td=$&t9
 meas tran s_p1l_f  when v(p1l)=$&vmid  fall=1 td=$&t9
-let step_in_gap = (s_p2w_f gt s_p2_f) * (s_p2w_f lt s_p1_r) * (s_p1ew_f gt s_p2_f) * (s_p1ew_f lt s_p1_r)
+let step_in_gap = (s_p1ew_f gt s_p2_f) * (s_p1ew_f lt s_p1_r)
 let step_width = abs((s_p1l_f - s_p1l_r) - (s_p1_f - s_p1_r)) lt 0.5e-9
 let step_quiet = (s_p1l_pre lt vlow) * (s_p2l_pre lt vlow)
 let range_step = step_in_gap * step_width * step_quiet
@@ -279,7 +291,7 @@ echo "range_step_ok = $&range_step"
 let tw = 10*per + 10e-9
 let skew_hi = 0
 let edge_hi = 0
-foreach sig p1 p1e p2 p2e p1l p2l p1ew p2w dp dn en1 en2 pk2 sr
+foreach sig p1 p1e p2 p2e p1l p2l p1ew dp dn en1 en2 pk2 sr
   meas tran s_r  when v($sig)=$&vmid  rise=1 td=$&tw
   meas tran s_f  when v($sig)=$&vmid  fall=1 td=$&tw
   meas tran sb_f when v(b$sig)=$&vmid fall=1 td=$&tw

@@ -22,6 +22,16 @@ XMP1 Y     A VDD   VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} p
 XMP2 Y     B VDD   VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends clkgen_nand2
 
+* lc lengthens the NMOS on C, as lb above
+.subckt clkgen_nand3 A B C Y VDD VSS wn=1u wp=2u lc=0.13u
+XMN1 Y     A upper VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMN2 upper B lower VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMN3 lower C VSS   VSS sg13_lv_nmos w={wn} l={lc}  as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMP1 Y     A VDD   VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMP2 Y     B VDD   VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMP3 Y     C VDD   VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends clkgen_nand3
+
 .subckt clkgen_nor2 A B Y VDD VSS wn=0.5u wp=2u
 XMN1 Y     A VSS   VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 XMN2 Y     B VSS   VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
@@ -39,15 +49,17 @@ XMP2 Y     B stack VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} p
 XMP3 Y     C VDD   VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 .ends clkgen_oai21
 
-* Y = not (A and B or C)
-.subckt clkgen_aoi21 A B C Y VDD VSS wn=0.7u wp=2u
+* Y = not (A and B or C or D)
+.subckt clkgen_aoi211 A B C D Y VDD VSS wn=0.7u wp=3u
 XMN1 Y     A stack VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 XMN2 stack B VSS   VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 XMN3 Y     C VSS   VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMN4 Y     D VSS   VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 XMP1 upper A VDD   VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 XMP2 upper B VDD   VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XMP3 Y     C upper VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-.ends clkgen_aoi21
+XMP3 inner C upper VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMP4 Y     D inner VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends clkgen_aoi211
 
 * Transmission gate, on while CK is high. Minimum size, since the register
 * outputs change once a period at most.
@@ -84,7 +96,7 @@ XMP2 Y    slow VDD VDD sg13_lv_pmos w={2*wr}   l={lr} as={wr*0.68u} ad={wr*0.68u
 * ------------------------------------------------------------------------------
 
 .subckt clkgen CLK EN RANGE D P1 P1B P1E P1EB P2 P2B P2E P2EB P1L P1LB P2L P2LB
-+ P1EW P1EWB P2W P2WB DP DPB DN DNB EN1 EN1B EN2 EN2B STROBE RST RSTB PK2 PK2B
++ P1EW P1EWB DP DPB DN DNB EN1 EN1B EN2 EN2B STROBE RST RSTB PK2 PK2B
 + SR SRB DOUT WD WDB VDD VSS
 
 * ------------------------------------------------------------------------------
@@ -127,11 +139,13 @@ XDQB   D          dqb                 VDD VSS clkgen_inv
 * ------------------------------------------------------------------------------
 
 * Each side starts only after the other's loaded complement has risen. Reset
-* holds n1b low, which parks the generator in P1 and so keeps n2b high. The
-* long NMOS on the complement input slows only the start of a side, which sets
-* the enable lag and adds to the gap.
-XN1B   CLK RST P2B n1b                VDD VSS clkgen_oai21 wn=1u wp=2u lc=0.5u
-XN2B   clock_b P1B n2b                VDD VSS clkgen_nand2 wn=1u wp=2u lb=0.5u
+* holds both sides off, so the generator parks in the gap with every phase
+* low and every bootstrap capacitor charges. The first P1 starts once RSTB
+* rises after the clock edge that takes EN. The long NMOS on the complement
+* input slows only the start of a side, which sets the enable lag and adds to
+* the gap.
+XN1B   CLK RSTB P2B n1b               VDD VSS clkgen_nand3 wn=1.4u wp=2u lc=0.5u
+XN2B   clock_b RSTB P1B n2b           VDD VSS clkgen_nand3 wn=1.4u wp=2u lc=0.5u
 
 * The delays set the gap and the early-phase lead. They use long channels,
 * which vary less over corners than the gates. r1 and r2 are the complements of
@@ -160,16 +174,16 @@ XP1LB  P1L        P1LB                VDD VSS clkgen_inv   wn=3u   wp=6u
 XP1EWB P1E rlb    P1EWB               VDD VSS clkgen_nor2  wn=1.5u wp=6u
 XP1EW  P1EWB      P1EW                VDD VSS clkgen_inv   wn=3u   wp=6u
 
-* first amplifier, on from the end of P1 until n1b falls, 0.1 pF
-XEN1B  n1b P1B    EN1B                VDD VSS clkgen_nand2 wn=2u   wp=2.8u
+* first amplifier, on from the end of P1 until n1b falls, off in reset, 0.1 pF
+XEN1B  n1b P1B RSTB EN1B              VDD VSS clkgen_nand3 wn=3u   wp=2.8u
 XEN1   EN1B       EN1                 VDD VSS clkgen_inv   wn=2u   wp=4u
 
 * Comparator evaluates from the fall of P1E to the fall of P2E, and the
 * set-reset latch holds the decision through the rest of P2. A StrongARM still
 * evaluating at the edge of P2 flipped a 4 mV decision in the whole-modulator
 * run. STROBE takes the clock directly, so the enable lag in n1b does not
-* reach it.
-XSTR   CLK P2EB P1E STROBE            VDD VSS clkgen_aoi21 wn=1u   wp=3u
+* reach it. Reset holds it low, since P1E no longer does.
+XSTR   CLK P2EB P1E RST STROBE        VDD VSS clkgen_aoi211 wn=1u  wp=4u
 
 * ------------------------------------------------------------------------------
 * Second phase
@@ -183,9 +197,6 @@ XP2EB  P2E        P2EB                VDD VSS clkgen_inv   wn=8u   wp=16u
 
 XP2L   r2 rlb     P2L                 VDD VSS clkgen_nor2  wn=1.5u wp=6u
 XP2LB  P2L        P2LB                VDD VSS clkgen_inv   wn=3u   wp=6u
-
-XP2W   r2 rl      P2W                 VDD VSS clkgen_nand2 wn=3u   wp=4u
-XP2WB  P2W        P2WB                VDD VSS clkgen_inv   wn=3u   wp=6u
 
 * DAC selects
 XDP    r2 dqb     DP                  VDD VSS clkgen_nor2  wn=1.5u wp=6u

@@ -17,7 +17,7 @@ XCORE  VDD VSS INP INN VCM VREFP VREFN IBIAS CLK EN RANGE DOUT D D ganvar_core
 * ------------------------------------------------------------------------------
 
 XCLK   CLK EN RANGE DSEL P1 P1B P1E P1EB P2 P2B P2E P2EB P1L P1LB P2L P2LB
-+      P1EW P1EWB P2W P2WB DP DPB DN DNB EN1 EN1B EN2 EN2B STROBE RST RSTB
++      P1EW P1EWB DP DPB DN DNB EN1 EN1B EN2 EN2B STROBE RST RSTB
 +      PK2 PK2B SR SRB DOUT WD WDB VDD VSS clkgen
 
 * ------------------------------------------------------------------------------
@@ -31,12 +31,12 @@ XBIAS  IBIAS VBN VBP VCMI VDD VSS bias
 * ------------------------------------------------------------------------------
 
 XINT1  INP INN VREFP VREFN VCM VCMI X1P X1N
-+      P1 P1B P1E P1EB P2 P2B P1L P1LB P2L P2LB P1EW P1EWB P2W P2WB
++      P1 P1B P1E P1EB P2 P2B P1L P1LB P2L P2LB P1EW P1EWB
 +      DP DPB DN DNB EN1 EN1B RST RSTB WD WDB VBN VBP VDD VSS int1
-XINT2  X1P X1N VCM VCMI X2P X2N P1 P1B P2E P2EB EN2 EN2B PK2 PK2B RST RSTB
+XINT2  X1P X1N VCM VCMI X2P X2N P1 P1B SR SRB EN2 EN2B PK2 PK2B RST RSTB
 +      VBN VBP VDD VSS int2
-XSUM   INP INN X1P X1N X2P X2N VCM QP QN P1 P1B P2 P2B P1L P1LB
-+      P2W P2WB SR SRB VDD VSS summer
+XSUM   INP INN X1P X1N X2P X2N VCM QP QN P1 P1B PK2 PK2B P1L P1LB
++      SR SRB VDD VSS summer
 
 * ------------------------------------------------------------------------------
 * Quantizer
@@ -63,8 +63,6 @@ XW11   P2L    VSS cparasitic c=30f
 XW12   P2LB   VSS cparasitic c=30f
 XW13   P1EW   VSS cparasitic c=30f
 XW14   P1EWB  VSS cparasitic c=30f
-XW15   P2W    VSS cparasitic c=30f
-XW16   P2WB   VSS cparasitic c=30f
 XW17   DP     VSS cparasitic c=30f
 XW18   DPB    VSS cparasitic c=30f
 XW19   DN     VSS cparasitic c=30f

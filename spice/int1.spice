@@ -7,7 +7,7 @@
 * P1E opens them before P1 opens the input side (bottom-plate sampling).
 
 .subckt int1 INP INN VREFP VREFN VCM VCMI X1P X1N
-+ P1 P1B P1E P1EB P2 P2B P1L P1LB P2L P2LB P1EW P1EWB P2W P2WB
++ P1 P1B P1E P1EB P2 P2B P1L P1LB P2L P2LB P1EW P1EWB
 + DP DPB DN DNB EN1 EN1B RST RSTB WD WDB VBN VBP VDD VSS
 
 * ------------------------------------------------------------------------------
@@ -25,24 +25,30 @@ XCBP4  TBP  BBP  cap_cmim w=36.5u l=36.5u
 XCBP5  TBP  BBP  cap_cmim w=36.5u l=36.5u
 XCBP6  TBP  BBP  cap_cmim w=36.5u l=36.5u
 
-* Input side, about 1 ns of R_on*C with the 2 pF unit at tt. Near mid-rail at
-* ss_cold these gates barely conduct (16 kOhm for 10/20 um at 0.6 V), which
-* sets the open low-range ratio error there.
-XSAP1  BAP  INP   P1   P1B   VDD VSS tgate wn=10u wp=20u
-XSBP1  BBP  INP   P1L  P1LB  VDD VSS tgate wn=30u wp=60u
+* Input sides and the VCM returns are bootstrapped, because a transmission
+* gate near mid-rail at ss_cold barely conducts (16 kOhm for 10/20 um), which
+* left a -2.86 % low-to-wide ratio error. R_on*C is at most 1 ns on the input
+* side and 0.5 ns on the returns at ss_cold.
+XBAP1  INP   BAP   P1   P1B   VDD VSS bootsw w=8u  wc=16u
+XBBP1  INP   BBP   P1L  P1LB  VDD VSS bootsw w=24u wc=22u
+XBBPC  VCM   BBP   P2   P2B   VDD VSS bootsw w=48u wc=30u
+
 * DAC levels, PMOS-heavy toward VREFP and NMOS-heavy toward VREFN
-XSAPP  BAP  VREFP DP   DPB   VDD VSS tgate wn=10u wp=20u
-XSAPN  BAP  VREFN DN   DNB   VDD VSS tgate wn=20u wp=10u
-* Units B to D return to VCM in P2 through this gate, which barely conducts
-* at mid-rail at ss_cold. At 30/30 um it held low-range settling there at
-* 76 ns, at 80/60 um 54 ns.
-XSBPC  BBP  VCM   P2W  P2WB  VDD VSS tgate wn=80u wp=60u
+XSAPP  BAP  VREFP DP   DPB   VDD VSS tgate wn=20u wp=40u
+XSAPN  BAP  VREFN DN   DNB   VDD VSS tgate wn=40u wp=20u
 
 * summing-node side, NMOS-heavy because mid-rail PMOS is weak at ss_cold
-XSAPE  TAP  VCMI  P1E  P1EB  VDD VSS tgate wn=10u wp=4u
-XSBPE  TBP  VCMI  P1EW P1EWB VDD VSS tgate wn=30u wp=12u
-XSAPS  TAP  SUMP  P2   P2B   VDD VSS tgate wn=40u wp=20u
-XSBPS  TBP  SUMP  P2L  P2LB  VDD VSS tgate wn=120u wp=60u
+XSAPE  TAP  VCMI  P1E  P1EB  VDD VSS tgate wn=20u  wp=8u
+XSBPE  TBP  VCMI  P1EW P1EWB VDD VSS tgate wn=60u  wp=24u
+XSAPS  TAP  SUMP  P2   P2B   VDD VSS tgate wn=80u  wp=40u
+XSBPS  TBP  SUMP  P2L  P2LB  VDD VSS tgate wn=240u wp=120u
+
+* Reset holds every plate and X1, since every phase is low then
+XRAPB  BAP  VCM   RST  RSTB  VDD VSS tgate wn=2u wp=2u
+XRBPB  BBP  VCM   RST  RSTB  VDD VSS tgate wn=2u wp=2u
+XRAPT  TAP  VCMI  RST  RSTB  VDD VSS tgate wn=2u wp=1u
+XRBPT  TBP  VCMI  RST  RSTB  VDD VSS tgate wn=2u wp=1u
+XRXP   X1P  VCM   RST  RSTB  VDD VSS tgate wn=2u wp=2u
 
 * ------------------------------------------------------------------------------
 * Array, negative side
@@ -57,16 +63,23 @@ XCBN4  TBN  BBN  cap_cmim w=36.5u l=36.5u
 XCBN5  TBN  BBN  cap_cmim w=36.5u l=36.5u
 XCBN6  TBN  BBN  cap_cmim w=36.5u l=36.5u
 
-XSAN1  BAN  INN   P1   P1B   VDD VSS tgate wn=10u wp=20u
-XSBN1  BBN  INN   P1L  P1LB  VDD VSS tgate wn=30u wp=60u
-XSANP  BAN  VREFN DP   DPB   VDD VSS tgate wn=20u wp=10u
-XSANN  BAN  VREFP DN   DNB   VDD VSS tgate wn=10u wp=20u
-XSBNC  BBN  VCM   P2W  P2WB  VDD VSS tgate wn=80u wp=60u
+XBAN1  INN   BAN   P1   P1B   VDD VSS bootsw w=8u  wc=16u
+XBBN1  INN   BBN   P1L  P1LB  VDD VSS bootsw w=24u wc=22u
+XBBNC  VCM   BBN   P2   P2B   VDD VSS bootsw w=48u wc=30u
 
-XSANE  TAN  VCMI  P1E  P1EB  VDD VSS tgate wn=10u wp=4u
-XSBNE  TBN  VCMI  P1EW P1EWB VDD VSS tgate wn=30u wp=12u
-XSANS  TAN  SUMN  P2   P2B   VDD VSS tgate wn=40u wp=20u
-XSBNS  TBN  SUMN  P2L  P2LB  VDD VSS tgate wn=120u wp=60u
+XSANP  BAN  VREFN DP   DPB   VDD VSS tgate wn=40u wp=20u
+XSANN  BAN  VREFP DN   DNB   VDD VSS tgate wn=20u wp=40u
+
+XSANE  TAN  VCMI  P1E  P1EB  VDD VSS tgate wn=20u  wp=8u
+XSBNE  TBN  VCMI  P1EW P1EWB VDD VSS tgate wn=60u  wp=24u
+XSANS  TAN  SUMN  P2   P2B   VDD VSS tgate wn=80u  wp=40u
+XSBNS  TBN  SUMN  P2L  P2LB  VDD VSS tgate wn=240u wp=120u
+
+XRANB  BAN  VCM   RST  RSTB  VDD VSS tgate wn=2u wp=2u
+XRBNB  BBN  VCM   RST  RSTB  VDD VSS tgate wn=2u wp=2u
+XRANT  TAN  VCMI  RST  RSTB  VDD VSS tgate wn=2u wp=1u
+XRBNT  TBN  VCMI  RST  RSTB  VDD VSS tgate wn=2u wp=1u
+XRXN   X1N  VCM   RST  RSTB  VDD VSS tgate wn=2u wp=2u
 
 * ------------------------------------------------------------------------------
 * Integrating capacitors and amplifier

@@ -5,7 +5,7 @@
 * Cs2 hangs on X1 all the time. It samples X1 in P2 against VCMI, and the
 * parking of X1 at VCM in P1 pushes that charge into Cint2 while SVMA2 is on.
 
-.subckt int2 X1P X1N VCM VCMI X2P X2N P1 P1B P2E P2EB EN2 EN2B PK2 PK2B RST RSTB
+.subckt int2 X1P X1N VCM VCMI X2P X2N P1 P1B SR SRB EN2 EN2B PK2 PK2B RST RSTB
 + VBN VBP VDD VSS
 
 * ------------------------------------------------------------------------------
@@ -16,9 +16,10 @@
 XCSP   CSP  X1P  cap_cmim w=12.9u l=12.9u
 XCSN   CSN  X1N  cap_cmim w=12.9u l=12.9u
 
-* P2E opens first, so the sampling instant does not depend on X1 itself
-XSEP   CSP  VCMI  P2E  P2EB  VDD VSS tgate wn=2u wp=1u
-XSEN   CSN  VCMI  P2E  P2EB  VDD VSS tgate wn=2u wp=1u
+* SR is P2E or reset. It opens first, so the sampling instant does not depend
+* on X1 itself, and it holds Cs2 at VCMI while every phase is low in reset.
+XSEP   CSP  VCMI  SR   SRB   VDD VSS tgate wn=2u wp=1u
+XSEN   CSN  VCMI  SR   SRB   VDD VSS tgate wn=2u wp=1u
 XSSP   CSP  SUMP  P1   P1B   VDD VSS tgate wn=4u wp=4u
 XSSN   CSN  SUMN  P1   P1B   VDD VSS tgate wn=4u wp=4u
 

@@ -7,8 +7,8 @@
 * Weights are Cff0 : Cff1 : Cff2 = 1 : 2 : 8 for unity signal transfer.
 * Cff1 is crossed because X1 falls to VCM while X2 rises from it.
 
-.subckt summer INP INN X1P X1N X2P X2N VCM QP QN P1 P1B P2 P2B P1L P1LB
-+ P2W P2WB SR SRB VDD VSS
+.subckt summer INP INN X1P X1N X2P X2N VCM QP QN P1 P1B PK2 PK2B P1L P1LB
++ SR SRB VDD VSS
 
 * ------------------------------------------------------------------------------
 * Input branch
@@ -21,15 +21,16 @@ XC0LP  QP   B0LP cap_cmim w=14.1u l=14.1u
 XC0LN  QN   B0LN cap_cmim w=14.1u l=14.1u
 
 XS0P1  B0P  INP   P1   P1B   VDD VSS tgate wn=1u wp=2u
-XS0P2  B0P  VCM   P2   P2B   VDD VSS tgate wn=1u wp=1u
+XS0P2  B0P  VCM   PK2  PK2B  VDD VSS tgate wn=1u wp=1u
 XS0N1  B0N  INN   P1   P1B   VDD VSS tgate wn=1u wp=2u
-XS0N2  B0N  VCM   P2   P2B   VDD VSS tgate wn=1u wp=1u
+XS0N2  B0N  VCM   PK2  PK2B  VDD VSS tgate wn=1u wp=1u
 
-* the low-range part rests at VCM on the wide range and only loads QP, QN
+* The bottom plates return to VCM in P2 and rest there in reset. The
+* low-range part only loads QP and QN on the wide range.
 XS0LP1 B0LP INP   P1L  P1LB  VDD VSS tgate wn=2u wp=4u
-XS0LP2 B0LP VCM   P2W  P2WB  VDD VSS tgate wn=2u wp=2u
+XS0LP2 B0LP VCM   PK2  PK2B VDD VSS tgate wn=2u wp=2u
 XS0LN1 B0LN INN   P1L  P1LB  VDD VSS tgate wn=2u wp=4u
-XS0LN2 B0LN VCM   P2W  P2WB  VDD VSS tgate wn=2u wp=2u
+XS0LN2 B0LN VCM   PK2  PK2B VDD VSS tgate wn=2u wp=2u
 
 * ------------------------------------------------------------------------------
 * Integrator branches
