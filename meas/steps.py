@@ -5,6 +5,8 @@
 import re
 import sys
 
+import numpy as np
+
 from meas import MeasError, cli, wrdata
 from meas.waveform import crossings, sample
 
@@ -19,6 +21,30 @@ def steps(time, values, clock, vdd, edge="fall", guard=1e-9):
     return instants, sample(time, values, instants)
 
 
+def first_step(time, values, clock, vdd, count, guard=1e-9, after=0.0):
+    """First step after a given time against the mean of the next count - 1.
+
+    A step is the change of values across one clock pulse, from just before
+    its rise to just before its fall, plus the drift since the pulse before.
+    """
+    if count < 2:
+        raise MeasError(f"a first step needs at least one later step, count is {count}")
+    rises = crossings(time, clock, vdd / 2, "rise")
+    rises = rises[rises > after]
+    if not len(rises):
+        raise MeasError(f"clock has no rise edge after {after * 1e9:.6g} ns")
+    falls = crossings(time, clock, vdd / 2, "fall")
+    falls = falls[falls > rises[0]]
+    if len(falls) < count:
+        raise MeasError(f"{len(falls)} clock pulses after {after * 1e9:.6g} ns, {count} needed")
+    levels = sample(time, values, np.concatenate(([rises[0] - guard], falls[:count] - guard)))
+    deltas = np.diff(levels)
+    later = float(np.mean(deltas[1:]))
+    if abs(later) < 1e-6 or np.any(np.sign(deltas) != np.sign(later)):
+        raise MeasError(f"steps {', '.join(f'{step:.4g}' for step in deltas)} V are not one repeated step")
+    return 100 * (deltas[0] / later - 1), deltas
+
+
 def main(argv=None):
     parser = cli.parser("steps", "Samples of a column just before each chosen edge of a clock column.")
     parser.add_argument("--file", required=True)
@@ -27,6 +53,8 @@ def main(argv=None):
     parser.add_argument("--edge", choices=("rise", "fall"), default="fall")
     parser.add_argument("--guard-ns", type=float, default=1.0, help="sample this long before each edge")
     parser.add_argument("--name", help="figure prefix, the column name by default")
+    parser.add_argument("--first-of", type=int, help="also compare the first of this many steps with the rest")
+    parser.add_argument("--after-ns", type=float, default=0.0, help="steps start at the first pulse after this time")
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
 
@@ -36,10 +64,15 @@ def main(argv=None):
             raise MeasError(f"{prefix!r} cannot start a figure name, give --name")
         vdd = cli.supply(args.vdd)
         table = wrdata.read(cli.run_path(args.file))
-        _, values = steps(
-            table.real("time"), table.real(args.column), table.real(args.clock), vdd,
-            args.edge, args.guard_ns * 1e-9)
-        return [(f"{prefix}_sample_{index}", value) for index, value in enumerate(values)]
+        time, column, clock = table.real("time"), table.real(args.column), table.real(args.clock)
+        _, values = steps(time, column, clock, vdd, args.edge, args.guard_ns * 1e-9)
+        figures = [(f"{prefix}_sample_{index}", value) for index, value in enumerate(values)]
+        if args.first_of is not None:
+            error, deltas = first_step(
+                time, column, clock, vdd, args.first_of, args.guard_ns * 1e-9, args.after_ns * 1e-9)
+            figures += [(f"{prefix}_step_{index}", value) for index, value in enumerate(deltas)]
+            figures.append(("first_step_error_pct", error))
+        return figures
 
     return cli.finish("steps", measure)
 

@@ -3,10 +3,10 @@
 * ==============================================================================
 
 * A is the driven side (input or VCM), B the capacitor plate. The switch is on
-* while PH is high. Bodies of the PMOS on the boosted top plate sit on that
+* while PHB is low. Bodies of the PMOS on the boosted top plate sit on that
 * plate, and no device sees more than VDD across any pair of its terminals.
 
-.subckt bootsw A B PH PHB VDD VSS w=10u wc=26u
+.subckt bootsw A B PHB VDD VSS w=10u wc=26u
 
 * ------------------------------------------------------------------------------
 * Switch
@@ -23,25 +23,42 @@ XCB   top  bottom cap_cmim w={wc} l={wc}
 XWTOP top  VSS    cparasitic c=10f
 XWBOT bottom VSS  cparasitic c=20f
 
-* charged from VDD and VSS while PH is low
+* charged from VDD and VSS while the switch is off
 XMC   top  gate VDD  top  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMB   bottom PHB VSS VSS  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMB   bottom hold VSS VSS sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
 * ------------------------------------------------------------------------------
 * Boost
 * ------------------------------------------------------------------------------
 
+* Turn-on runs in order: on lets the top plate charge the gate while hold
+* still grounds the bottom plate, and hold then lets the bottom plate follow
+* A and shuts the gate discharge path. A bottom plate released first fell
+* 0.28 V below ground at ff_hot as the gate took its charge, and one lifted
+* first raised the top plate 1.5 V above the uncharged gate.
+XMON  on   PHB  VSS  VSS    sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMOP  on   PHB  VDD  VDD    sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMHN  hold on   VSS  VSS    sg13_lv_nmos w=0.5u l=0.5u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMHP  hold on   VDD  VDD    sg13_lv_pmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+
 * The bottom plate follows A and the top plate carries the gate. lift is
-* started by PH and then held at the bottom plate by the boosted gate, so the
+* started by on and then held at the bottom plate by the boosted gate, so the
 * PMOS between top plate and gate never sees more than VDD.
 XMI   bottom gate A    VSS  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+
 XMT   gate lift top    top  sg13_lv_pmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
-XMLN  lift PH   bottom VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMLN  lift on   bottom VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMLT  lift gate bottom VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * Weak, so that at turn-off the gate-held NMOS keeps lift on the falling
 * bottom plate and the gate comes down with the top plate to VDD first.
-XMLP  lift PH   VDD  VDD    sg13_lv_pmos w=0.5u l=0.5u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMLP  lift on   VDD  VDD    sg13_lv_pmos w=0.5u l=0.5u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+
+* wire loads, which also damp the kick of the phase edges on the small nodes
+XWLFT lift   VSS  cparasitic c=10f
+XWMID middle VSS  cparasitic c=20f
+XWON  on     VSS  cparasitic c=5f
+XWHLD hold   VSS  cparasitic c=5f
 
 * ------------------------------------------------------------------------------
 * Gate discharge
@@ -52,6 +69,6 @@ XMLP  lift PH   VDD  VDD    sg13_lv_pmos w=0.5u l=0.5u  as=0.17p  ad=0.17p  ps=1
 * The lower device is slow enough that the gate has fallen toward VDD with the
 * top plate before it pulls.
 XMDA  gate VDD  middle VSS  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMDB  middle PHB VSS VSS    sg13_lv_nmos w=0.5u l=1u    as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XMDP  middle PHB VDD VDD    sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMDB  middle hold VSS VSS   sg13_lv_nmos w=0.5u l=1u    as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMDP  middle hold VDD VDD   sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 .ends bootsw

@@ -31,7 +31,7 @@ XBIAS  IBIAS VBN VBP VCMI VDD VSS bias
 * ------------------------------------------------------------------------------
 
 XINT1  INP INN VREFP VREFN VCM VCMI X1P X1N
-+      P1 P1B P1E P1EB P2 P2B P1L P1LB P2L P2LB P1EW P1EWB
++      P1 P1B P1E P1EB P2 P2B P1LB P2L P2LB P1EW P1EWB
 +      DP DPB DN DNB EN1 EN1B RST RSTB WD WDB VBN VBP VDD VSS int1
 XINT2  X1P X1N VCM VCMI X2P X2N P1 P1B SR SRB EN2 EN2B PK2 PK2B RST RSTB
 +      VBN VBP VDD VSS int2

@@ -7,7 +7,7 @@
 * P1E opens them before P1 opens the input side (bottom-plate sampling).
 
 .subckt int1 INP INN VREFP VREFN VCM VCMI X1P X1N
-+ P1 P1B P1E P1EB P2 P2B P1L P1LB P2L P2LB P1EW P1EWB
++ P1 P1B P1E P1EB P2 P2B P1LB P2L P2LB P1EW P1EWB
 + DP DPB DN DNB EN1 EN1B RST RSTB WD WDB VBN VBP VDD VSS
 
 * ------------------------------------------------------------------------------
@@ -29,19 +29,20 @@ XCBP6  TBP  BBP  cap_cmim w=36.5u l=36.5u
 * gate near mid-rail at ss_cold barely conducts (16 kOhm for 10/20 um), which
 * left a -2.86 % low-to-wide ratio error. R_on*C is at most 1 ns on the input
 * side and 0.5 ns on the returns at ss_cold.
-XBAP1  INP   BAP   P1   P1B   VDD VSS bootsw w=8u  wc=16u
-XBBP1  INP   BBP   P1L  P1LB  VDD VSS bootsw w=24u wc=22u
-XBBPC  VCM   BBP   P2   P2B   VDD VSS bootsw w=48u wc=30u
+XBAP1  INP   BAP   P1B   VDD VSS bootsw w=8u  wc=16u
+XBBP1  INP   BBP   P1LB  VDD VSS bootsw w=24u wc=22u
+XBBPC  VCM   BBP   P2B   VDD VSS bootsw w=32u wc=26u
 
-* DAC levels, PMOS-heavy toward VREFP and NMOS-heavy toward VREFN
-XSAPP  BAP  VREFP DP   DPB   VDD VSS tgate wn=20u wp=40u
-XSAPN  BAP  VREFN DN   DNB   VDD VSS tgate wn=40u wp=20u
+* DAC levels. VREFP at 0.84 V leaves a transmission gate almost off at
+* ss_cold (3.2 ns of R_on*C for 20/40 um), so its switch is bootstrapped too.
+XBAPP  VREFP BAP   DPB   VDD VSS bootsw w=16u wc=20u
+XSAPN  BAP  VREFN DN   DNB   VDD VSS tgate wn=24u wp=12u
 
 * summing-node side, NMOS-heavy because mid-rail PMOS is weak at ss_cold
-XSAPE  TAP  VCMI  P1E  P1EB  VDD VSS tgate wn=20u  wp=8u
-XSBPE  TBP  VCMI  P1EW P1EWB VDD VSS tgate wn=60u  wp=24u
+XSAPE  TAP  VCMI  P1E  P1EB  VDD VSS tgate wn=48u  wp=16u
+XSBPE  TBP  VCMI  P1EW P1EWB VDD VSS tgate wn=144u wp=48u
 XSAPS  TAP  SUMP  P2   P2B   VDD VSS tgate wn=80u  wp=40u
-XSBPS  TBP  SUMP  P2L  P2LB  VDD VSS tgate wn=240u wp=120u
+XSBPS  TBP  SUMP  P2L  P2LB  VDD VSS tgate wn=160u wp=80u
 
 * Reset holds every plate and X1, since every phase is low then
 XRAPB  BAP  VCM   RST  RSTB  VDD VSS tgate wn=2u wp=2u
@@ -63,17 +64,17 @@ XCBN4  TBN  BBN  cap_cmim w=36.5u l=36.5u
 XCBN5  TBN  BBN  cap_cmim w=36.5u l=36.5u
 XCBN6  TBN  BBN  cap_cmim w=36.5u l=36.5u
 
-XBAN1  INN   BAN   P1   P1B   VDD VSS bootsw w=8u  wc=16u
-XBBN1  INN   BBN   P1L  P1LB  VDD VSS bootsw w=24u wc=22u
-XBBNC  VCM   BBN   P2   P2B   VDD VSS bootsw w=48u wc=30u
+XBAN1  INN   BAN   P1B   VDD VSS bootsw w=8u  wc=16u
+XBBN1  INN   BBN   P1LB  VDD VSS bootsw w=24u wc=22u
+XBBNC  VCM   BBN   P2B   VDD VSS bootsw w=32u wc=26u
 
-XSANP  BAN  VREFN DP   DPB   VDD VSS tgate wn=40u wp=20u
-XSANN  BAN  VREFP DN   DNB   VDD VSS tgate wn=20u wp=40u
+XSANP  BAN  VREFN DP   DPB   VDD VSS tgate wn=24u wp=12u
+XBANN  VREFP BAN   DNB   VDD VSS bootsw w=16u wc=20u
 
-XSANE  TAN  VCMI  P1E  P1EB  VDD VSS tgate wn=20u  wp=8u
-XSBNE  TBN  VCMI  P1EW P1EWB VDD VSS tgate wn=60u  wp=24u
+XSANE  TAN  VCMI  P1E  P1EB  VDD VSS tgate wn=48u  wp=16u
+XSBNE  TBN  VCMI  P1EW P1EWB VDD VSS tgate wn=144u wp=48u
 XSANS  TAN  SUMN  P2   P2B   VDD VSS tgate wn=80u  wp=40u
-XSBNS  TBN  SUMN  P2L  P2LB  VDD VSS tgate wn=240u wp=120u
+XSBNS  TBN  SUMN  P2L  P2LB  VDD VSS tgate wn=160u wp=80u
 
 XRANB  BAN  VCM   RST  RSTB  VDD VSS tgate wn=2u wp=2u
 XRBNB  BBN  VCM   RST  RSTB  VDD VSS tgate wn=2u wp=2u

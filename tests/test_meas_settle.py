@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas.settle import settling
+from meas.settle import settling, step_error
 
 VDD = 1.2
 NS = 1e-9
@@ -45,9 +45,21 @@ def test_first_order_settling(step):
     vout = exponential(time, 10 * NS, tau, step, initial=0.1)
     p2 = clock(time, [(10 * NS, 110 * NS)])
 
-    duration, measured_step = settling(time, vout, p2, VDD)
-    assert duration == pytest.approx(tau * math.log(1000), rel=0.01)
+    duration, measured_step, _ = settling(time, vout, p2, VDD)
+    final = 0.1 + step
+    assert duration == pytest.approx(tau * math.log(abs(step) / (1e-3 * abs(final))), rel=0.01)
     assert measured_step == pytest.approx(step, rel=1e-6)
+
+
+def test_band_follows_the_final_value():
+    # From 0.5 V to 0.6 V the band is 0.6 mV, not 0.1 mV of the step
+    tau = 5 * NS
+    time = grid(200 * NS, np.random.default_rng(6), [10 * NS, 110 * NS])
+    vout = exponential(time, 10 * NS, tau, 0.1, initial=0.5)
+    p2 = clock(time, [(10 * NS, 110 * NS)])
+    duration, _, _ = settling(time, vout, p2, VDD)
+    assert duration == pytest.approx(tau * math.log(0.1 / 0.6e-3), rel=0.01)
+    assert duration < 0.8 * tau * math.log(1000)
 
 
 def test_tolerance_sets_the_band():
@@ -55,20 +67,21 @@ def test_tolerance_sets_the_band():
     time = grid(200 * NS, np.random.default_rng(3), [10 * NS, 110 * NS])
     vout = exponential(time, 10 * NS, tau, 0.3)
     p2 = clock(time, [(10 * NS, 110 * NS)])
-    duration, _ = settling(time, vout, p2, VDD, tolerance=1e-2)
+    duration, _, _ = settling(time, vout, p2, VDD, tolerance=1e-2)
     assert duration == pytest.approx(tau * math.log(100), rel=0.01)
 
 
 def test_later_phase_is_chosen():
     time = grid(400 * NS, np.random.default_rng(4), [10 * NS, 110 * NS, 210 * NS, 310 * NS], 6000)
     p2 = clock(time, [(10 * NS, 110 * NS), (210 * NS, 310 * NS)])
-    vout = exponential(time, 10 * NS, 4 * NS, 0.3) + exponential(time, 210 * NS, 8 * NS, -0.3)
+    vout = exponential(time, 10 * NS, 4 * NS, 0.3) + exponential(time, 210 * NS, 8 * NS, -0.6)
 
-    first, _ = settling(time, vout, p2, VDD)
-    second, step = settling(time, vout, p2, VDD, after=150 * NS)
+    first, _, _ = settling(time, vout, p2, VDD)
+    second, step, _ = settling(time, vout, p2, VDD, after=150 * NS)
     assert first == pytest.approx(4 * NS * math.log(1000), rel=0.01)
-    assert second == pytest.approx(8 * NS * math.log(1000), rel=0.01)
-    assert step == pytest.approx(-0.3, rel=1e-5)
+    # the second step falls from 0.3 V to -0.3 V, so its band is 0.3 mV
+    assert second == pytest.approx(8 * NS * math.log(2000), rel=0.01)
+    assert step == pytest.approx(-0.6, rel=1e-5)
 
 
 def test_last_excursion_counts():
@@ -76,8 +89,53 @@ def test_last_excursion_counts():
     time = np.array([0, 10, 20, 60, 61, 69, 70, 100, 120]) * NS
     vout = np.array([0, 0, 1, 1, 1.01, 1.01, 1, 1, 1])
     p2 = clock(time, [(10 * NS, 110 * NS)])
-    duration, _ = settling(time, vout, p2, VDD)
+    duration, _, _ = settling(time, vout, p2, VDD)
     assert duration == pytest.approx(69.9 * NS - 10 * NS)
+
+
+# ------------------------------------------------------------------------------
+# Step against the expected charge
+# ------------------------------------------------------------------------------
+
+def summing_run(step, sum_move):
+    time = np.linspace(0, 120 * NS, 601)
+    p2 = clock(time, [(10 * NS, 110 * NS)])
+    vout = exponential(time, 10 * NS, 4 * NS, step)
+    vsum = 0.002 + exponential(time, 10 * NS, 4 * NS, sum_move)
+    return time, vout, p2, vsum
+
+
+def test_finite_gain_is_accounted():
+    # 3 % short of 0.6 V with the summing nodes 6 mV against it, array/Cint = 2
+    time, vout, p2, vsum = summing_run(0.582, -0.006)
+    _, step, window = settling(time, vout, p2, VDD)
+    error, expected = step_error(time, vsum, step, window, 0.6, 2.0)
+    assert expected == pytest.approx(0.582, abs=1e-4)
+    assert error == pytest.approx(0.0, abs=0.05)
+
+
+def test_lost_sample_fails_the_step():
+    time, vout, p2, vsum = summing_run(0.291, -0.003)
+    _, step, window = settling(time, vout, p2, VDD)
+    error, _ = step_error(time, vsum, step, window, 0.6, 2.0)
+    assert error == pytest.approx(100 * (0.291 / 0.591 - 1), abs=0.05)
+
+
+def test_summing_move_of_wrong_sign_shows():
+    # the same step with the summing nodes moving with it is 6 % short
+    time, vout, p2, vsum = summing_run(0.582, 0.006)
+    _, step, window = settling(time, vout, p2, VDD)
+    error, _ = step_error(time, vsum, step, window, 0.6, 2.0)
+    assert error == pytest.approx(100 * (0.582 / 0.618 - 1), abs=0.05)
+
+
+def test_bad_step_arguments_fail():
+    time, vout, p2, vsum = summing_run(0.582, -0.006)
+    _, step, window = settling(time, vout, p2, VDD)
+    with pytest.raises(MeasError, match="ideal step"):
+        step_error(time, vsum, step, window, 0.0, 2.0)
+    with pytest.raises(MeasError, match="ratio"):
+        step_error(time, vsum, step, window, 0.6, -1.0)
 
 
 # ------------------------------------------------------------------------------
@@ -123,6 +181,26 @@ def test_command_line(wrdata_file, meas_command):
     assert result.returncode == 0, result.stderr
     assert result.figures["t_settle_ns"] == pytest.approx(5 * math.log(1000), rel=0.01)
     assert result.figures["step_v"] == pytest.approx(0.3, rel=1e-6)
+    assert "step_error_pct" not in result.figures
+
+
+def test_command_line_step_check(wrdata_file, meas_command):
+    time, vout, p2, vsum = summing_run(0.582, -0.006)
+    wrdata_file("settle.txt", {"time": time, "vout": vout, "p2": p2, "vsum": vsum})
+    result = meas_command("settle", "--ideal-step", "0.6", "--array-ratio", "2")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["step_error_pct"] == pytest.approx(0.0, abs=0.05)
+    assert result.figures["step_expected_v"] == pytest.approx(0.582, abs=1e-4)
+
+
+def test_step_check_without_summing_nodes_fails(wrdata_file, meas_command):
+    time, vout, p2, _ = summing_run(0.582, -0.006)
+    wrdata_file("settle.txt", {"time": time, "vout": vout, "p2": p2})
+    result = meas_command("settle", "--ideal-step", "0.6", "--array-ratio", "2")
+    assert result.returncode != 0 and "vsum" in result.stderr
+    assert result.stdout == ""
+    half = meas_command("settle", "--ideal-step", "0.6")
+    assert half.returncode != 0 and "both" in half.stderr
 
 
 def test_missing_file_fails(meas_command):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas.steps import steps
+from meas.steps import first_step, steps
 
 VDD = 1.2
 NS = 1e-9
@@ -58,6 +58,53 @@ def test_clock_without_edges_fails():
 
 
 # ------------------------------------------------------------------------------
+# First step after reset
+# ------------------------------------------------------------------------------
+
+def stepped_run(first, later, count=5):
+    """x1 steps by first in the P2 of period 0 and by later in each one after."""
+    corners_t, clock_v, x1_v = [0.0], [0.0], [0.0]
+    for index in range(count):
+        start = index * 200 * NS
+        rise, fall = start + 100 * NS, start + 180 * NS
+        level = x1_v[-1]
+        step = first if index == 0 else later
+        corners_t += [rise - 0.25 * NS, rise + 0.25 * NS, rise + 40 * NS, fall + 0.25 * NS]
+        clock_v += [0.0, VDD, VDD, 0.0]
+        x1_v += [level, level, level + step, level + step]
+    corners_t, clock_v, x1_v = map(np.array, (corners_t, clock_v, x1_v))
+    time = np.unique(np.concatenate((corners_t, np.arange(0, count * 200 * NS, 3 * NS))))
+    clock = np.interp(time, corners_t, clock_v)
+    return time, np.interp(time, corners_t, x1_v), clock
+
+
+@pytest.mark.parametrize("first, expected", [(-0.06, -50.0), (-0.1212, 1.0), (-0.12, 0.0)])
+def test_first_step_against_later(first, expected):
+    time, x1, p2 = stepped_run(first, -0.12)
+    error, deltas = first_step(time, x1, p2, VDD, 5)
+    assert error == pytest.approx(expected, abs=1e-6)
+    assert deltas[0] == pytest.approx(first, abs=1e-9)
+    assert deltas[1:] == pytest.approx(np.full(4, -0.12), abs=1e-9)
+
+
+def test_first_step_starts_after_the_given_time():
+    time, x1, p2 = stepped_run(-0.06, -0.12, count=6)
+    error, deltas = first_step(time, x1, p2, VDD, 5, after=150 * NS)
+    assert error == pytest.approx(0.0, abs=1e-6)
+    assert len(deltas) == 5
+
+
+def test_first_step_needs_one_repeated_step():
+    time, x1, p2 = stepped_run(0.12, -0.12)
+    with pytest.raises(MeasError, match="repeated"):
+        first_step(time, x1, p2, VDD, 5)
+    with pytest.raises(MeasError, match="later step"):
+        first_step(time, x1, p2, VDD, 1)
+    with pytest.raises(MeasError, match="6 needed"):
+        first_step(time, x1, p2, VDD, 6)
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -72,6 +119,16 @@ def test_command_line(wrdata_file, meas_command):
     renamed = meas_command("steps", "--file", "int1.txt", "--column", "x1", "--clock", "p2",
                            "--edge", "rise", "--name", "x1p")
     assert renamed.figures["x1p_sample_3"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_command_line_first_step(wrdata_file, meas_command):
+    time, x1, p2 = stepped_run(-0.084, -0.12)
+    wrdata_file("int1.txt", {"time": time, "x1": x1, "p2": p2})
+    result = meas_command("steps", "--file", "int1.txt", "--column", "x1", "--clock", "p2",
+                          "--first-of", "5")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["first_step_error_pct"] == pytest.approx(-30.0, abs=1e-4)
+    assert result.figures["x1_step_0"] == pytest.approx(-0.084, abs=1e-7)
 
 
 def test_missing_column_fails(wrdata_file, meas_command):
