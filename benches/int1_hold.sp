@@ -3,11 +3,12 @@
 * int1_hold.sp   First-integrator steps after reset
 * ==============================================================================
 
-* Wide range. EN is taken at 9 periods, and every period after it integrates
-* the same charge, u = +0.6 against y = +1 for five periods and then
-* u = -0.6 against y = -1 for five, so X1 steps by -0.12 V and back by
-* +0.12 V differential. The first step must match the later ones.
-* The input changes in the P2 ahead of its period and the DAC level in its P1.
+* Wide range. EN is taken at 9 periods, and the periods after it alternate
+* u = +0.6 against y = +1 and u = -0.6 against y = -1, so X1 steps by
+* -0.12 V and back by +0.12 V differential and stays near zero, where the
+* gain does not change from step to step. The first step must match the
+* later ones of its sign. The input changes in the P2 ahead of its period
+* and the DAC level in its P1.
 
 .include spice/ganvar.spice
 .include benches/sources.inc
@@ -15,13 +16,16 @@
 
 .param h     = 0.18
 .param ten   = {8.75*tclk}
-.param tstop = {19*tclk + 10n}
+.param tstop = {16*tclk + 10n}
 
 * ------------------------------------------------------------------------------
 * Input, per side
 * ------------------------------------------------------------------------------
 
-VINP   srcp  vcms  pwl(0 {h} {13.75*tclk} {h} {13.75*tclk+1n} {-h})
+VINP   srcp  vcms  pwl(0 {h}
++      {9.75*tclk}  {h}  {9.75*tclk+1n}  {-h} {10.75*tclk} {-h} {10.75*tclk+1n} {h}
++      {11.75*tclk} {h}  {11.75*tclk+1n} {-h} {12.75*tclk} {-h} {12.75*tclk+1n} {h}
++      {13.75*tclk} {h}  {13.75*tclk+1n} {-h} {14.75*tclk} {-h} {14.75*tclk+1n} {h})
 EINN   srcn  vcms  srcp vcms -1
 RINP   srcp  inp   100
 RINN   srcn  inn   100
@@ -30,7 +34,10 @@ RINN   srcn  inn   100
 * DAC level, enable and range
 * ------------------------------------------------------------------------------
 
-VDSL   dsls  0     pwl(0 {vdd} {14.25*tclk} {vdd} {14.25*tclk+1n} 0)
+VDSL   dsls  0     pwl(0 {vdd}
++      {10.25*tclk} {vdd} {10.25*tclk+1n} 0     {11.25*tclk} 0     {11.25*tclk+1n} {vdd}
++      {12.25*tclk} {vdd} {12.25*tclk+1n} 0     {13.25*tclk} 0     {13.25*tclk+1n} {vdd}
++      {14.25*tclk} {vdd} {14.25*tclk+1n} 0     {15.25*tclk} 0     {15.25*tclk+1n} {vdd})
 RDSL   dsls  dsel  50
 VEN    ens   0     pwl(0 0 {ten} 0 {ten+0.5n} {vdd})
 REN    ens   en    50

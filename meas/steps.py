@@ -22,10 +22,11 @@ def steps(time, values, clock, vdd, edge="fall", guard=1e-9):
 
 
 def first_step(time, values, clock, vdd, count, guard=1e-9, after=0.0):
-    """First step after a given time against the mean of the next count - 1.
+    """First step after a given time against the mean of the later ones of its sign.
 
-    A step is the change of values across one clock pulse, from just before
-    its rise to just before its fall, plus the drift since the pulse before.
+    A step is the change of values from just before one clock fall to just
+    before the next, the first one from just before the first rise. Steps of
+    the other sign are left out, because an offset makes them differ in size.
     """
     if count < 2:
         raise MeasError(f"a first step needs at least one later step, count is {count}")
@@ -39,10 +40,12 @@ def first_step(time, values, clock, vdd, count, guard=1e-9, after=0.0):
         raise MeasError(f"{len(falls)} clock pulses after {after * 1e9:.6g} ns, {count} needed")
     levels = sample(time, values, np.concatenate(([rises[0] - guard], falls[:count] - guard)))
     deltas = np.diff(levels)
-    later = float(np.mean(deltas[1:]))
-    if abs(later) < 1e-6 or np.any(np.sign(deltas) != np.sign(later)):
-        raise MeasError(f"steps {', '.join(f'{step:.4g}' for step in deltas)} V are not one repeated step")
-    return 100 * (deltas[0] / later - 1), deltas
+    if abs(deltas[0]) < 1e-6:
+        raise MeasError(f"first step of {deltas[0]:.3g} V is no step")
+    same = deltas[1:][np.sign(deltas[1:]) == np.sign(deltas[0])]
+    if not len(same):
+        raise MeasError(f"no later step of the sign of the first in {', '.join(f'{step:.4g}' for step in deltas)} V")
+    return 100 * (deltas[0] / float(np.mean(same)) - 1), deltas
 
 
 def main(argv=None):

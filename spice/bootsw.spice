@@ -25,7 +25,7 @@ XWBOT bottom VSS  cparasitic c=20f
 
 * charged from VDD and VSS while the switch is off
 XMC   top  gate VDD  top  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMB   bottom hold VSS VSS sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMB   bottom hold VSS VSS sg13_lv_nmos w=6u   l=0.13u as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
 
 * ------------------------------------------------------------------------------
 * Boost
@@ -38,8 +38,8 @@ XMB   bottom hold VSS VSS sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.6
 * first raised the top plate 1.5 V above the uncharged gate.
 XMON  on   PHB  VSS  VSS    sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMOP  on   PHB  VDD  VDD    sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMHN  hold on   VSS  VSS    sg13_lv_nmos w=0.5u l=0.5u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XMHP  hold on   VDD  VDD    sg13_lv_pmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMHN  hold on   VSS  VSS    sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMHP  hold on   VDD  VDD    sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * The bottom plate follows A and the top plate carries the gate. lift is
 * started by on and then held at the bottom plate by the boosted gate, so the
@@ -54,11 +54,13 @@ XMLT  lift gate bottom VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2
 * bottom plate and the gate comes down with the top plate to VDD first.
 XMLP  lift on   VDD  VDD    sg13_lv_pmos w=0.5u l=0.5u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 
-* wire loads, which also damp the kick of the phase edges on the small nodes
-XWLFT lift   VSS  cparasitic c=10f
-XWMID middle VSS  cparasitic c=20f
-XWON  on     VSS  cparasitic c=5f
-XWHLD hold   VSS  cparasitic c=5f
+* Loads on the small nodes. They damp the kick of the edges through gate
+* overlap, which lifted these nodes up to 0.12 V beyond the rails, and the one
+* on hold sets the time the gate has to charge before the bottom plate goes.
+XWLFT lift   VSS  cparasitic c=20f
+XWMID middle VSS  cparasitic c=40f
+XWON  on     VSS  cparasitic c=10f
+XWHLD hold   VSS  cparasitic c=40f
 
 * ------------------------------------------------------------------------------
 * Gate discharge

@@ -94,9 +94,21 @@ def test_first_step_starts_after_the_given_time():
     assert len(deltas) == 5
 
 
-def test_first_step_needs_one_repeated_step():
+def test_first_step_against_later_ones_of_its_sign():
+    # alternating steps with an offset: -0.11 and +0.13, the first half lost
+    time, x1, p2 = stepped_run(-0.055, 0.0, count=6)
+    steps_by_period = [-0.055, 0.13 - 0.055, -0.11, 0.13, -0.11, 0.13]
+    levels = np.concatenate(([0.0], np.cumsum(steps_by_period)))
+    corners_t = np.ravel([(k * 200 + 120, k * 200 + 140) for k in range(6)]) * NS
+    x1 = np.interp(time, corners_t, np.ravel([(levels[k], levels[k + 1]) for k in range(6)]))
+    error, deltas = first_step(time, x1, p2, VDD, 6)
+    assert deltas[0] == pytest.approx(-0.055, abs=1e-9)
+    assert error == pytest.approx(-50.0, abs=1e-6)
+
+
+def test_first_step_needs_a_later_step_of_its_sign():
     time, x1, p2 = stepped_run(0.12, -0.12)
-    with pytest.raises(MeasError, match="repeated"):
+    with pytest.raises(MeasError, match="no later step"):
         first_step(time, x1, p2, VDD, 5)
     with pytest.raises(MeasError, match="later step"):
         first_step(time, x1, p2, VDD, 1)
