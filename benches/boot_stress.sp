@@ -61,6 +61,12 @@ RDSL   dsls  dsel  50
 + v(xdut.xint1.xbann.lift) v(xdut.xint1.xbann.middle) v(xdut.xint1.xbann.on)
 + v(xdut.xint1.xbap1.hold) v(xdut.xint1.xbbp1.hold) v(xdut.xint1.xbbpc.hold) v(xdut.xint1.xbapp.hold)
 + v(xdut.xint1.xban1.hold) v(xdut.xint1.xbbn1.hold) v(xdut.xint1.xbbnc.hold) v(xdut.xint1.xbann.hold)
++ v(xdut.xint1.xbap1.track) v(xdut.xint1.xbbp1.track) v(xdut.xint1.xbbpc.track) v(xdut.xint1.xbapp.track)
++ v(xdut.xint1.xban1.track) v(xdut.xint1.xbbn1.track) v(xdut.xint1.xbbnc.track) v(xdut.xint1.xbann.track)
++ v(xdut.xint1.xbap1.ready) v(xdut.xint1.xbbp1.ready) v(xdut.xint1.xbbpc.ready) v(xdut.xint1.xbapp.ready)
++ v(xdut.xint1.xban1.ready) v(xdut.xint1.xbbn1.ready) v(xdut.xint1.xbbnc.ready) v(xdut.xint1.xbann.ready)
++ v(xdut.xint1.xbap1.hstack) v(xdut.xint1.xbbp1.hstack) v(xdut.xint1.xbbpc.hstack) v(xdut.xint1.xbapp.hstack)
++ v(xdut.xint1.xban1.hstack) v(xdut.xint1.xbbn1.hstack) v(xdut.xint1.xbbnc.hstack) v(xdut.xint1.xbann.hstack)
 .tran 0.1n {tstop}
 
 .control
@@ -76,6 +82,9 @@ let bap1_lift = v(xdut.xint1.xbap1.lift)
 let bap1_middle = v(xdut.xint1.xbap1.middle)
 let bap1_on = v(xdut.xint1.xbap1.on)
 let bap1_hold = v(xdut.xint1.xbap1.hold)
+let bap1_track = v(xdut.xint1.xbap1.track)
+let bap1_hstack = v(xdut.xint1.xbap1.hstack)
+let bap1_ready = v(xdut.xint1.xbap1.ready)
 let bbp1_a = v(inp)
 let bbp1_b = v(xdut.xint1.bbp)
 let bbp1_phb = v(xdut.p1lb)
@@ -86,6 +95,9 @@ let bbp1_lift = v(xdut.xint1.xbbp1.lift)
 let bbp1_middle = v(xdut.xint1.xbbp1.middle)
 let bbp1_on = v(xdut.xint1.xbbp1.on)
 let bbp1_hold = v(xdut.xint1.xbbp1.hold)
+let bbp1_track = v(xdut.xint1.xbbp1.track)
+let bbp1_hstack = v(xdut.xint1.xbbp1.hstack)
+let bbp1_ready = v(xdut.xint1.xbbp1.ready)
 let bbpc_a = v(vcm)
 let bbpc_b = v(xdut.xint1.bbp)
 let bbpc_phb = v(xdut.p2b)
@@ -96,6 +108,9 @@ let bbpc_lift = v(xdut.xint1.xbbpc.lift)
 let bbpc_middle = v(xdut.xint1.xbbpc.middle)
 let bbpc_on = v(xdut.xint1.xbbpc.on)
 let bbpc_hold = v(xdut.xint1.xbbpc.hold)
+let bbpc_track = v(xdut.xint1.xbbpc.track)
+let bbpc_hstack = v(xdut.xint1.xbbpc.hstack)
+let bbpc_ready = v(xdut.xint1.xbbpc.ready)
 let bapp_a = v(vrefp)
 let bapp_b = v(xdut.xint1.bap)
 let bapp_phb = v(xdut.dpb)
@@ -106,6 +121,9 @@ let bapp_lift = v(xdut.xint1.xbapp.lift)
 let bapp_middle = v(xdut.xint1.xbapp.middle)
 let bapp_on = v(xdut.xint1.xbapp.on)
 let bapp_hold = v(xdut.xint1.xbapp.hold)
+let bapp_track = v(xdut.xint1.xbapp.track)
+let bapp_hstack = v(xdut.xint1.xbapp.hstack)
+let bapp_ready = v(xdut.xint1.xbapp.ready)
 let ban1_a = v(inn)
 let ban1_b = v(xdut.xint1.ban)
 let ban1_phb = v(xdut.p1b)
@@ -116,6 +134,9 @@ let ban1_lift = v(xdut.xint1.xban1.lift)
 let ban1_middle = v(xdut.xint1.xban1.middle)
 let ban1_on = v(xdut.xint1.xban1.on)
 let ban1_hold = v(xdut.xint1.xban1.hold)
+let ban1_track = v(xdut.xint1.xban1.track)
+let ban1_hstack = v(xdut.xint1.xban1.hstack)
+let ban1_ready = v(xdut.xint1.xban1.ready)
 let bbn1_a = v(inn)
 let bbn1_b = v(xdut.xint1.bbn)
 let bbn1_phb = v(xdut.p1lb)
@@ -126,6 +147,9 @@ let bbn1_lift = v(xdut.xint1.xbbn1.lift)
 let bbn1_middle = v(xdut.xint1.xbbn1.middle)
 let bbn1_on = v(xdut.xint1.xbbn1.on)
 let bbn1_hold = v(xdut.xint1.xbbn1.hold)
+let bbn1_track = v(xdut.xint1.xbbn1.track)
+let bbn1_hstack = v(xdut.xint1.xbbn1.hstack)
+let bbn1_ready = v(xdut.xint1.xbbn1.ready)
 let bbnc_a = v(vcm)
 let bbnc_b = v(xdut.xint1.bbn)
 let bbnc_phb = v(xdut.p2b)
@@ -136,6 +160,9 @@ let bbnc_lift = v(xdut.xint1.xbbnc.lift)
 let bbnc_middle = v(xdut.xint1.xbbnc.middle)
 let bbnc_on = v(xdut.xint1.xbbnc.on)
 let bbnc_hold = v(xdut.xint1.xbbnc.hold)
+let bbnc_track = v(xdut.xint1.xbbnc.track)
+let bbnc_hstack = v(xdut.xint1.xbbnc.hstack)
+let bbnc_ready = v(xdut.xint1.xbbnc.ready)
 let bann_a = v(vrefp)
 let bann_b = v(xdut.xint1.ban)
 let bann_phb = v(xdut.dnb)
@@ -146,6 +173,9 @@ let bann_lift = v(xdut.xint1.xbann.lift)
 let bann_middle = v(xdut.xint1.xbann.middle)
 let bann_on = v(xdut.xint1.xbann.on)
 let bann_hold = v(xdut.xint1.xbann.hold)
+let bann_track = v(xdut.xint1.xbann.track)
+let bann_hstack = v(xdut.xint1.xbann.hstack)
+let bann_ready = v(xdut.xint1.xbann.ready)
 set wr_singlescale
 set wr_vecnames
 wrdata boot_stress.txt vdd bap1_a bap1_b bap1_phb bap1_gate bap1_top
@@ -159,5 +189,8 @@ wrdata boot_stress.txt vdd bap1_a bap1_b bap1_phb bap1_gate bap1_top
 + bbnc_middle bbnc_on bann_a bann_b bann_phb bann_gate bann_top bann_bottom
 + bann_lift bann_middle bann_on
 + bap1_hold bbp1_hold bbpc_hold bapp_hold ban1_hold bbn1_hold bbnc_hold bann_hold
++ bap1_track bbp1_track bbpc_track bapp_track ban1_track bbn1_track bbnc_track bann_track
++ bap1_ready bbp1_ready bbpc_ready bapp_ready ban1_ready bbn1_ready bbnc_ready bann_ready
++ bap1_hstack bbp1_hstack bbpc_hstack bapp_hstack ban1_hstack bbn1_hstack bbnc_hstack bann_hstack
 .endc
 .end

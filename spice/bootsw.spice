@@ -25,7 +25,9 @@ XWBOT bottom VSS  cparasitic c=20f
 
 * charged from VDD and VSS while the switch is off
 XMC   top  gate VDD  top  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMB   bottom hold VSS VSS sg13_lv_nmos w=6u   l=0.13u as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
+* It must supply the gate's charge while the top plate shares it, so it
+* follows the switch width.
+XMB   bottom hold VSS VSS sg13_lv_nmos w={max(4u,w/4)} l=0.13u as={max(4u,w/4)*0.34u} ad={max(4u,w/4)*0.34u} ps={2*(max(4u,w/4)+0.34u)} pd={2*(max(4u,w/4)+0.34u)}
 
 * ------------------------------------------------------------------------------
 * Boost
@@ -33,34 +35,46 @@ XMB   bottom hold VSS VSS sg13_lv_nmos w=6u   l=0.13u as=2.04p  ad=2.04p  ps=12.
 
 * Turn-on runs in order: on lets the top plate charge the gate while hold
 * still grounds the bottom plate, and hold then lets the bottom plate follow
-* A and shuts the gate discharge path. A bottom plate released first fell
-* 0.28 V below ground at ff_hot as the gate took its charge, and one lifted
-* first raised the top plate 1.5 V above the uncharged gate.
-XMON  on   PHB  VSS  VSS    sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+* A and shuts the gate discharge path. Turn-off runs the other way, so hold
+* grounds the bottom plate while the gate still follows the top plate down,
+* and on releases lift last. A bottom plate released first fell 0.28 V below
+* ground at ff_hot, and a gate cut from the top plate first stayed 1.3 V
+* above the grounded bottom plate at ss_cold. The weak pull-down of on and
+* of hold sets these delays.
+XMRN  ready PHB VSS  VSS    sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMRP  ready PHB VDD  VDD    sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMON  on   PHB  VSS  VSS    sg13_lv_nmos w=0.3u l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMOP  on   PHB  VDD  VDD    sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMHN  hold on   VSS  VSS    sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XMHP  hold on   VDD  VDD    sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMHN  hold on   hstack VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMHS  hstack ready VSS VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMHP  hold on   VDD  VDD    sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+XMHQ  hold ready VDD VDD    sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
 * The bottom plate follows A and the top plate carries the gate. lift is
 * started by on and then held at the bottom plate by the boosted gate, so the
 * PMOS between top plate and gate never sees more than VDD.
 XMI   bottom gate A    VSS  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 
-XMT   gate lift top    top  sg13_lv_pmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+XMT   gate lift top    top  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 XMLN  lift on   bottom VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XMLT  lift gate bottom VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMLT  lift gate track  VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
-* Weak, so that at turn-off the gate-held NMOS keeps lift on the falling
-* bottom plate and the gate comes down with the top plate to VDD first.
-XMLP  lift on   VDD  VDD    sg13_lv_pmos w=0.5u l=0.5u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+* on opens the tracking path at turn-off, so the pull-up takes lift without a
+* fight. With the gate-held NMOS alone on the bottom plate, the gate hung at
+* mid-level into the next phase and joined the input to VCM there.
+XMLS  track on  bottom VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XMLP  lift on   VDD  VDD    sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * Loads on the small nodes. They damp the kick of the edges through gate
 * overlap, which lifted these nodes up to 0.12 V beyond the rails, and the one
 * on hold sets the time the gate has to charge before the bottom plate goes.
 XWLFT lift   VSS  cparasitic c=20f
+XWTRK track  VSS  cparasitic c=5f
 XWMID middle VSS  cparasitic c=40f
 XWON  on     VSS  cparasitic c=10f
 XWHLD hold   VSS  cparasitic c=40f
+XWRDY ready  VSS  cparasitic c=2f
+XWHST hstack VSS  cparasitic c=2f
 
 * ------------------------------------------------------------------------------
 * Gate discharge
@@ -68,9 +82,7 @@ XWHLD hold   VSS  cparasitic c=40f
 
 * The cascode holds the boosted gate above the lower device, and its source
 * is driven to VDD while the switch is on, so neither holds more than VDD.
-* The lower device is slow enough that the gate has fallen toward VDD with the
-* top plate before it pulls.
 XMDA  gate VDD  middle VSS  sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
-XMDB  middle hold VSS VSS   sg13_lv_nmos w=0.5u l=1u    as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMDB  middle hold VSS VSS   sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 XMDP  middle hold VDD VDD   sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 .ends bootsw

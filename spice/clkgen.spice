@@ -106,15 +106,21 @@ XMP2 Y    slow VDD VDD sg13_lv_pmos w={2*wr}   l={lr} as={wr*0.68u} ad={wr*0.68u
 XCKB   CLK        clock_b             VDD VSS clkgen_inv
 XCWCK  clock_b    VSS                 cparasitic c=10f
 
-* enable register, its slave drives RSTB directly
+* enable register, its slave gives run, low in reset
 XENM   EN        enable_m  enable_mb  clock_b CLK     VDD VSS clkgen_latch
-XENS   enable_mb enable_s  RSTB       CLK     clock_b VDD VSS clkgen_latch wn=1u wp=2u
+XENS   enable_mb enable_s  run        CLK     clock_b VDD VSS clkgen_latch wn=1u wp=2u
 
 * Gate capacitance to VDD pulls the slave up with the supply ramp, so the
 * generator starts in reset. Without it the slave powered up either way, and a
 * comparator evaluating during the ramp stopped the run at its metastable point.
 XMPU   VDD       enable_s  VDD        VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRST   RSTB      RST                  VDD VSS clkgen_inv   wn=1u   wp=2u
+
+* The reset of plates and outputs waits for P2 to end. Taken at the clock
+* edge directly, it overlapped the last 2 ns of P2 and pulled X1 while the
+* integrator was still settling, which moved the last step before a reset
+* by 80 mV at tt.
+XRST   run P2     RST                 VDD VSS clkgen_nor2  wn=2u   wp=8u
+XRSTB  RST        RSTB                VDD VSS clkgen_inv   wn=2u   wp=4u
 
 * RANGE is sampled on the rising edge like EN, but its slave passes data only
 * while CLK is high and P2 is low, from the end of P2 to the falling edge. It
@@ -140,12 +146,12 @@ XDQB   D          dqb                 VDD VSS clkgen_inv
 
 * Each side starts only after the other's loaded complement has risen. Reset
 * holds both sides off, so the generator parks in the gap with every phase
-* low and every bootstrap capacitor charges. The first P1 starts once RSTB
+* low and every bootstrap capacitor charges. The first P1 starts once run
 * rises after the clock edge that takes EN. The long NMOS on the complement
 * input slows only the start of a side, which sets the enable lag and adds to
 * the gap.
-XN1B   CLK RSTB P2B n1b               VDD VSS clkgen_nand3 wn=1.4u wp=2u lc=0.5u
-XN2B   clock_b RSTB P1B n2b           VDD VSS clkgen_nand3 wn=1.4u wp=2u lc=0.5u
+XN1B   CLK run P2B n1b                VDD VSS clkgen_nand3 wn=1.4u wp=2u lc=0.5u
+XN2B   clock_b run P1B n2b            VDD VSS clkgen_nand3 wn=1.4u wp=2u lc=0.5u
 
 * The delays set the gap and the early-phase lead. They use long channels,
 * which vary less over corners than the gates. r1 and r2 are the complements of
@@ -175,7 +181,7 @@ XP1EWB P1E rlb    P1EWB               VDD VSS clkgen_nor2  wn=1.5u wp=6u
 XP1EW  P1EWB      P1EW                VDD VSS clkgen_inv   wn=3u   wp=6u
 
 * first amplifier, on from the end of P1 until n1b falls, off in reset, 0.1 pF
-XEN1B  n1b P1B RSTB EN1B              VDD VSS clkgen_nand3 wn=3u   wp=2.8u
+XEN1B  n1b P1B run EN1B               VDD VSS clkgen_nand3 wn=3u   wp=2.8u
 XEN1   EN1B       EN1                 VDD VSS clkgen_inv   wn=2u   wp=4u
 
 * Comparator evaluates from the fall of P1E to the fall of P2E, and the
@@ -206,7 +212,7 @@ XDN    r2 D       DN                  VDD VSS clkgen_nor2  wn=1.5u wp=6u
 XDNB   DN         DNB                 VDD VSS clkgen_inv   wn=3u   wp=6u
 
 * parking and summer reset, held on in reset, 0.1 pF
-XPK2   r2 RSTB    PK2                 VDD VSS clkgen_nand2 wn=2u   wp=2.8u
+XPK2   r2 run     PK2                 VDD VSS clkgen_nand2 wn=2u   wp=2.8u
 XPK2B  PK2        PK2B                VDD VSS clkgen_inv   wn=2u   wp=4u
 
 XSRB   P2E RST    SRB                 VDD VSS clkgen_nor2  wn=1u   wp=4u

@@ -49,7 +49,7 @@ XRAPB  BAP  VCM   RST  RSTB  VDD VSS tgate wn=2u wp=2u
 XRBPB  BBP  VCM   RST  RSTB  VDD VSS tgate wn=2u wp=2u
 XRAPT  TAP  VCMI  RST  RSTB  VDD VSS tgate wn=2u wp=1u
 XRBPT  TBP  VCMI  RST  RSTB  VDD VSS tgate wn=2u wp=1u
-XRXP   X1P  VCM   RST  RSTB  VDD VSS tgate wn=2u wp=2u
+XRXP   X1P  VCM   RST  RSTB  VDD VSS tgate wn=10u wp=10u
 
 * ------------------------------------------------------------------------------
 * Array, negative side
@@ -80,7 +80,7 @@ XRANB  BAN  VCM   RST  RSTB  VDD VSS tgate wn=2u wp=2u
 XRBNB  BBN  VCM   RST  RSTB  VDD VSS tgate wn=2u wp=2u
 XRANT  TAN  VCMI  RST  RSTB  VDD VSS tgate wn=2u wp=1u
 XRBNT  TBN  VCMI  RST  RSTB  VDD VSS tgate wn=2u wp=1u
-XRXN   X1N  VCM   RST  RSTB  VDD VSS tgate wn=2u wp=2u
+XRXN   X1N  VCM   RST  RSTB  VDD VSS tgate wn=10u wp=10u
 
 * ------------------------------------------------------------------------------
 * Integrating capacitors and amplifier
