@@ -113,13 +113,17 @@ XENS   enable_mb enable_s  run        CLK     clock_b VDD VSS clkgen_latch wn=1u
 * Gate capacitance to VDD pulls the slave up with the supply ramp, so the
 * generator starts in reset. Without it the slave powered up either way, and a
 * comparator evaluating during the ramp stopped the run at its metastable point.
-XMPU   VDD       enable_s  VDD        VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPU   VDD       enable_s  VDD        VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* run also carries its wire to ground. Without it the gates on run coupled it
+* up with the supply and the generator powered up running, with P2 high.
+XCWRN  run       VSS                  cparasitic c=40f
 
 * The reset of plates and outputs waits for P2 to end. Taken at the clock
 * edge directly, it overlapped the last 2 ns of P2 and pulled X1 while the
 * integrator was still settling, which moved the last step before a reset
 * by 80 mV at tt.
-XRST   run P2     RST                 VDD VSS clkgen_nor2  wn=2u   wp=8u
+XRST   run P2     RST                 VDD VSS clkgen_nor2  wn=1u   wp=4u
 XRSTB  RST        RSTB                VDD VSS clkgen_inv   wn=2u   wp=4u
 
 * RANGE is sampled on the rising edge like EN, but its slave passes data only
