@@ -2,9 +2,10 @@
 * bootsw.spice   Bootstrapped NMOS sampling switch
 * ==============================================================================
 
-* A is the driven side (input or VCM), B the capacitor plate. The switch is on
-* while PHB is low. Bodies of the PMOS on the boosted top plate sit on that
-* plate, and no device sees more than VDD across any pair of its terminals.
+* A is the driven side (input or reference), B the capacitor plate. The switch
+* is on while PHB is low. Bodies of the PMOS on the boosted top plate sit on
+* that plate. Every device should hold no more than VDD across any pair of
+* its terminals, and the boot_stress bench prints the largest such voltage.
 
 .subckt bootsw A B PHB VDD VSS w=10u wc=26u
 

@@ -27,8 +27,9 @@ XCBP6  TBP  BBP  cap_cmim w=36.5u l=36.5u
 
 * Input sides and the VCM returns are bootstrapped, because a transmission
 * gate near mid-rail at ss_cold barely conducts (16 kOhm for 10/20 um), which
-* left a -2.86 % low-to-wide ratio error. R_on*C is at most 1 ns on the input
-* side and 0.5 ns on the returns at ss_cold.
+* left a -2.86 % low-to-wide ratio error. At ss_cold R_on*C is 0.68 to 0.96 ns
+* for unit A and 0.50 to 0.65 ns for units B to D from 0.36 to 0.84 V of input,
+* and 0.37 ns on the returns.
 XBAP1  INP   BAP   P1B   VDD VSS bootsw w=8u  wc=16u
 XBBP1  INP   BBP   P1LB  VDD VSS bootsw w=24u wc=22u
 XBBPC  VCM   BBP   P2B   VDD VSS bootsw w=32u wc=26u
