@@ -5,7 +5,9 @@
 
 * The first P2 after reset integrates +FS (0.15 V) with the DAC held at -FS,
 * so X1 steps from zero by one full DAC step (0.6 V differential) and must
-* settle to 0.1 % of its own final value. Timed from the rise of P2.
+* settle to 0.1 % of its own final value. Timed from the rise of P2. The
+* step must also carry the whole sampled charge, so the summing nodes are
+* saved to account for the part that finite gain leaves on the array.
 
 .include spice/ganvar.spice
 .include benches/sources.inc
@@ -30,7 +32,12 @@ RDSL   dsls  dsel  50
 * output devices of svma1, for the slew drive
 .save @n.xdut.xint1.xamp.xm15.nsg13_lv_pmos[ids] @n.xdut.xint1.xamp.xm16.nsg13_lv_pmos[ids]
 .save @n.xdut.xint1.xamp.xm21.nsg13_lv_nmos[ids] @n.xdut.xint1.xamp.xm22.nsg13_lv_nmos[ids]
-.tran 0.5n {tstop}
+.save v(xdut.xint1.sump) v(xdut.xint1.sumn)
+
+* Every source, the bias current too, starts at zero on its ramp, so the
+* unpowered state is the start of the run and no operating-point search is
+* made.
+.tran 0.5n {tstop} uic
 
 .control
 run
@@ -39,7 +46,8 @@ let vout = v(xdut.x1p) - v(xdut.x1n)
 let p2   = v(xdut.p2)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt vout p2
+let vsum = v(xdut.xint1.sump) - v(xdut.xint1.sumn)
+wrdata settle.txt vout p2 vsum
 
 * slew drive, source and sink of each output
 let src_p = @n.xdut.xint1.xamp.xm15.nsg13_lv_pmos[ids]
