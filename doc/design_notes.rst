@@ -176,13 +176,149 @@ and the fix that was made. Figures name the bench and corner that showed them.
    keeps the settling time resolved by interpolation and runs in 35 s.
 
 3.4 Mid-rail input switches at ss_cold
-   int1_dc at ss_cold gives a low-range input gain 2.8 % below the wide range
-   (ratio_error_pct = -2.86, nominal, schematic), against 0.043 % at tt.
-   At 1.08 V and -40 C the input transmission gates barely conduct near
-   mid-rail, because the NMOS and PMOS thresholds with body effect add up to
-   more than the supply. A sweep of a 10/20 um gate at L = 0.13 um gave
-   16 kOhm at 0.6 V and 1.6 kOhm at 0.7 V, so the 8 pF low-range array does
-   not settle in P1. Longer channels with the same W/L move the dead zone
-   (L = 0.3 um: 0.64 kOhm at 0.6 V, 7 kOhm at 0.7 V) without removing it. This
-   is not fixed yet. A bootstrapped or boosted-gate input switch is the likely
-   cure, and the case stands in the pending list.
+   int1_dc at ss_cold gave a low-range input gain 2.8 % below the wide range
+   (ratio_error_pct = -2.86, nominal, schematic, 2 pF unit), against 0.043 %
+   at tt. At 1.08 V and -40 C the input transmission gates barely conduct
+   near mid-rail, because the NMOS and PMOS thresholds with body effect add
+   up to more than the supply. A sweep of a 10/20 um gate at L = 0.13 um gave
+   16 kOhm at 0.6 V and 1.6 kOhm at 0.7 V, so the low-range array did not
+   settle in P1. Longer channels with the same W/L moved the dead zone
+   (L = 0.3 um: 0.64 kOhm at 0.6 V, 7 kOhm at 0.7 V) without removing it.
+   With the 4 pF unit and the same gates the error grew to -8.51 %. The input
+   switches, the VCM returns of units B to D and the VREFP DAC switches are
+   now bootstrapped (section 5), which gives 0.006 % at ss_cold.
+
+4 Class-AB amplifier and noise
+==============================
+
+Figures in this section come from the schematic, with the bench and corner
+named. Settling figures are given as tt / ss_cold / ff_hot.
+
+4.1 Noise and margin of the first folded amplifier
+   The first folded SVMA1 (240 uA tail, 40/1 um mirror unit, 4 pF wide-range
+   load) gave 18.6 uV at ff_hot (noise) and 44.1 degrees of differential
+   phase margin at ff_hot on the wide range (stab1). The mirror devices ran
+   at low overdrive and carried 37 % of the noise power, and folding doubles
+   the output Gm against the pair's gm, which doubles the pair's sampled
+   noise. A 6 pF load and a narrower mirror unit fixed both.
+
+4.2 Slow tail turn-on
+   With a 30/1.35 um mirror unit, settle gave 91 ns at ss_cold. The tail rose
+   from 122 to 240 uA over 80 ns because the tail-gate charge kicked VBN
+   down, and the output peaks were 66 and 44 uA (ratio 2.7). A tail of
+   300 uA gave 84.8 ns at ss_cold but 86.7 ns at tt and 92.6 ns at ff_hot with
+   12 % overshoot, 511 uA while on and 44 degrees at ff_hot, so it was
+   dropped.
+
+4.3 Ringing
+   The row was then missed at tt and ff_hot while met at ss_cold. The
+   mirror-node pole near 40 MHz sat close to the loop's 21 MHz unity-gain
+   frequency, which left 47 to 50 degrees and ringing. Recorded attempts
+   (settle, ns):
+
+   ============================================  =====================
+   Attempt                                        tt / ss_cold / ff_hot
+   ============================================  =====================
+   240 uA tail, unit 20/1 um                      86.9 / 72.0 / 79.0
+   270 uA, NMOS fold mirror at L = 1.5 um         79.4 / 62.6 / 71.5
+   270 uA, fold mirror at L = 2 um                80.2 / 64.0 / 72.3
+   mirror ratio 7:5:2                             89.5 at tt
+   B = 46 um                                      83.0 at ff_hot
+   B = 45 um                                      80.5 at ff_hot
+   fold mirror at L = 2.5 um                      85.3 at ff_hot
+   unit 22.2/0.9 um, 270 uA tail (kept)           78 / 70 / 70
+   ============================================  =====================
+
+4.4 Slew ratio below 3
+   The tail droops at turn-on and the rest currents end up unequal, which
+   left the smallest ratio of peak to rest current at 2.48 at ss_cold with
+   4 pF on VBN. 12 pF gave 2.95, while 16 and 24 pF slowed VBN's recovery and
+   settle rose to 77.6 and 86.6 ns at ss_cold. VBN now carries 14 pF.
+
+4.5 Input pair width
+   A 320 um pair gave 16.75 uV at ff_hot (noise) and 51 mV of tail margin,
+   480 um gave 15.89 uV. The pair is 640 um.
+
+4.6 Short tail device
+   A tail at L = 0.35 um, to cut its gate charge, drew 221 uA instead of
+   370 uA in the kit's short-channel model and was reverted.
+
+4.7 Second integrator late at ss_cold
+   X2 settled to 0.1 % only 2.8 ns before STROBE at ss_cold, because X1 parks
+   through a 10/10 um gate that barely conducts at mid-rail. 30/30 um park
+   gates gave 24 ns of margin.
+
+4.8 Second noise analysis
+   The P1 noise analysis after the P2 one failed its operating point with
+   too many iterations. A reset between them fixed it.
+
+4.9 Output copies below the area rule
+   The PMOS output copies are 20 and 25 um^2, below the 40 um^2 of the offset
+   budget, because a 40 um^2 unit lowered the phase margin to about 47
+   degrees at ff_hot and its ringing pushed settling to 87 ns at tt. A
+   30-sample servo run at tt outside the project gave an offset sigma of
+   0.20 mV for SVMA1, inside its 0.8 mV budget.
+
+5 Bootstrapped switches and reset state
+=======================================
+
+5.1 Bottom plate below ground
+   In the first bootstrap cut the boot capacitor's top plate shared its
+   charge with the gate after the bottom plate had been released, so the
+   bottom plate fell 0.28 V below ground and the largest terminal voltage
+   reached 1.20 VDD at ff_hot (boot_stress). The bottom plate is now held
+   until the gate has taken its charge.
+
+5.2 Early lift
+   A device that pulled the bottom plate to the input at turn-on lifted the
+   top plate 1.5 V above a still uncharged gate at ff_hot. It was removed.
+
+5.3 Boot capacitor drained at turn-on
+   The phase leads its complement, so the gate discharge path was still open
+   when the lift began. The sequence is now driven by the complement alone.
+
+5.4 Internal nodes beyond the rails
+   Weak, slow inverters inside the cell let the switch edges couple through
+   and bumped internal nodes 0.12 V beyond the rails. Normal inverters and
+   small wire loads on those nodes fixed it.
+
+5.5 Reset overlapping P2
+   int1_dc gave a ratio error of -13.7 % at tt, because RST taken straight
+   from the clock edge overlapped the last 2 ns of P2 and pulled X1. RST is
+   now the NOR of the run state and P2.
+
+5.6 PMOS stress on the VREFP switch
+   A series tracking device limited the lift to the on level less a
+   threshold and left 1.25 V on a PMOS at ss_cold. It was removed.
+
+5.7 Clock generator powering up running
+   With the gated RST, the enable latch powered up running at ss_cold, P2
+   stayed high through the supply ramp and the first step on int1_hold was
+   1.33 % off. A 40 fF load on the run node and a larger power-up device
+   start the generator in reset at every corner.
+
+5.8 VREFP DAC switch
+   A transmission gate to VREFP (0.84 V at 1.08 V supply) has both halves
+   nearly off at ss_cold, 3.2 ns of R_on*C for 20/40 um. It is bootstrapped.
+
+5.9 First step after reset
+   On int1_hold the first P2 after EN delivered 45 % of its step at ss_cold
+   and 90 % at tt with the 4 pF unit and transmission gates. Two causes were
+   found: the reset did not hold the integrator through power-up and through
+   the end of P2, and the P2 switches were too slow for the 4 pF unit. With
+   both mended the first step is within 0.2 % of the later ones at every
+   corner (int1_hold, first_step_error_pct). The share of each cause was not
+   separated.
+
+5.10 Bootstrap stress, recorded attempts
+   boot_stress drives 1.2 times full scale on the wide range and prints the
+   largest terminal voltage of any bootstrap device as a ratio to VDD. Nine
+   versions of the cell were run at ff_hot. The first gave 1.20 (section
+   5.1) and the last 1.047 at ff_hot, 1.055 at tt and 1.073 at ss_cold. The
+   remaining excess lasts about 0.1 ns at the switch edges: the bottom plate
+   dips below ground while the gate takes its charge, and at turn-off the
+   gate stays up to 1.16 V above a bottom plate already at ground. The clock
+   lines also overshoot the rail by about 5 mV, which alone gives 1.004. The
+   row stands in the pending list with its best figure. The boost is only
+   about 0.78 VDD at ff_hot, because the boot capacitors share charge with
+   the gate. Larger boot capacitors would raise it and were not tried.
