@@ -51,16 +51,16 @@ XDUT   sum_p  sum_n  op     on     hi     lo     vbn    vbp    vcm    vdd    vss
 * Cint1 to the opposite output
 XCAP1  ta_p   ba_p   cap_cmim w=36.5u l=36.5u
 XCAP2  ta_p   ba_p   cap_cmim w=36.5u l=36.5u
-XSAPS  ta_p   sum_p  hi   lo   vdd vss tgate wn=40u wp=20u
-XSAPR  ba_p   vrefp  hi   lo   vdd vss tgate wn=10u wp=20u
+XSAPS  ta_p   sum_p  hi   lo   vdd vss tgate wn=80u wp=40u
+XBAPP  vrefp  ba_p   lo   vdd vss bootsw w=16u wc=20u
 XCBP1  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
 XCBP2  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
 XCBP3  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
 XCBP4  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
 XCBP5  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
 XCBP6  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
-XSBPS  tb_p   sum_p  lo   hi   vdd vss tgate wn=120u wp=60u
-XSBPC  bb_p   vcm    hi   lo   vdd vss tgate wn=80u wp=60u
+XSBPS  tb_p   sum_p  lo   hi   vdd vss tgate wn=160u wp=80u
+XBBPC  vcm    bb_p   lo   vdd vss bootsw w=32u wc=26u
 XCIP1  sum_p  on     cap_cmim w=36.5u l=36.5u
 XCIP2  sum_p  on     cap_cmim w=36.5u l=36.5u
 XCIP3  sum_p  on     cap_cmim w=36.5u l=36.5u
@@ -75,16 +75,16 @@ XWSP   sum_p  vss    cparasitic c=30f
 
 XCAN1  ta_n   ba_n   cap_cmim w=36.5u l=36.5u
 XCAN2  ta_n   ba_n   cap_cmim w=36.5u l=36.5u
-XSANS  ta_n   sum_n  hi   lo   vdd vss tgate wn=40u wp=20u
-XSANR  ba_n   vrefn  hi   lo   vdd vss tgate wn=20u wp=10u
+XSANS  ta_n   sum_n  hi   lo   vdd vss tgate wn=80u wp=40u
+XSANP  ba_n   vrefn  hi   lo   vdd vss tgate wn=24u wp=12u
 XCBN1  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
 XCBN2  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
 XCBN3  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
 XCBN4  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
 XCBN5  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
 XCBN6  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
-XSBNS  tb_n   sum_n  lo   hi   vdd vss tgate wn=120u wp=60u
-XSBNC  bb_n   vcm    hi   lo   vdd vss tgate wn=80u wp=60u
+XSBNS  tb_n   sum_n  lo   hi   vdd vss tgate wn=160u wp=80u
+XBBNC  vcm    bb_n   lo   vdd vss bootsw w=32u wc=26u
 XCIN1  sum_n  op     cap_cmim w=36.5u l=36.5u
 XCIN2  sum_n  op     cap_cmim w=36.5u l=36.5u
 XCIN3  sum_n  op     cap_cmim w=36.5u l=36.5u
@@ -143,6 +143,19 @@ LDTN   lt_n   vcmi   1e12
 RDCC   xdut.cmfb lp_c 1meg
 LDCC   lp_c   dc_c   1e12
 
+* The boot capacitors hold each bootstrapped gate above its switched side.
+* Their charge is set at 0.8 VDD, the lowest boost on int1's switches in the
+* settle transient (0.79 to 0.88 VDD at tt and ss_cold).
+EBAPP  bt_ap  0      vol='v(vrefp)+0.8*vdd'
+RBAPP  xbapp.top lb_ap 1meg
+LBAPP  lb_ap  bt_ap  1e12
+EBBPC  bt_bp  0      vol='v(vcm)+0.8*vdd'
+RBBPC  xbbpc.top lb_bp 1meg
+LBBPC  lb_bp  bt_bp  1e12
+EBBNC  bt_bn  0      vol='v(vcm)+0.8*vdd'
+RBBNC  xbbnc.top lb_bn 1meg
+LBBNC  lb_bn  bt_bn  1e12
+
 * ==============================================================================
 * P1 network
 * ==============================================================================
@@ -152,19 +165,27 @@ LDCC   lp_c   dc_c   1e12
 VINS   in_s   0      dc {vdd/2} ac 1
 RINP   in_s   sin_p  100
 RINN   in_s   sin_n  100
-XSMP1  sb_p   sin_p  hi   lo   vdd vss tgate wn=10u wp=20u
-XSMN1  sb_n   sin_n  hi   lo   vdd vss tgate wn=10u wp=20u
+XBMP1  sin_p  sb_p   lo   vdd vss bootsw w=8u  wc=16u
+XBMN1  sin_n  sb_n   lo   vdd vss bootsw w=8u  wc=16u
 XSMP2  st_p   sb_p   cap_cmim w=36.5u l=36.5u
 XSMP3  st_p   sb_p   cap_cmim w=36.5u l=36.5u
 XSMN2  st_n   sb_n   cap_cmim w=36.5u l=36.5u
 XSMN3  st_n   sb_n   cap_cmim w=36.5u l=36.5u
-XSMPE  st_p   vcmi   hi   lo   vdd vss tgate wn=10u wp=4u
-XSMNE  st_n   vcmi   hi   lo   vdd vss tgate wn=10u wp=4u
+XSMPE  st_p   vcmi   hi   lo   vdd vss tgate wn=48u wp=16u
+XSMNE  st_n   vcmi   hi   lo   vdd vss tgate wn=48u wp=16u
 XWSBP  sb_p   vss    cparasitic c=60f
 XWSBN  sb_n   vss    cparasitic c=60f
 XWSTP  st_p   vss    cparasitic c=10f
 XWSTN  st_n   vss    cparasitic c=10f
 EQ     q      0      vol='v(st_p)-v(sb_p)-v(st_n)+v(sb_n)'
+
+* boot charge as in the P2 network
+EBMP1  bt_mp  0      vol='v(sin_p)+0.8*vdd'
+RBMP1  xbmp1.top lb_mp 1meg
+LBMP1  lb_mp  bt_mp  1e12
+EBMN1  bt_mn  0      vol='v(sin_n)+0.8*vdd'
+RBMN1  xbmn1.top lb_mn 1meg
+LBMN1  lb_mn  bt_mn  1e12
 
 .control
 set num_threads=1

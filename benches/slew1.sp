@@ -9,25 +9,27 @@ slew1: SVMA1 slew drive and low-range step in a copy of the first integrator's P
 * instance names and switch sizes, and adds the loads that int2 and the summer
 * hang on X1 and the wire loads of the core.
 
-* The phases copy the first period after EN in the settle bench, taken from
-* the clock generator at tt: EN registered at nine periods, reset released
-* 1 ns later, P1 (held since reset, as the generator parks there) ending with
-* P1E 5.7 ns and P1 3.2 ns ahead of P2, the amplifier enabled 0.3 ns after
-* P1 falls, P2 high for 94.6 ns with P2E ending 2.7 ns early, and EN1 falling
-* 0.7 ns after P2. At ss_cold and ff_hot the generator moves these edges by
-* under 1 ns. The decision is held low, so unit A goes to VREFN on the
-* positive side and X1 steps by one DAC step (0.6 V differential).
-
 .include benches/sources.inc
 
-.param t2    = {9.5*tclk + 6.4n}
-.param trst  = {9*tclk + 1n}
-.param tp1e  = {t2 - 5.7n}
+* The phases copy the first period after EN in the settle bench, as the
+* clock generator gives it at tt. EN is registered at nine periods, and reset,
+* during which every phase is low, ends 1.5 ns later. P1 follows 2.7 ns
+* after that and ends with P1E 5.6 ns and P1 3.2 ns ahead of P2. The
+* amplifier is enabled 0.3 ns after P1 falls. P2 is high for 94.8 ns, P2E
+* ends 2.7 ns early and EN1 falls 0.7 ns after P2. At ss_cold and ff_hot the
+* generator moves these edges by under 1.5 ns. The decision is held low, so
+* unit A goes to VREFN on the positive side and X1 steps by one DAC step
+* (0.6 V differential).
+
+.param t2    = {9.5*tclk + 6.3n}
+.param trst  = {9*tclk + 1.5n}
+.param tp1r  = {9*tclk + 4.2n}
+.param tp1e  = {t2 - 5.6n}
 .param tp1   = {t2 - 3.2n}
 .param ten   = {t2 - 2.9n}
-.param tp2e  = {t2 + 91.9n}
-.param tp2   = {t2 + 94.6n}
-.param tenf  = {t2 + 95.3n}
+.param tp2e  = {t2 + 92.1n}
+.param tp2   = {t2 + 94.8n}
+.param tenf  = {t2 + 95.5n}
 .param tstop = {10*tclk + 10n}
 .param edge  = 0.5n
 
@@ -50,13 +52,12 @@ RLO    los    lo     50
 * Phases
 * ------------------------------------------------------------------------------
 
-* P1 lines follow the supply ramp, as the generator holds P1 through reset.
-* On the low range P1L, P1EW, P2L, P2W and DN switch with P1, P1E and P2 to
-* within 0.4 ns, so each pair shares one line here.
-VP1    p1s    0      pwl(0 0 0.05u 0 {tramp} {vdd} {tp1} {vdd} {tp1+edge} 0)
-VP1B   p1bs   0      pwl(0 0 {tp1} 0 {tp1+edge} {vdd})
-VP1E   p1es   0      pwl(0 0 0.05u 0 {tramp} {vdd} {tp1e} {vdd} {tp1e+edge} 0)
-VP1EB  p1ebs  0      pwl(0 0 {tp1e} 0 {tp1e+edge} {vdd})
+* On the low range P1L, P1EW, P2L and DN switch with P1, P1E and P2 to
+* within 1 ns, so each pair shares one line here.
+VP1    p1s    0      pwl(0 0 {tp1r} 0 {tp1r+edge} {vdd} {tp1} {vdd} {tp1+edge} 0)
+VP1B   p1bs   0      pwl(0 0 0.05u 0 {tramp} {vdd} {tp1r} {vdd} {tp1r+edge} 0 {tp1} 0 {tp1+edge} {vdd})
+VP1E   p1es   0      pwl(0 0 {tp1r} 0 {tp1r+edge} {vdd} {tp1e} {vdd} {tp1e+edge} 0)
+VP1EB  p1ebs  0      pwl(0 0 0.05u 0 {tramp} {vdd} {tp1r} {vdd} {tp1r+edge} 0 {tp1e} 0 {tp1e+edge} {vdd})
 VP2    p2s    0      pwl(0 0 {t2} 0 {t2+edge} {vdd} {tp2} {vdd} {tp2+edge} 0)
 VP2B   p2bs   0      pwl(0 0 0.05u 0 {tramp} {vdd} {t2} {vdd} {t2+edge} 0 {tp2} 0 {tp2+edge} {vdd})
 VRST   rsts   0      pwl(0 0 0.05u 0 {tramp} {vdd} {trst} {vdd} {trst+edge} 0)
@@ -65,8 +66,6 @@ VEN    ens    0      pwl(0 0 {ten} 0 {ten+edge} {vdd} {tenf} {vdd} {tenf+edge} 0
 VENB   enbs   0      pwl(0 0 0.05u 0 {tramp} {vdd} {ten} {vdd} {ten+edge} 0 {tenf} 0 {tenf+edge} {vdd})
 
 * SR is P2E or reset
-VP2E   p2es   0      pwl(0 0 {t2} 0 {t2+edge} {vdd} {tp2e} {vdd} {tp2e+edge} 0)
-VP2EB  p2ebs  0      pwl(0 0 0.05u 0 {tramp} {vdd} {t2} {vdd} {t2+edge} 0 {tp2e} 0 {tp2e+edge} {vdd})
 VSR    srs    0      pwl(0 0 0.05u 0 {tramp} {vdd} {trst} {vdd} {trst+edge} 0 {t2} 0 {t2+edge} {vdd}
 +                    {tp2e} {vdd} {tp2e+edge} 0)
 VSRB   srbs   0      pwl(0 0 {trst} 0 {trst+edge} {vdd} {t2} {vdd} {t2+edge} 0 {tp2e} 0 {tp2e+edge} {vdd})
@@ -81,8 +80,6 @@ RRST   rsts   rst    50
 RRSTB  rstbs  rstb   50
 REN    ens    en     50
 RENB   enbs   enb    50
-RP2E   p2es   p2e    50
-RP2EB  p2ebs  p2eb   50
 RSR    srs    sr     50
 RSRB   srbs   srb    50
 
@@ -106,15 +103,20 @@ XCBP4  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
 XCBP5  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
 XCBP6  tb_p   bb_p   cap_cmim w=36.5u l=36.5u
 
-XSAP1  ba_p   inp    p1     p1b    vdd    0      tgate wn=10u wp=20u
-XSBP1  bb_p   inp    p1     p1b    vdd    0      tgate wn=30u wp=60u
-XSAPP  ba_p   vrefp  lo     hi     vdd    0      tgate wn=10u wp=20u
-XSAPN  ba_p   vrefn  p2     p2b    vdd    0      tgate wn=20u wp=10u
-XSBPC  bb_p   vcm    p2     p2b    vdd    0      tgate wn=80u wp=60u
-XSAPE  ta_p   vcmi   p1e    p1eb   vdd    0      tgate wn=10u wp=4u
-XSBPE  tb_p   vcmi   p1e    p1eb   vdd    0      tgate wn=30u wp=12u
-XSAPS  ta_p   sum_p  p2     p2b    vdd    0      tgate wn=40u wp=20u
-XSBPS  tb_p   sum_p  p2     p2b    vdd    0      tgate wn=120u wp=60u
+XBAP1  inp    ba_p   p1b    vdd    0      bootsw w=8u  wc=16u
+XBBP1  inp    bb_p   p1b    vdd    0      bootsw w=24u wc=22u
+XBBPC  vcm    bb_p   p2b    vdd    0      bootsw w=32u wc=26u
+XBAPP  vrefp  ba_p   hi     vdd    0      bootsw w=16u wc=20u
+XSAPN  ba_p   vrefn  p2     p2b    vdd    0      tgate wn=24u wp=12u
+XSAPE  ta_p   vcmi   p1e    p1eb   vdd    0      tgate wn=48u  wp=16u
+XSBPE  tb_p   vcmi   p1e    p1eb   vdd    0      tgate wn=144u wp=48u
+XSAPS  ta_p   sum_p  p2     p2b    vdd    0      tgate wn=80u  wp=40u
+XSBPS  tb_p   sum_p  p2     p2b    vdd    0      tgate wn=160u wp=80u
+XRAPB  ba_p   vcm    rst    rstb   vdd    0      tgate wn=2u wp=2u
+XRBPB  bb_p   vcm    rst    rstb   vdd    0      tgate wn=2u wp=2u
+XRAPT  ta_p   vcmi   rst    rstb   vdd    0      tgate wn=2u wp=1u
+XRBPT  tb_p   vcmi   rst    rstb   vdd    0      tgate wn=2u wp=1u
+XRXP   x1p    vcm    rst    rstb   vdd    0      tgate wn=10u wp=10u
 
 * ------------------------------------------------------------------------------
 * Array, negative side
@@ -129,15 +131,20 @@ XCBN4  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
 XCBN5  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
 XCBN6  tb_n   bb_n   cap_cmim w=36.5u l=36.5u
 
-XSAN1  ba_n   inn    p1     p1b    vdd    0      tgate wn=10u wp=20u
-XSBN1  bb_n   inn    p1     p1b    vdd    0      tgate wn=30u wp=60u
-XSANP  ba_n   vrefn  lo     hi     vdd    0      tgate wn=20u wp=10u
-XSANN  ba_n   vrefp  p2     p2b    vdd    0      tgate wn=10u wp=20u
-XSBNC  bb_n   vcm    p2     p2b    vdd    0      tgate wn=80u wp=60u
-XSANE  ta_n   vcmi   p1e    p1eb   vdd    0      tgate wn=10u wp=4u
-XSBNE  tb_n   vcmi   p1e    p1eb   vdd    0      tgate wn=30u wp=12u
-XSANS  ta_n   sum_n  p2     p2b    vdd    0      tgate wn=40u wp=20u
-XSBNS  tb_n   sum_n  p2     p2b    vdd    0      tgate wn=120u wp=60u
+XBAN1  inn    ba_n   p1b    vdd    0      bootsw w=8u  wc=16u
+XBBN1  inn    bb_n   p1b    vdd    0      bootsw w=24u wc=22u
+XBBNC  vcm    bb_n   p2b    vdd    0      bootsw w=32u wc=26u
+XSANP  ba_n   vrefn  lo     hi     vdd    0      tgate wn=24u wp=12u
+XBANN  vrefp  ba_n   p2b    vdd    0      bootsw w=16u wc=20u
+XSANE  ta_n   vcmi   p1e    p1eb   vdd    0      tgate wn=48u  wp=16u
+XSBNE  tb_n   vcmi   p1e    p1eb   vdd    0      tgate wn=144u wp=48u
+XSANS  ta_n   sum_n  p2     p2b    vdd    0      tgate wn=80u  wp=40u
+XSBNS  tb_n   sum_n  p2     p2b    vdd    0      tgate wn=160u wp=80u
+XRANB  ba_n   vcm    rst    rstb   vdd    0      tgate wn=2u wp=2u
+XRBNB  bb_n   vcm    rst    rstb   vdd    0      tgate wn=2u wp=2u
+XRANT  ta_n   vcmi   rst    rstb   vdd    0      tgate wn=2u wp=1u
+XRBNT  tb_n   vcmi   rst    rstb   vdd    0      tgate wn=2u wp=1u
+XRXN   x1n    vcm    rst    rstb   vdd    0      tgate wn=10u wp=10u
 
 * ------------------------------------------------------------------------------
 * Integrating capacitors, reset and parking
@@ -176,14 +183,13 @@ XSLN   ld_n   lo     0      0      sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6
 * VCMI through the P1 switch here.
 XCSP   cs_p   x1p    cap_cmim w=12.9u l=12.9u
 XCSN   cs_n   x1n    cap_cmim w=12.9u l=12.9u
-XSEP   cs_p   vcmi   p2e    p2eb   vdd    0      tgate wn=2u wp=1u
-XSEN   cs_n   vcmi   p2e    p2eb   vdd    0      tgate wn=2u wp=1u
+XSEP   cs_p   vcmi   sr     srb    vdd    0      tgate wn=2u wp=1u
+XSEN   cs_n   vcmi   sr     srb    vdd    0      tgate wn=2u wp=1u
 XSSP   cs_p   vcmi   p1     p1b    vdd    0      tgate wn=4u wp=4u
 XSSN   cs_n   vcmi   p1     p1b    vdd    0      tgate wn=4u wp=4u
 
 * Cff1 of the summer, crossed, with its reset to VCM. The other summer
-* capacitors on QP and QN are left out, as they only load a node that the
-* reset holds while X1 steps.
+* capacitors are left out, because SR holds QP and QN at VCM while X1 steps.
 XC1P   q_n    x1p    cap_cmim w=11.5u l=11.5u
 XC1N   q_p    x1n    cap_cmim w=11.5u l=11.5u
 XSRP   q_p    vcm    sr     srb    vdd    0      tgate wn=2u wp=2u
@@ -225,7 +231,10 @@ XWQN   q_n    0      cparasitic c=20f
 .save v(x1p) v(x1n) v(p2)
 .save @n.xamp.xm15.nsg13_lv_pmos[ids] @n.xamp.xm16.nsg13_lv_pmos[ids]
 .save @n.xamp.xm21.nsg13_lv_nmos[ids] @n.xamp.xm22.nsg13_lv_nmos[ids]
-.tran 0.5n {tstop}
+
+* Every source starts at 0 V on its ramp, so the zero state is the operating
+* point, as in the settle bench, and the run starts from it.
+.tran 0.5n {tstop} uic
 
 .control
 set num_threads=1

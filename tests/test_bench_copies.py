@@ -94,9 +94,15 @@ def int1_switches():
     names = []
     for line in (ROOT / "spice/int1.spice").read_text().splitlines():
         words = line.split(";")[0].split()
-        if words and re.fullmatch(r"X(S|PK|RS)\w+", words[0], re.IGNORECASE):
+        if words and re.fullmatch(r"X(S|B|R|PK)\w+", words[0], re.IGNORECASE):
             names.append(words[0])
     return names
+
+
+def assert_same_switch(bench, copy, original):
+    copied, drawn = instance(bench, copy), instance("spice/int1.spice", original)
+    assert cell(copied) == cell(drawn), f"{bench} {copy}"
+    assert parameters(copied) == parameters(drawn), f"{bench} {copy}"
 
 
 def test_slew_network_holds_the_integrator_capacitors():
@@ -111,11 +117,25 @@ def test_slew_network_holds_the_integrator_capacitors():
 def test_slew_network_has_every_switch_of_the_integrator():
     names = int1_switches()
     for side in ("P", "N"):
-        assert {f"XSA{side}S", f"XSB{side}S", f"XSB{side}C", f"XSA{side}1", f"XSB{side}1"} <= set(names)
+        assert {f"XSA{side}S", f"XSB{side}S", f"XBB{side}C", f"XBA{side}1", f"XBB{side}1"} <= set(names)
     for name in names:
-        copy, original = instance("benches/slew1.sp", name), instance("spice/int1.spice", name)
-        assert cell(copy) == cell(original), name
-        assert parameters(copy) == parameters(original), name
+        assert_same_switch("benches/slew1.sp", name, name)
+
+
+# P2 path of both benches, and the P1 input of the noise bench
+P2_PATH = ["XSAPS", "XSBPS", "XBBPC", "XBAPP", "XSANS", "XSBNS", "XBBNC", "XSANP"]
+
+
+@pytest.mark.parametrize("bench, copy, original", [
+    *[("benches/stab1.sp", name, name) for name in P2_PATH],
+    *[("benches/noise.sp", name, name) for name in P2_PATH],
+    ("benches/noise.sp", "XBMP1", "XBAP1"),
+    ("benches/noise.sp", "XBMN1", "XBAN1"),
+    ("benches/noise.sp", "XSMPE", "XSAPE"),
+    ("benches/noise.sp", "XSMNE", "XSANE"),
+])
+def test_switch_copies_follow_the_integrator(bench, copy, original):
+    assert_same_switch(bench, copy, original)
 
 
 def test_a_changed_switch_is_caught():
