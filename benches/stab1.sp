@@ -169,9 +169,10 @@ LDTN   lt_n   vcmi   1e12
 RDCC   xdut.cmfb lp_c 1meg
 LDCC   lp_c   dc_c   1e12
 
-* The boot capacitors hold each bootstrapped gate above its switched side.
-* Their charge is set at 0.8 VDD, the lowest boost on int1's switches in the
-* settle transient (0.79 to 0.88 VDD at tt and ss_cold).
+* The boot capacitors hold each bootstrapped gate 0.8 VDD above its switched
+* side. In the settle transient int1's switches keep 0.75 to 0.88 VDD over
+* the corners, and across 0.75 to 0.85 VDD the phase margins at ff_hot moved by
+* 0.2 deg.
 EBAPP  bt_ap  0      vol='v(vrefp)+0.8*vdd'
 RBAPP  xbapp.top lb_ap 1meg
 LBAPP  lb_ap  bt_ap  1e12
