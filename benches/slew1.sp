@@ -21,6 +21,11 @@ slew1: SVMA1 slew drive and low-range step in a copy of the first integrator's P
 * unit A goes to VREFN on the positive side and X1 steps by one DAC step
 * (0.6 V differential).
 
+* As reset ends, the generator also lets EN1 pulse high for 0.3 ns at tt and
+* ff_hot. The pulse draws VBN down by 2.5 mV and lowers the peaks in the
+* settle bench by about 2 %. It is a hazard of the generator, not part of the
+* phase plan, so it is left out here.
+
 .param t2    = {9.5*tclk + 6.3n}
 .param trst  = {9*tclk + 1.5n}
 .param tp1r  = {9*tclk + 4.2n}
