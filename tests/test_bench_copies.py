@@ -74,7 +74,7 @@ def test_network_copies_hold_the_integrator_capacitors(bench):
 
 
 # ------------------------------------------------------------------------------
-# Slew bench
+# Switch copies and the slew network
 # ------------------------------------------------------------------------------
 
 def parameters(words):
@@ -99,8 +99,8 @@ def int1_switches():
     return names
 
 
-def assert_same_switch(bench, copy, original):
-    copied, drawn = instance(bench, copy), instance("spice/int1.spice", original)
+def assert_same_switch(bench, copy, original, block="spice/int1.spice"):
+    copied, drawn = instance(bench, copy), instance(block, original)
     assert cell(copied) == cell(drawn), f"{bench} {copy}"
     assert parameters(copied) == parameters(drawn), f"{bench} {copy}"
 
@@ -120,6 +120,8 @@ def test_slew_network_has_every_switch_of_the_integrator():
         assert {f"XSA{side}S", f"XSB{side}S", f"XBB{side}C", f"XBA{side}1", f"XBB{side}1"} <= set(names)
     for name in names:
         assert_same_switch("benches/slew1.sp", name, name)
+    for name, block in (("XSEP", "spice/int2.spice"), ("XSSP", "spice/int2.spice"), ("XSRP", "spice/summer.spice")):
+        assert_same_switch("benches/slew1.sp", name, name, block)
 
 
 # P2 path of both benches, and the P1 input of the noise bench
