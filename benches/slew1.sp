@@ -177,9 +177,11 @@ XRSN   sum_n  vcmi   rst    rstb   vdd    0      tgate wn=2u  wp=1u
 XCLP1  x1p    ld_p   cap_cmim w=36.5u l=36.5u
 XCLP2  x1p    ld_p   cap_cmim w=36.5u l=36.5u
 XCLP3  x1p    ld_p   cap_cmim w=36.5u l=36.5u
+XCLP4  x1p    ld_p   cap_cmim w=36.5u l=36.5u
 XCLN1  x1n    ld_n   cap_cmim w=36.5u l=36.5u
 XCLN2  x1n    ld_n   cap_cmim w=36.5u l=36.5u
 XCLN3  x1n    ld_n   cap_cmim w=36.5u l=36.5u
+XCLN4  x1n    ld_n   cap_cmim w=36.5u l=36.5u
 XSLP   ld_p   lo     0      0      sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XSLN   ld_n   lo     0      0      sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 

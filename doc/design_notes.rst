@@ -259,6 +259,28 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    30-sample servo run at tt outside the project gave an offset sigma of
    0.20 mV for SVMA1, inside its 0.8 mV budget.
 
+4.10 Settling and noise after the switches were bootstrapped
+   With the bootstrapped switches and the larger summing-node gates of the
+   4 pF unit, the low-range step rang (ringing near 28 MHz, 5 % overshoot)
+   and settle gave 80.8 ns at tt and 81.7 ns at ss_cold, while noise gave
+   16.15 uV at ff_hot, because the gates add capacitance at the summing
+   nodes. The attempts, each run on the schematic:
+
+   ==================================================  ===================  ==============
+   Attempt                                             settle tt / ss_cold  noise ff_hot
+   ==================================================  ===================  ==============
+   mirror L = 0.9 um, 6 pF load (merged circuit)       80.8 / 81.7 ns       16.15 uV
+   mirror L = 0.65 um, 6 pF load                       72.9 / 71.9 ns       16.62 uV
+   as above, summing-node gates 60/30 and 120/60 um    not run              16.29 uV
+   mirror L = 0.75 um, 8 pF load                       76.1 / 76.8 ns       15.43 uV
+   mirror L = 0.65 um, 8 pF load (kept)                72.9 / 71.9 ns       15.65 uV
+   ==================================================  ===================  ==============
+
+   The shorter mirror raises the mirror pole, which gave 61 degrees of
+   differential margin at ff_hot against 56 (stab1), and the larger load
+   lowers the sampled noise of svma1 on the wide range. The 8 pF load is
+   above the 4 to 6 pF first planned, because the shorter mirror adds noise.
+
 5 Bootstrapped switches and reset state
 =======================================
 

@@ -104,7 +104,7 @@ XAMP   SUMN SUMP X1P X1N EN1 EN1B VBN VBP VCM VDD VSS svma1
 * Wide-range load
 * ------------------------------------------------------------------------------
 
-* 6 pF per side as three 2 pF halves. On the wide range WD ties the bottom
+* 8 pF per side as four 2 pF halves. On the wide range WD ties the bottom
 * plates to VSS, which spreads the sampled noise of svma1 over a larger load.
 * On the low range they float and the load hangs on X1 through its small
 * bottom-plate parasitic alone, so low-range settling does not carry it. X1
@@ -114,9 +114,11 @@ XAMP   SUMN SUMP X1P X1N EN1 EN1B VBN VBP VCM VDD VSS svma1
 XCLP1  X1P  LDP  cap_cmim w=36.5u l=36.5u
 XCLP2  X1P  LDP  cap_cmim w=36.5u l=36.5u
 XCLP3  X1P  LDP  cap_cmim w=36.5u l=36.5u
+XCLP4  X1P  LDP  cap_cmim w=36.5u l=36.5u
 XCLN1  X1N  LDN  cap_cmim w=36.5u l=36.5u
 XCLN2  X1N  LDN  cap_cmim w=36.5u l=36.5u
 XCLN3  X1N  LDN  cap_cmim w=36.5u l=36.5u
+XCLN4  X1N  LDN  cap_cmim w=36.5u l=36.5u
 XSLP   LDP  WD   VSS  VSS  sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XSLN   LDN  WD   VSS  VSS  sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 
