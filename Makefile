@@ -80,7 +80,7 @@ crossings: $(CROSS_RUNS)
 $(CROSS_LOGS)/%.log: $(STAMP) FORCE
 	@mkdir -p $(CROSS_LOGS)
 	@bench=$$(echo $* | cut -d. -f1); corner=$$(echo $* | cut -d. -f2); \
-	if signoff sim $(CROSSINGS) $$bench --corner $$corner > $@ 2>&1; \
+	if signoff sim $(CROSSINGS) $$bench --corner $$corner --out $(CROSS_LOGS)/$* > $@ 2>&1; \
 	then echo "$$bench $$corner: done"; else echo "FAILED" >> $@; echo "$$bench $$corner: FAILED, see $@"; fi
 
 FORCE:
