@@ -12,7 +12,9 @@ CORNERS := tt ss_cold ff_hot
 # own environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all main test signoff review faults clean
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: all main test layout signoff review faults clean
 
 all: test main
 
@@ -40,10 +42,20 @@ test: $(STAMP)
 	python3 -m pytest -q tests
 
 # ------------------------------------------------------------------------------
+# Layout of the first integrator
+# ------------------------------------------------------------------------------
+
+layout: build/gds/int1.gds
+
+build/gds/int1.gds: layout/int1.py $(wildcard spice/*.spice)
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/int1.py -rd out=$@
+
+# ------------------------------------------------------------------------------
 # Sign-off, every configuration
 # ------------------------------------------------------------------------------
 
-signoff: $(STAMP)
+signoff: $(STAMP) layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

@@ -96,21 +96,4 @@ XPKN   X1N  VCM   P1   P1B   VDD VSS tgate wn=10u wp=10u
 XRSP   SUMP VCMI  RST  RSTB  VDD VSS tgate wn=2u  wp=1u
 XRSN   SUMN VCMI  RST  RSTB  VDD VSS tgate wn=2u  wp=1u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-* bottom plates: MIM bottom plate to substrate plus the input bus
-XWBAP  BAP  VSS cparasitic c=60f
-XWBAN  BAN  VSS cparasitic c=60f
-XWBBP  BBP  VSS cparasitic c=180f
-XWBBN  BBN  VSS cparasitic c=180f
-XWTAP  TAP  VSS cparasitic c=10f
-XWTAN  TAN  VSS cparasitic c=10f
-XWTBP  TBP  VSS cparasitic c=20f
-XWTBN  TBN  VSS cparasitic c=20f
-XWSP   SUMP VSS cparasitic c=30f
-XWSN   SUMN VSS cparasitic c=30f
-XWXP   X1P  VSS cparasitic c=50f
-XWXN   X1N  VSS cparasitic c=50f
 .ends int1

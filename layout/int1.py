@@ -1,0 +1,557 @@
+# ==============================================================================
+# int1.py   First integrator drawn from the kit's PCells
+# ==============================================================================
+
+import math
+import os
+import re
+
+import pya
+
+ROOT = os.getcwd()
+OUT = globals().get("out", "build/gds/int1.gds")
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "Activ": (1, 0),    "GatPoly": (5, 0),  "Cont": (6, 0),     "pSD": (14, 0),
+    "NWell": (31, 0),   "Metal1": (8, 0),   "Via1": (19, 0),    "Metal2": (10, 0),
+    "Via2": (29, 0),    "Metal3": (30, 0),  "Via3": (49, 0),    "Metal4": (50, 0),
+    "Via4": (66, 0),    "Metal5": (67, 0),  "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal4.pin": (50, 2),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+WIRE        = 0.4     # wires, pads and tracks on Metal2 to Metal5
+TRACK_PITCH = 0.8
+VIA         = 0.19
+MIM_GAP     = 2.0     # keeps 0.6 um between the Metal5 plates
+STRIP       = 4.0     # dummy strip width
+FINGER_MAX  = 10.0    # finger width, um
+SEGMENT_MAX = 16.0    # active width of one device, keeps every point near its tap
+HALF        = 36.5    # half of a unit capacitor, um
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("int1")
+layer = {name: ly.layer(*gds) for name, gds in LAYERS.items()}
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(name, x, y, size):
+    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stack(x, y, low, high):
+    """Via stack with pads from metal index low to high (1 to 5)."""
+    for level in range(low, high + 1):
+        square(METALS[level - 1], x, y, WIRE)
+    for level in range(low, high):
+        square("Via%d" % level, x, y, VIA)
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def read_subckt(name):
+    lines = []
+    for raw in open(os.path.join(ROOT, "spice", name + ".spice")):
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports, params, instances, inside = [], {}, [], False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            inside = True
+            for word in words[2:]:
+                if "=" in word:
+                    key, text = word.split("=", 1)
+                    params[key] = text
+                else:
+                    ports.append(word)
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside:
+            nodes = [word for word in words[1:] if "=" not in word]
+            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            instances.append({"name": words[0], "nodes": nodes[:-1], "model": nodes[-1], "params": values})
+    return ports, params, instances
+
+
+def value(text, env=None):
+    """A size in um from a SPICE value or brace expression."""
+    expr = text.strip("{}")
+    expr = re.sub(r"(\d+(?:\.\d*)?)([fpnum])", lambda m: "(%s*%g)" % (m.group(1), SCALE[m.group(2)]), expr)
+    return eval(expr, {}, dict(env or {})) * 1e6
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+class Row:
+    """A row of devices beside the track channel; local +y points at the channel."""
+
+    def __init__(self, mirrored):
+        self.mirrored = mirrored
+        self.x = 0.0
+        self.origin_y = 0.0
+        self.items = []
+
+    def place(self, x, y):
+        return (x, -y) if self.mirrored else (x, y)
+
+
+rows = {"A": Row(True), "B": Row(False)}
+risers = []     # (x, y, net, metal) in global coordinates, each runs to its track
+forbidden = []  # x intervals the device rows keep clear for capacitor verticals
+
+
+class Drawing:
+    """Shapes of one device in local coordinates, placed once its row is known."""
+
+    def __init__(self):
+        self.shapes = []
+        self.cells = []
+        self.stacks = []
+        self.ends = []
+
+    def rect(self, name, x1, y1, x2, y2):
+        self.shapes.append((name, x1, y1, x2, y2))
+
+    def square(self, name, x, y, size):
+        self.rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def riser(self, x, y, net, low):
+        self.ends.append((x, y, net, low))
+
+
+def finger_count(w, l, ng):
+    longest = FINGER_MAX if l < 0.5 else 2 * FINGER_MAX
+    fingers = max(ng, int(math.ceil(w / longest - 1e-9)))
+    while round(w * 1000) % fingers or (round(w * 1000) // fingers) % 5:
+        fingers += 1
+    return fingers
+
+
+def mos(kind, w, l, ng, d, g, s, b):
+    """One device as segments that fit the row, each a Drawing."""
+    fingers = finger_count(w, l, ng)
+    width = w / fingers
+    pitch = l + 0.38
+    per_segment = max(1, int((SEGMENT_MAX - 0.3) / pitch))
+    count = int(math.ceil(fingers / per_segment))
+    base, extra = divmod(fingers, count)
+    return [mos_segment(kind, width, l, base + (1 if i < extra else 0), d, g, s, b) for i in range(count)]
+
+
+def mos_segment(kind, width, l, fingers, d, g, s, b):
+    draw = Drawing()
+    params = {"w": "%.3fu" % (width * fingers), "l": "%.3fu" % l, "ng": str(fingers)}
+    cell = ly.create_cell("nmos" if kind == "n" else "pmos", "SG13_dev", params)
+    draw.cells.append(cell)
+    stripes = sorted({(round(s.dbox.left, 3), round(s.dbox.right, 3)) for s in cell.shapes(ly.find_layer(8, 0)).each()})
+    polys = sorted({(round(s.dbox.left, 3), round(s.dbox.right, 3)) for s in cell.shapes(ly.find_layer(5, 0)).each()})
+    active = max(x2 for _, x2 in stripes) + 0.07
+    x_source = (stripes[0][0] + stripes[0][1]) / 2
+    x_drain = max((stripes[1][0] + stripes[1][1]) / 2, x_source + TRACK_PITCH)
+    x_gate = x_drain + TRACK_PITCH
+    right = max(active, x_gate + 0.2)
+    height = max(width, 0.8)
+
+    # body tap
+    draw.rect("Activ", -1.1, 0, -0.6, height)
+    draw.rect("Metal1", -1.1, 0, -0.6, height)
+    contacts = max(1, int((height - 0.30) / 0.36) + 1)
+    start = (height - (contacts - 1) * 0.36) / 2
+    for i in range(contacts):
+        draw.square("Cont", -0.85, start + i * 0.36, 0.16)
+    if kind == "n":
+        draw.rect("pSD", -1.2, -0.1, -0.5, height + 0.1)
+    else:
+        draw.rect("NWell", -1.45, -0.31, right + 0.31, max(width, height) + 0.31)
+    draw.square("Via1", -0.85, height / 2, VIA)
+    draw.square("Metal2", -0.85, height / 2, WIRE)
+    draw.riser(-0.85, height / 2, b, 2)
+
+    # sources below the active, drains across its middle
+    middle = width / 2
+    for i, (x1, x2) in enumerate(stripes):
+        centre = (x1 + x2) / 2
+        if i % 2 == 0:
+            draw.rect("Metal1", x1, -0.75, x2, 0)
+            draw.rect("Metal1", centre - 0.13, -0.75, centre + 0.13, -0.35)
+            draw.square("Via1", centre, -0.55, VIA)
+        else:
+            draw.rect("Metal1", centre - 0.13, middle - 0.2, centre + 0.13, middle + 0.2)
+            draw.square("Via1", centre, middle, VIA)
+    first_drain = (stripes[1][0] + stripes[1][1]) / 2
+    last_source = (stripes[-1 - (len(stripes) - 1) % 2][0] + stripes[-1 - (len(stripes) - 1) % 2][1]) / 2
+    last_drain = (stripes[-1 - len(stripes) % 2][0] + stripes[-1 - len(stripes) % 2][1]) / 2
+    draw.rect("Metal2", x_source - 0.2, -0.75, max(last_source + 0.13, x_source + 0.2), -0.35)
+    draw.rect("Metal2", first_drain - 0.13, middle - 0.2, max(last_drain + 0.13, x_drain + 0.2), middle + 0.2)
+    draw.riser(x_source, -0.55, s, 2)
+    draw.riser(x_drain, middle, d, 2)
+
+    # gates joined above the active
+    draw.rect("GatPoly", polys[0][0] - 0.1, width + 0.14, polys[-1][1] + 0.1, width + 0.56)
+    for x1, x2 in polys:
+        draw.square("Cont", (x1 + x2) / 2, width + 0.35, 0.16)
+    draw.rect("Metal1", (polys[0][0] + polys[0][1]) / 2 - 0.13, width + 0.22,
+              max(x_gate + 0.2, (polys[-1][0] + polys[-1][1]) / 2 + 0.13), width + 0.48)
+    draw.square("Via1", x_gate, width + 0.35, VIA)
+    draw.square("Metal2", x_gate, width + 0.35, WIRE)
+    draw.riser(x_gate, width + 0.35, g, 2)
+
+    draw.left, draw.right, draw.top = -1.6, right + 0.9, max(width, height) + 0.6
+    return draw
+
+
+def small_cap(w, l, plus, minus):
+    """A cap_cmim beside the row, both plates taken to risers."""
+    draw = Drawing()
+    cell = ly.create_cell("cmim", "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l})
+    draw.cells.append(cell)
+    draw.rect("Metal5", w + 0.6, -0.6, w + 2.0, 0.2)
+    draw.riser(w + 1.6, -0.2, minus, 5)
+    plate = cell.dbbox_per_layer(ly.find_layer(126, 0))
+    draw.rect("TopMetal1", w - 1.0, plate.top - 1.7, w + 3.6, plate.top)
+    draw.rect("Metal5", w + 2.6, l - 1.14, w + 3.22, l - 0.52)
+    draw.square("TopVia1", w + 2.91, l - 0.83, 0.42)
+    draw.riser(w + 2.91, l - 0.83, plus, 5)
+    draw.left, draw.right, draw.top = -1.0, w + 5.4, l + 0.6
+    return draw
+
+
+def emit(row, draw):
+    """Places a Drawing at the row's cursor, clear of the forbidden intervals."""
+    x = row.x - draw.left
+    moved = True
+    while moved:
+        moved = False
+        for x1, x2 in forbidden:
+            if x + draw.left < x2 and x + draw.right > x1:
+                x = x2 - draw.left
+                moved = True
+    row.x = x + draw.right
+    row.items.append((x, draw))
+
+
+def realise(row):
+    for x, draw in row.items:
+        y0 = row.origin_y
+        sign = -1 if row.mirrored else 1
+        for name, x1, y1, x2, y2 in draw.shapes:
+            rect(name, x + x1, y0 + sign * y1, x + x2, y0 + sign * y2)
+        for cell in draw.cells:
+            trans = pya.DTrans(pya.DTrans.M0 if row.mirrored else pya.DTrans.R0, pya.DVector(x, y0))
+            top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        for xr, yr, net, low in draw.ends:
+            gx, gy = x + xr, y0 + sign * yr
+            if row.mirrored:
+                stack(gx, gy, low, 5)
+                risers.append((gx, gy, net, "Metal5"))
+            else:
+                stack(gx, gy, min(low, 3), max(low, 3))
+                risers.append((gx, gy, net, "Metal3"))
+
+
+# ------------------------------------------------------------------------------
+# Subcircuits
+# ------------------------------------------------------------------------------
+
+def draw_tgate(instance, row):
+    ports, defaults, devices = read_subckt("tgate")
+    env = {key: value(text) * 1e-6 for key, text in defaults.items()}
+    env.update({key: value(text) * 1e-6 for key, text in instance["params"].items()})
+    nets = dict(zip(ports, instance["nodes"]))
+    for device in devices:
+        d, g, s, b = (nets[node] for node in device["nodes"])
+        kind = "n" if "nmos" in device["model"] else "p"
+        w, l = value(device["params"]["w"], env), value(device["params"]["l"], env)
+        for segment in mos(kind, w, l, 1, d, g, s, b):
+            emit(row, segment)
+
+
+def mos_of(device, nets):
+    d, g, s, b = (nets.get(node, None) for node in device["nodes"])
+    kind = "n" if "nmos" in device["model"] else "p"
+    p = device["params"]
+    return mos(kind, value(p["w"]), value(p["l"]), int(p.get("ng", "1")), d, g, s, b)
+
+
+def draw_svma1(instance, row):
+    ports, _, devices = read_subckt("svma1")
+    prefix = instance["name"] + "."
+    nets = {}
+    for device in devices:
+        for node in device["nodes"]:
+            nets.setdefault(node, prefix + node)
+    nets.update(zip(ports, instance["nodes"]))
+    by_name = {device["name"]: device for device in devices}
+
+    # input pairs interleaved A B B A along the row, so each pair shares a centroid
+    for first, second in (("XM1", "XM2"), ("XM3", "XM4")):
+        a, b = mos_of(by_name[first], nets), mos_of(by_name[second], nets)
+        if len(a) % 2:
+            a = mos_split(by_name[first], nets)
+            b = mos_split(by_name[second], nets)
+        order = []
+        for i in range(0, len(a), 2):
+            order += [a[i], b[i], b[i + 1], a[i + 1]]
+        for segment in order:
+            emit(row, segment)
+
+    for device in devices:
+        if device["name"] in ("XM1", "XM2", "XM3", "XM4"):
+            continue
+        if device["model"] == "cap_cmim":
+            plus, minus = (nets[node] for node in device["nodes"])
+            emit(row, small_cap(value(device["params"]["w"]), value(device["params"]["l"]), plus, minus))
+        else:
+            for segment in mos_of(device, nets):
+                emit(row, segment)
+
+
+def mos_split(device, nets):
+    """The device in an even number of equal segments."""
+    p = dict(device["params"])
+    ng = int(p.get("ng", "1"))
+    w = value(p["w"])
+    half = dict(device, params=dict(p, w="%gu" % (w / 2), ng=str(max(1, ng // 2))))
+    return mos_of(half, nets) + mos_of(half, nets)
+
+
+# ------------------------------------------------------------------------------
+# Capacitors
+# ------------------------------------------------------------------------------
+
+ports, _, instances = read_subckt("int1")
+caps = {i["name"]: i for i in instances if i["model"] == "cap_cmim"}
+half_cell = ly.create_cell("cmim", "SG13_dev", {"w": "%gu" % HALF, "l": "%gu" % HALF})
+PITCH_Y = HALF + MIM_GAP
+
+# Sixteen halves of both sides. Each unit's two halves sit point-symmetric
+# about the array centre, so every unit and every group shares one centroid.
+ARRAY = [
+    ["XCAP1", "XCBP1", "XCBN3", "XCBN5"],
+    ["XCBP3", "XCBP5", "XCAN1", "XCBN1"],
+    ["XCBN2", "XCAN2", "XCBP6", "XCBP4"],
+    ["XCBN6", "XCBN4", "XCBP2", "XCAP2"],
+]
+INTEGRATING = [
+    ["XCIP1", "XCIN1"],
+    ["XCIN2", "XCIP2"],
+    ["XCIN3", "XCIP3"],
+    ["XCIP4", "XCIN4"],
+]
+placed = {name for row in ARRAY + INTEGRATING for name in row}
+others = [name for name in caps if name not in placed]
+
+verticals = []  # (x, y_top, net) on Metal3, down to the track
+
+
+def cap_column(x_left, names, y_bottom):
+    """A column of halves with its channel on the left; returns its right edge."""
+    nets = []
+    for name in names:
+        if name:
+            for net in caps[name]["nodes"][:2]:
+                if net not in nets:
+                    nets.append(net)
+    slots = {net: x_left + 0.8 + i * TRACK_PITCH for i, net in enumerate(nets)}
+    channel = 0.8 + len(nets) * TRACK_PITCH + 1.6
+    x_plate = x_left + channel + 0.6   # the MIM's left edge
+    right_edge = x_plate + HALF + 0.6
+    tops = {}
+    for index, name in enumerate(names):
+        if not name:
+            continue
+        y = y_bottom + (len(names) - 1 - index) * PITCH_Y
+        top.insert(pya.DCellInstArray(half_cell.cell_index(), pya.DTrans(pya.DVector(x_plate, y))))
+        plus, minus = caps[name]["nodes"][:2]
+
+        # bottom plate straight out on Metal5
+        yb = y + 5.0
+        rect("Metal5", slots[minus] - 0.2, yb - 0.31, x_plate - 0.6, yb + 0.31)
+        stack(slots[minus], yb, 3, 5)
+        tops[minus] = max(tops.get(minus, -1e9), yb)
+
+        # top plate over TopVia1 onto Metal5
+        yt = y + HALF - 5.0
+        x_via = x_plate - 0.6 - 0.7 - 0.31
+        rect("TopMetal1", x_via - 0.63, yt - 1.0, x_plate + 1.0, yt + 1.0)
+        square("TopVia1", x_via, yt, 0.42)
+        rect("Metal5", slots[plus] - 0.2, yt - 0.31, x_via + 0.31, yt + 0.31)
+        stack(slots[plus], yt, 3, 5)
+        tops[plus] = max(tops.get(plus, -1e9), yt)
+    for net, x in slots.items():
+        verticals.append((x, tops[net], net))
+    forbidden.append((x_left, x_left + channel))
+    return right_edge
+
+
+def dummy(x, y, w, l, outward):
+    """A shorted dummy strip; its plates meet on Metal5 on the outer side."""
+    cell = ly.create_cell("cmim", "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l})
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+    cx, cy = x + w / 2, y + l / 2
+    if outward == "up":
+        rect("Metal5", cx - 1.0, y + l, cx + 1.0, y + l + 2.6)
+        rect("TopMetal1", cx - 1.0, y + l - 1.0, cx + 1.0, y + l + 2.6)
+        square("TopVia1", cx, y + l + 1.9, 0.42)
+    elif outward == "down":
+        rect("Metal5", cx - 1.0, y - 2.6, cx + 1.0, y)
+        rect("TopMetal1", cx - 1.0, y - 2.6, cx + 1.0, y + 1.0)
+        square("TopVia1", cx, y - 1.9, 0.42)
+    elif outward == "left":
+        rect("Metal5", x - 2.6, cy - 1.0, x, cy + 1.0)
+        rect("TopMetal1", x - 2.6, cy - 1.0, x + 1.0, cy + 1.0)
+        square("TopVia1", x - 1.9, cy, 0.42)
+    else:
+        rect("Metal5", x + w, cy - 1.0, x + w + 2.6, cy + 1.0)
+        rect("TopMetal1", x + w - 1.0, cy - 1.0, x + w + 2.6, cy + 1.0)
+        square("TopVia1", x + w + 1.9, cy, 0.42)
+
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+CAP_BOTTOM = 0.0   # shifted up once the rows and channel are known
+
+# array columns with a dummy ring
+ring_left = 0.0
+x = ring_left + STRIP + 0.6 + 0.6        # right edge of the left strips' Metal5
+array_bottom = CAP_BOTTOM + STRIP + 0.6 + 1.2 + 0.6
+column_edges = [x]
+for column in range(4):
+    x = cap_column(x, [ARRAY[row][column] for row in range(4)], array_bottom)
+    column_edges.append(x)
+array_top = array_bottom + 4 * PITCH_Y - MIM_GAP
+strip_right = x + 1.2 + 0.6
+
+# top and bottom strips run over every column and its channel
+ring_low = CAP_BOTTOM
+ring_high = array_top + 0.6 + 1.2 + 0.6
+ring_x2 = strip_right + STRIP
+for index in range(4):
+    x1 = column_edges[index] + 1.4 if index else ring_left + 0.6
+    x2 = column_edges[index + 1] - 0.6
+    dummy(x1, ring_low, x2 - x1 - 0.0, STRIP, "down")
+    dummy(x1, ring_high, x2 - x1 - 0.0, STRIP, "up")
+for row in range(4):
+    y = array_bottom + row * PITCH_Y
+    dummy(ring_left + 0.6, y, STRIP, HALF, "left")
+    dummy(strip_right, y, STRIP, HALF, "right")
+
+# Metal5 ring joining every dummy plate
+rect("Metal5", ring_left - 2.0, ring_low - 2.6, ring_x2 + 2.6, ring_low)
+rect("Metal5", ring_left - 2.0, ring_high + STRIP, ring_x2 + 2.6, ring_high + STRIP + 2.6)
+rect("Metal5", ring_left - 2.0, ring_low - 2.6, ring_left + 0.0, ring_high + STRIP + 2.6)
+rect("Metal5", ring_x2 + 0.6, ring_low - 2.6, ring_x2 + 2.6, ring_high + STRIP + 2.6)
+ring_drop = ring_left - 1.0
+stack(ring_drop, ring_low - 1.3, 3, 5)
+verticals.append((ring_drop, ring_low - 1.3, "VSS"))
+forbidden.append((ring_drop - 1.0, ring_drop + 1.0))
+
+# integrating capacitors beside the ring, then any other capacitor of int1
+x = ring_x2 + 2.6
+for column in range(2):
+    x = cap_column(x, [INTEGRATING[row][column] for row in range(4)], array_bottom)
+while others:
+    x = cap_column(x, others[:4] + [None] * (4 - len(others[:4])), array_bottom)
+    others = others[4:]
+cap_right = x
+
+# ------------------------------------------------------------------------------
+# Device rows
+# ------------------------------------------------------------------------------
+
+for instance in instances:
+    if instance["model"] == "tgate":
+        draw_tgate(instance, rows["A"])
+for instance in instances:
+    if instance["model"] == "svma1":
+        draw_svma1(instance, rows["B"])
+    elif instance["model"] not in ("tgate", "cap_cmim", "cparasitic"):
+        raise SystemExit("int1.py: no drawing for %s (%s)" % (instance["name"], instance["model"]))
+
+# ------------------------------------------------------------------------------
+# Track channel between the rows
+# ------------------------------------------------------------------------------
+
+# Capacitor nets take the upper tracks, nearest their verticals.
+nets = []
+for _, _, net in verticals:
+    if net not in nets:
+        nets.append(net)
+for row in rows.values():
+    for _, draw in row.items:
+        for _, _, net, _ in draw.ends:
+            if net not in nets:
+                nets.append(net)
+for net in ports:
+    if net not in nets:
+        nets.append(net)
+
+row_a = rows["A"]
+row_b = rows["B"]
+row_a.origin_y = ring_low - 2.6 - 3.0 - 1.0
+channel_top = row_a.origin_y - max(draw.top for _, draw in row_a.items) - 1.5
+track_y = {net: channel_top - 0.6 - i * TRACK_PITCH for i, net in enumerate(nets)}
+channel_bottom = channel_top - 0.6 - len(nets) * TRACK_PITCH - 0.2
+row_b.origin_y = channel_bottom - 1.5 - max(draw.top for _, draw in row_b.items)
+realise(row_a)
+realise(row_b)
+
+spans = {net: [] for net in nets}
+for x, y, net, metal in risers:
+    spans[net].append(x)
+    if metal == "Metal3":
+        rect("Metal3", x - WIRE / 2, y, x + WIRE / 2, track_y[net])
+        stack(x, track_y[net], 3, 4)
+    else:
+        rect("Metal5", x - WIRE / 2, y, x + WIRE / 2, track_y[net])
+        stack(x, track_y[net], 4, 5)
+for x, y, net in verticals:
+    spans[net].append(x)
+    rect("Metal3", x - WIRE / 2, y, x + WIRE / 2, track_y[net])
+    stack(x, track_y[net], 3, 4)
+
+# ports labelled on their tracks at the left end of the channel
+label_x = min(min(xs) for xs in spans.values() if xs) - 2.0
+for net in nets:
+    xs = spans[net]
+    x1 = label_x if net in ports else min(xs)
+    x2 = max(xs) if xs else label_x + 2.0
+    y = track_y[net]
+    rect("Metal4", x1 - WIRE / 2, y - WIRE / 2, x2 + WIRE / 2, y + WIRE / 2)
+    if net in ports:
+        rect("Metal4.pin", x1 - WIRE / 2, y - WIRE / 2, x1 + 1.0, y + WIRE / 2)
+        top.shapes(layer["Metal4.pin"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x1 + 0.3, y))))
+
+missing = [net for net in ports if net not in track_y]
+if missing:
+    raise SystemExit("int1.py: ports without a track: " + " ".join(missing))
+
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+ly.write(OUT)
+box = top.dbbox()
+print("int1: %.1f x %.1f um, %.0f um2, %d tracks, %d risers" % (box.width(), box.height(), box.width() * box.height(), len(nets), len(risers)))
+print("caps to %.1f, row A to %.1f, row B to %.1f" % (cap_right, row_a.x, row_b.x))
