@@ -24,8 +24,10 @@ LAYERS = {
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
-WIRE        = 0.4     # wires, pads and tracks on Metal2 to Metal5
-TRACK_PITCH = 0.8
+WIRE        = 0.4     # wires and pads on Metal2 to Metal5
+TRACK       = 0.3     # channel tracks on Metal4
+TRACK_PITCH = 0.6
+RISER_PITCH = 0.8
 VIA         = 0.19
 MIM_GAP     = 2.0     # keeps 0.6 um between the Metal5 plates
 STRIP       = 4.0     # dummy strip width
@@ -113,9 +115,6 @@ class Row:
         self.origin_y = 0.0
         self.items = []
 
-    def place(self, x, y):
-        return (x, -y) if self.mirrored else (x, y)
-
 
 rows = {"A": Row(True), "B": Row(False)}
 risers = []     # (x, y, net, metal) in global coordinates, each runs to its track
@@ -128,7 +127,6 @@ class Drawing:
     def __init__(self):
         self.shapes = []
         self.cells = []
-        self.stacks = []
         self.ends = []
 
     def rect(self, name, x1, y1, x2, y2):
@@ -169,8 +167,8 @@ def mos_segment(kind, width, l, fingers, d, g, s, b):
     polys = sorted({(round(s.dbox.left, 3), round(s.dbox.right, 3)) for s in cell.shapes(ly.find_layer(5, 0)).each()})
     active = max(x2 for _, x2 in stripes) + 0.07
     x_source = (stripes[0][0] + stripes[0][1]) / 2
-    x_drain = max((stripes[1][0] + stripes[1][1]) / 2, x_source + TRACK_PITCH)
-    x_gate = x_drain + TRACK_PITCH
+    x_drain = max((stripes[1][0] + stripes[1][1]) / 2, x_source + RISER_PITCH)
+    x_gate = x_drain + RISER_PITCH
     right = max(active, x_gate + 0.2)
     height = max(width, 0.8)
 
@@ -241,7 +239,8 @@ def small_cap(w, l, plus, minus):
 def emit(row, draw):
     """Places a Drawing at the row's cursor, clear of the forbidden intervals."""
     x = row.x - draw.left
-    moved = True
+    cap_nets = {net for _, _, net in verticals}
+    moved = row.mirrored or any(net in cap_nets for _, _, net, _ in draw.ends)
     while moved:
         moved = False
         for x1, x2 in forbidden:
@@ -295,7 +294,7 @@ def mos_of(device, nets):
     return mos(kind, value(p["w"]), value(p["l"]), int(p.get("ng", "1")), d, g, s, b)
 
 
-def draw_svma1(instance, row):
+def draw_svma1(instance, row, mirrors):
     ports, _, devices = read_subckt("svma1")
     prefix = instance["name"] + "."
     nets = {}
@@ -317,15 +316,17 @@ def draw_svma1(instance, row):
         for segment in order:
             emit(row, segment)
 
+    # the NMOS mirror goes to the other row, which has room
     for device in devices:
         if device["name"] in ("XM1", "XM2", "XM3", "XM4"):
             continue
+        target = mirrors if device["name"] in ("XM17", "XM18", "XM19", "XM20", "XM21", "XM22") else row
         if device["model"] == "cap_cmim":
             plus, minus = (nets[node] for node in device["nodes"])
-            emit(row, small_cap(value(device["params"]["w"]), value(device["params"]["l"]), plus, minus))
+            emit(target, small_cap(value(device["params"]["w"]), value(device["params"]["l"]), plus, minus))
         else:
             for segment in mos_of(device, nets):
-                emit(row, segment)
+                emit(target, segment)
 
 
 def mos_split(device, nets):
@@ -374,8 +375,8 @@ def cap_column(x_left, names, y_bottom):
             for net in caps[name]["nodes"][:2]:
                 if net not in nets:
                     nets.append(net)
-    slots = {net: x_left + 0.8 + i * TRACK_PITCH for i, net in enumerate(nets)}
-    channel = 0.8 + len(nets) * TRACK_PITCH + 1.6
+    slots = {net: x_left + 0.8 + i * RISER_PITCH for i, net in enumerate(nets)}
+    channel = 0.8 + len(nets) * RISER_PITCH + 1.6
     x_plate = x_left + channel + 0.6   # the MIM's left edge
     right_edge = x_plate + HALF + 0.6
     tops = {}
@@ -488,7 +489,7 @@ for instance in instances:
         draw_tgate(instance, rows["A"])
 for instance in instances:
     if instance["model"] == "svma1":
-        draw_svma1(instance, rows["B"])
+        draw_svma1(instance, rows["B"], rows["A"])
     elif instance["model"] not in ("tgate", "cap_cmim", "cparasitic"):
         raise SystemExit("int1.py: no drawing for %s (%s)" % (instance["name"], instance["model"]))
 
@@ -534,6 +535,17 @@ for x, y, net in verticals:
     rect("Metal3", x - WIRE / 2, y, x + WIRE / 2, track_y[net])
     stack(x, track_y[net], 3, 4)
 
+# Metal3 verticals of different nets must not meet
+lines = sorted((x, min(y, track_y[net]), max(y, track_y[net]), net) for x, y, net, metal in risers if metal == "Metal3")
+lines += [(x, min(y, track_y[net]), max(y, track_y[net]), net) for x, y, net in verticals]
+lines.sort()
+for i, (x, y1, y2, net) in enumerate(lines):
+    for xo, yo1, yo2, other in lines[i + 1:]:
+        if xo - x >= RISER_PITCH - 1e-6:
+            break
+        if other != net and yo1 < y2 + 0.5 and y1 < yo2 + 0.5:
+            raise SystemExit("int1.py: %s and %s meet at x = %.2f" % (net, other, x))
+
 # ports labelled on their tracks at the left end of the channel
 label_x = min(min(xs) for xs in spans.values() if xs) - 2.0
 for net in nets:
@@ -541,9 +553,9 @@ for net in nets:
     x1 = label_x if net in ports else min(xs)
     x2 = max(xs) if xs else label_x + 2.0
     y = track_y[net]
-    rect("Metal4", x1 - WIRE / 2, y - WIRE / 2, x2 + WIRE / 2, y + WIRE / 2)
+    rect("Metal4", x1 - WIRE / 2, y - TRACK / 2, x2 + WIRE / 2, y + TRACK / 2)
     if net in ports:
-        rect("Metal4.pin", x1 - WIRE / 2, y - WIRE / 2, x1 + 1.0, y + WIRE / 2)
+        rect("Metal4.pin", x1 - WIRE / 2, y - TRACK / 2, x1 + 1.0, y + TRACK / 2)
         top.shapes(layer["Metal4.pin"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x1 + 0.3, y))))
 
 missing = [net for net in ports if net not in track_y]
@@ -554,4 +566,3 @@ os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)
 box = top.dbbox()
 print("int1: %.1f x %.1f um, %.0f um2, %d tracks, %d risers" % (box.width(), box.height(), box.width() * box.height(), len(nets), len(risers)))
-print("caps to %.1f, row A to %.1f, row B to %.1f" % (cap_right, row_a.x, row_b.x))
