@@ -288,54 +288,78 @@ def draw_tgate(instance, row):
 
 
 def mos_of(device, nets):
-    d, g, s, b = (nets.get(node, None) for node in device["nodes"])
+    d, g, s, b = (nets[node] for node in device["nodes"])
     kind = "n" if "nmos" in device["model"] else "p"
     p = device["params"]
     return mos(kind, value(p["w"]), value(p["l"]), int(p.get("ng", "1")), d, g, s, b)
 
 
-def draw_svma1(instance, row, mirrors):
-    ports, _, devices = read_subckt("svma1")
-    prefix = instance["name"] + "."
+def mos_split(device, nets):
+    """The device as two equal halves, each in its own segments."""
+    p = device["params"]
+    ng = int(p.get("ng", "1"))
+    half = dict(device, params=dict(p, w="%gu" % (value(p["w"]) / 2), ng=str(max(1, ng // 2))))
+    return mos_of(half, nets) + mos_of(half, nets)
+
+
+def local_nets(instance, name):
+    """Port nets of the instance, and its own nets under the instance's name."""
+    ports, _, devices = read_subckt(name)
     nets = {}
     for device in devices:
         for node in device["nodes"]:
-            nets.setdefault(node, prefix + node)
+            nets.setdefault(node, instance["name"] + "." + node)
     nets.update(zip(ports, instance["nodes"]))
-    by_name = {device["name"]: device for device in devices}
+    return devices, nets
 
-    # input pairs interleaved A B B A along the row, so each pair shares a centroid
-    for first, second in (("XM1", "XM2"), ("XM3", "XM4")):
-        a, b = mos_of(by_name[first], nets), mos_of(by_name[second], nets)
-        if len(a) % 2:
-            a = mos_split(by_name[first], nets)
-            b = mos_split(by_name[second], nets)
-        order = []
-        for i in range(0, len(a), 2):
-            order += [a[i], b[i], b[i + 1], a[i + 1]]
-        for segment in order:
+
+def shorter(first, second):
+    return first if first.x <= second.x else second
+
+
+def emit_device(device, nets, row):
+    if device["model"] == "cap_cmim":
+        plus, minus = (nets[node] for node in device["nodes"])
+        emit(row, small_cap(value(device["params"]["w"]), value(device["params"]["l"]), plus, minus))
+    else:
+        for segment in mos_of(device, nets):
             emit(row, segment)
 
-    # the NMOS mirror goes to the other row, which has room
-    for device in devices:
-        if device["name"] in ("XM1", "XM2", "XM3", "XM4"):
+
+def draw_svma1(instance, lower, upper):
+    devices, nets = local_nets(instance, "svma1")
+
+    # Each input pair is interleaved A B B A in the lower row, so both
+    # devices share a centroid. A pair is found by its gates on IP and IN.
+    paired = set()
+    for first in devices:
+        if first["model"] == "cap_cmim" or first["nodes"][1] != "IP":
             continue
-        target = mirrors if device["name"] in ("XM17", "XM18", "XM19", "XM20", "XM21", "XM22") else row
-        if device["model"] == "cap_cmim":
-            plus, minus = (nets[node] for node in device["nodes"])
-            emit(target, small_cap(value(device["params"]["w"]), value(device["params"]["l"]), plus, minus))
-        else:
-            for segment in mos_of(device, nets):
-                emit(target, segment)
+        for second in devices:
+            if second["nodes"][1] == "IN" and second["model"] == first["model"] and second["params"] == first["params"]:
+                a, b = mos_split(first, nets), mos_split(second, nets)
+                order = []
+                for i in range(0, len(a) // 2):
+                    order += [a[i], b[i], b[-1 - i], a[-1 - i]]
+                for segment in order:
+                    emit(lower, segment)
+                paired |= {first["name"], second["name"]}
+                break
+
+    # the rest fills whichever row is shorter
+    for device in devices:
+        if device["name"] not in paired:
+            emit_device(device, nets, shorter(lower, upper))
 
 
-def mos_split(device, nets):
-    """The device in an even number of equal segments."""
-    p = dict(device["params"])
-    ng = int(p.get("ng", "1"))
-    w = value(p["w"])
-    half = dict(device, params=dict(p, w="%gu" % (w / 2), ng=str(max(1, ng // 2))))
-    return mos_of(half, nets) + mos_of(half, nets)
+def draw_bootsw(instance, lower, upper):
+    devices, nets = local_nets(instance, "bootsw")
+    row = shorter(lower, upper)
+    for device in devices:
+        if "nmos" in device["model"] and nets[device["nodes"][3]] != "VSS":
+            raise SystemExit("int1.py: %s.%s has its body off VSS, which this process can't isolate"
+                             % (instance["name"], device["name"]))
+        emit_device(device, nets, row)
 
 
 # ------------------------------------------------------------------------------
@@ -344,7 +368,6 @@ def mos_split(device, nets):
 
 ports, _, instances = read_subckt("int1")
 caps = {i["name"]: i for i in instances if i["model"] == "cap_cmim"}
-half_cell = ly.create_cell("cmim", "SG13_dev", {"w": "%gu" % HALF, "l": "%gu" % HALF})
 PITCH_Y = HALF + MIM_GAP
 
 # Sixteen halves of both sides. Each unit's two halves sit point-symmetric
@@ -367,40 +390,43 @@ others = [name for name in caps if name not in placed]
 verticals = []  # (x, y_top, net) on Metal3, down to the track
 
 
-def cap_column(x_left, names, y_bottom):
-    """A column of halves with its channel on the left; returns its right edge."""
+def cap_column(x_left, names, y_top):
+    """A column of capacitors from y_top down, its channel on the left; returns its right edge."""
     nets = []
     for name in names:
-        if name:
-            for net in caps[name]["nodes"][:2]:
-                if net not in nets:
-                    nets.append(net)
+        for net in caps[name]["nodes"][:2]:
+            if net not in nets:
+                nets.append(net)
     slots = {net: x_left + 0.8 + i * RISER_PITCH for i, net in enumerate(nets)}
     channel = 0.8 + len(nets) * RISER_PITCH + 1.6
     x_plate = x_left + channel + 0.6   # the MIM's left edge
-    right_edge = x_plate + HALF + 0.6
+    right_edge = x_plate
     tops = {}
-    for index, name in enumerate(names):
-        if not name:
-            continue
-        y = y_bottom + (len(names) - 1 - index) * PITCH_Y
-        top.insert(pya.DCellInstArray(half_cell.cell_index(), pya.DTrans(pya.DVector(x_plate, y))))
+    y = y_top
+    for name in names:
+        w, l = (value(caps[name]["params"][key]) for key in ("w", "l"))
+        y -= l
+        cell = ly.create_cell("cmim", "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l})
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x_plate, y))))
+        right_edge = max(right_edge, x_plate + w + 0.6)
         plus, minus = caps[name]["nodes"][:2]
+        inset = min(5.0, l / 2 - 1.5)
 
         # bottom plate straight out on Metal5
-        yb = y + 5.0
+        yb = y + inset
         rect("Metal5", slots[minus] - 0.2, yb - 0.31, x_plate - 0.6, yb + 0.31)
         stack(slots[minus], yb, 3, 5)
         tops[minus] = max(tops.get(minus, -1e9), yb)
 
         # top plate over TopVia1 onto Metal5
-        yt = y + HALF - 5.0
+        yt = y + l - inset
         x_via = x_plate - 0.6 - 0.7 - 0.31
         rect("TopMetal1", x_via - 0.63, yt - 1.0, x_plate + 1.0, yt + 1.0)
         square("TopVia1", x_via, yt, 0.42)
         rect("Metal5", slots[plus] - 0.2, yt - 0.31, x_via + 0.31, yt + 0.31)
         stack(slots[plus], yt, 3, 5)
         tops[plus] = max(tops.get(plus, -1e9), yt)
+        y -= MIM_GAP
     for net, x in slots.items():
         verticals.append((x, tops[net], net))
     forbidden.append((x_left, x_left + channel))
@@ -440,11 +466,11 @@ CAP_BOTTOM = 0.0   # shifted up once the rows and channel are known
 ring_left = 0.0
 x = ring_left + STRIP + 0.6 + 0.6        # right edge of the left strips' Metal5
 array_bottom = CAP_BOTTOM + STRIP + 0.6 + 1.2 + 0.6
+array_top = array_bottom + 4 * PITCH_Y - MIM_GAP
 column_edges = [x]
 for column in range(4):
-    x = cap_column(x, [ARRAY[row][column] for row in range(4)], array_bottom)
+    x = cap_column(x, [ARRAY[row][column] for row in range(4)], array_top)
     column_edges.append(x)
-array_top = array_bottom + 4 * PITCH_Y - MIM_GAP
 strip_right = x + 1.2 + 0.6
 
 # top and bottom strips run over every column and its channel
@@ -474,9 +500,9 @@ forbidden.append((ring_drop - 1.0, ring_drop + 1.0))
 # integrating capacitors beside the ring, then any other capacitor of int1
 x = ring_x2 + 2.6
 for column in range(2):
-    x = cap_column(x, [INTEGRATING[row][column] for row in range(4)], array_bottom)
+    x = cap_column(x, [INTEGRATING[row][column] for row in range(4)], array_top)
 while others:
-    x = cap_column(x, others[:4] + [None] * (4 - len(others[:4])), array_bottom)
+    x = cap_column(x, others[:4], array_top)
     others = others[4:]
 cap_right = x
 
@@ -490,7 +516,9 @@ for instance in instances:
 for instance in instances:
     if instance["model"] == "svma1":
         draw_svma1(instance, rows["B"], rows["A"])
-    elif instance["model"] not in ("tgate", "cap_cmim", "cparasitic"):
+    elif instance["model"] == "bootsw":
+        draw_bootsw(instance, rows["B"], rows["A"])
+    elif instance["model"] not in ("tgate", "cap_cmim"):
         raise SystemExit("int1.py: no drawing for %s (%s)" % (instance["name"], instance["model"]))
 
 # ------------------------------------------------------------------------------
@@ -521,19 +549,26 @@ row_b.origin_y = channel_bottom - 1.5 - max(draw.top for _, draw in row_b.items)
 realise(row_a)
 realise(row_b)
 
+def track_via(x, y, metal):
+    """A vertical meets its track; the track keeps its width, so the next one keeps its space."""
+    rect("Metal4", x - WIRE / 2, y - TRACK / 2, x + WIRE / 2, y + TRACK / 2)
+    square("Metal%d" % metal, x, y, WIRE)
+    square("Via%d" % min(metal, 4), x, y, VIA)
+
+
 spans = {net: [] for net in nets}
 for x, y, net, metal in risers:
     spans[net].append(x)
     if metal == "Metal3":
         rect("Metal3", x - WIRE / 2, y, x + WIRE / 2, track_y[net])
-        stack(x, track_y[net], 3, 4)
+        track_via(x, track_y[net], 3)
     else:
         rect("Metal5", x - WIRE / 2, y, x + WIRE / 2, track_y[net])
-        stack(x, track_y[net], 4, 5)
+        track_via(x, track_y[net], 5)
 for x, y, net in verticals:
     spans[net].append(x)
     rect("Metal3", x - WIRE / 2, y, x + WIRE / 2, track_y[net])
-    stack(x, track_y[net], 3, 4)
+    track_via(x, track_y[net], 3)
 
 # Metal3 verticals of different nets must not meet
 lines = sorted((x, min(y, track_y[net]), max(y, track_y[net]), net) for x, y, net, metal in risers if metal == "Metal3")
