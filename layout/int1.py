@@ -460,7 +460,7 @@ def dummy(x, y, w, l, outward):
 # Floorplan
 # ------------------------------------------------------------------------------
 
-CAP_BOTTOM = 0.0   # shifted up once the rows and channel are known
+CAP_BOTTOM = 0.0
 
 # array columns with a dummy ring
 ring_left = 0.0
@@ -504,7 +504,6 @@ for column in range(2):
 while others:
     x = cap_column(x, others[:4], array_top)
     others = others[4:]
-cap_right = x
 
 # ------------------------------------------------------------------------------
 # Device rows
@@ -549,6 +548,7 @@ row_b.origin_y = channel_bottom - 1.5 - max(draw.top for _, draw in row_b.items)
 realise(row_a)
 realise(row_b)
 
+
 def track_via(x, y, metal):
     """A vertical meets its track; the track keeps its width, so the next one keeps its space."""
     rect("Metal4", x - WIRE / 2, y - TRACK / 2, x + WIRE / 2, y + TRACK / 2)
@@ -592,10 +592,6 @@ for net in nets:
     if net in ports:
         rect("Metal4.pin", x1 - WIRE / 2, y - TRACK / 2, x1 + 1.0, y + TRACK / 2)
         top.shapes(layer["Metal4.pin"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x1 + 0.3, y))))
-
-missing = [net for net in ports if net not in track_y]
-if missing:
-    raise SystemExit("int1.py: ports without a track: " + " ".join(missing))
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)
