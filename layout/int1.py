@@ -228,10 +228,11 @@ def small_cap(w, l, plus, minus):
     draw.rect("Metal5", w + 0.6, -0.6, w + 2.0, 0.2)
     draw.riser(w + 1.6, -0.2, minus, 5)
     plate = cell.dbbox_per_layer(ly.find_layer(126, 0))
-    draw.rect("TopMetal1", w - 1.0, plate.top - 1.7, w + 3.6, plate.top)
-    draw.rect("Metal5", w + 2.6, l - 1.14, w + 3.22, l - 0.52)
-    draw.square("TopVia1", w + 2.91, l - 0.83, 0.42)
-    draw.riser(w + 2.91, l - 0.83, plus, 5)
+    draw.rect("TopMetal1", plate.right - 1.0, plate.top - 1.7, w + 3.6, plate.top)
+    via_y = plate.top - 0.85
+    draw.rect("Metal5", w + 2.6, via_y - 0.31, w + 3.22, via_y + 0.31)
+    draw.square("TopVia1", w + 2.91, via_y, 0.42)
+    draw.riser(w + 2.91, via_y, plus, 5)
     draw.left, draw.right, draw.top = -1.0, w + 5.4, l + 0.6
     return draw
 
@@ -275,23 +276,16 @@ def realise(row):
 # ------------------------------------------------------------------------------
 
 def draw_tgate(instance, row):
-    ports, defaults, devices = read_subckt("tgate")
-    env = {key: value(text) * 1e-6 for key, text in defaults.items()}
-    env.update({key: value(text) * 1e-6 for key, text in instance["params"].items()})
-    nets = dict(zip(ports, instance["nodes"]))
+    devices, nets, env = local_nets(instance, "tgate")
     for device in devices:
-        d, g, s, b = (nets[node] for node in device["nodes"])
-        kind = "n" if "nmos" in device["model"] else "p"
-        w, l = value(device["params"]["w"], env), value(device["params"]["l"], env)
-        for segment in mos(kind, w, l, 1, d, g, s, b):
-            emit(row, segment)
+        emit_device(device, nets, row, env)
 
 
-def mos_of(device, nets):
+def mos_of(device, nets, env=None):
     d, g, s, b = (nets[node] for node in device["nodes"])
     kind = "n" if "nmos" in device["model"] else "p"
     p = device["params"]
-    return mos(kind, value(p["w"]), value(p["l"]), int(p.get("ng", "1")), d, g, s, b)
+    return mos(kind, value(p["w"], env), value(p["l"], env), int(p.get("ng", "1")), d, g, s, b)
 
 
 def mos_split(device, nets):
@@ -304,30 +298,33 @@ def mos_split(device, nets):
 
 def local_nets(instance, name):
     """Port nets of the instance, and its own nets under the instance's name."""
-    ports, _, devices = read_subckt(name)
+    ports, defaults, devices = read_subckt(name)
     nets = {}
     for device in devices:
         for node in device["nodes"]:
             nets.setdefault(node, instance["name"] + "." + node)
     nets.update(zip(ports, instance["nodes"]))
-    return devices, nets
+    env = {key: value(text) * 1e-6 for key, text in defaults.items()}
+    env.update({key: value(text, env) * 1e-6 for key, text in instance["params"].items()})
+    return devices, nets, env
 
 
 def shorter(first, second):
     return first if first.x <= second.x else second
 
 
-def emit_device(device, nets, row):
+def emit_device(device, nets, row, env=None):
     if device["model"] == "cap_cmim":
         plus, minus = (nets[node] for node in device["nodes"])
-        emit(row, small_cap(value(device["params"]["w"]), value(device["params"]["l"]), plus, minus))
+        w, l = (value(device["params"][key], env) for key in ("w", "l"))
+        emit(row, small_cap(w, l, plus, minus))
     else:
-        for segment in mos_of(device, nets):
+        for segment in mos_of(device, nets, env):
             emit(row, segment)
 
 
 def draw_svma1(instance, lower, upper):
-    devices, nets = local_nets(instance, "svma1")
+    devices, nets, env = local_nets(instance, "svma1")
 
     # Each input pair is interleaved A B B A in the lower row, so both
     # devices share a centroid. A pair is found by its gates on IP and IN.
@@ -349,17 +346,19 @@ def draw_svma1(instance, lower, upper):
     # the rest fills whichever row is shorter
     for device in devices:
         if device["name"] not in paired:
-            emit_device(device, nets, shorter(lower, upper))
+            emit_device(device, nets, shorter(lower, upper), env)
 
 
 def draw_bootsw(instance, lower, upper):
-    devices, nets = local_nets(instance, "bootsw")
+    devices, nets, env = local_nets(instance, "bootsw")
     row = shorter(lower, upper)
     for device in devices:
+        if device["model"] == "cparasitic":
+            continue
         if "nmos" in device["model"] and nets[device["nodes"][3]] != "VSS":
             raise SystemExit("int1.py: %s.%s has its body off VSS, which this process can't isolate"
                              % (instance["name"], device["name"]))
-        emit_device(device, nets, row)
+        emit_device(device, nets, row, env)
 
 
 # ------------------------------------------------------------------------------
@@ -517,6 +516,8 @@ for instance in instances:
         draw_svma1(instance, rows["B"], rows["A"])
     elif instance["model"] == "bootsw":
         draw_bootsw(instance, rows["B"], rows["A"])
+    elif instance["model"] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        emit_device(instance, {net: net for net in instance["nodes"]}, shorter(rows["B"], rows["A"]))
     elif instance["model"] not in ("tgate", "cap_cmim"):
         raise SystemExit("int1.py: no drawing for %s (%s)" % (instance["name"], instance["model"]))
 
