@@ -118,7 +118,7 @@ class Row:
 
 rows = {"A": Row(True), "B": Row(False)}
 risers = []     # (x, y, net, metal) in global coordinates, each runs to its track
-forbidden = []  # x intervals the device rows keep clear for capacitor verticals
+forbidden = []  # x intervals of the capacitor verticals
 
 
 class Drawing:
@@ -241,7 +241,10 @@ def emit(row, draw):
     """Places a Drawing at the row's cursor, clear of the forbidden intervals."""
     x = row.x - draw.left
     cap_nets = {net for _, _, net in verticals}
-    moved = row.mirrored or any(net in cap_nets for _, _, net, _ in draw.ends)
+    if row.mirrored:
+        moved = any(shape[0] == "Metal5" for shape in draw.shapes)
+    else:
+        moved = any(net in cap_nets for _, _, net, _ in draw.ends)
     while moved:
         moved = False
         for x1, x2 in forbidden:
@@ -264,11 +267,11 @@ def realise(row):
         for xr, yr, net, low in draw.ends:
             gx, gy = x + xr, y0 + sign * yr
             if row.mirrored:
-                stack(gx, gy, low, 5)
-                risers.append((gx, gy, net, "Metal5"))
-            else:
                 stack(gx, gy, min(low, 3), max(low, 3))
                 risers.append((gx, gy, net, "Metal3"))
+            else:
+                stack(gx, gy, low, 5)
+                risers.append((gx, gy, net, "Metal5"))
 
 
 # ------------------------------------------------------------------------------
@@ -353,7 +356,7 @@ def draw_bootsw(instance, lower, upper):
     devices, nets, env = local_nets(instance, "bootsw")
     row = shorter(lower, upper)
     for device in devices:
-        if device["model"] == "cparasitic":
+        if device["model"] in ("cparasitic", "cap_cmim"):
             continue
         if "nmos" in device["model"] and nets[device["nodes"][3]] != "VSS":
             raise SystemExit("int1.py: %s.%s has its body off VSS, which this process can't isolate"
@@ -383,6 +386,15 @@ INTEGRATING = [
     ["XCIN3", "XCIP3"],
     ["XCIP4", "XCIN4"],
 ]
+# Boot capacitors join the columns beside Cint1, which keeps the device rows low.
+for instance in instances:
+    if instance["model"] == "bootsw":
+        devices, nets, env = local_nets(instance, "bootsw")
+        for device in devices:
+            if device["model"] == "cap_cmim":
+                sizes = {key: "%gu" % value(device["params"][key], env) for key in ("w", "l")}
+                nodes = [nets[node] for node in device["nodes"]]
+                caps[instance["name"] + "." + device["name"]] = {"nodes": nodes, "params": sizes}
 placed = {name for row in ARRAY + INTEGRATING for name in row}
 others = [name for name in caps if name not in placed]
 
@@ -500,9 +512,15 @@ forbidden.append((ring_drop - 1.0, ring_drop + 1.0))
 x = ring_x2 + 2.6
 for column in range(2):
     x = cap_column(x, [INTEGRATING[row][column] for row in range(4)], array_top)
-while others:
-    x = cap_column(x, others[:4], array_top)
-    others = others[4:]
+column, height = [], 0.0
+for name in others + [None]:
+    l = value(caps[name]["params"]["l"]) if name else None
+    if column and (name is None or height + l > array_top - array_bottom):
+        x = cap_column(x, column, array_top)
+        column, height = [], 0.0
+    if name:
+        column.append(name)
+        height += l + MIM_GAP
 
 # ------------------------------------------------------------------------------
 # Device rows
@@ -525,26 +543,42 @@ for instance in instances:
 # Track channel between the rows
 # ------------------------------------------------------------------------------
 
-# Capacitor nets take the upper tracks, nearest their verticals.
-nets = []
-for _, _, net in verticals:
-    if net not in nets:
-        nets.append(net)
-for row in rows.values():
-    for _, draw in row.items:
-        for _, _, net, _ in draw.ends:
-            if net not in nets:
-                nets.append(net)
-for net in ports:
-    if net not in nets:
-        nets.append(net)
-
 row_a = rows["A"]
 row_b = rows["B"]
+spans = {}
+for x, _, net in verticals:
+    spans.setdefault(net, []).append(x)
+for row in rows.values():
+    for x, draw in row.items:
+        for xr, _, net, _ in draw.ends:
+            spans.setdefault(net, []).append(x + xr)
+for net in ports:
+    spans.setdefault(net, [min(x for xs in spans.values() for x in xs) - 2.0])
+
+
+def pack(nets):
+    """Left-edge packing: nets whose spans don't overlap share a track."""
+    tracks = []
+    for net in sorted(nets, key=lambda net: min(spans[net])):
+        for track in tracks:
+            if max(spans[track[-1]]) + 2.5 < min(spans[net]):
+                track.append(net)
+                break
+        else:
+            tracks.append([net])
+    return tracks
+
+
+# Capacitor nets take the upper tracks, so a riser from below never passes
+# the end of a capacitor vertical.
+cap_nets = {net for _, _, net in verticals}
+tracks = pack([net for net in spans if net in cap_nets]) + pack([net for net in spans if net not in cap_nets])
+track_index = {net: i for i, track in enumerate(tracks) for net in track}
+
 row_a.origin_y = ring_low - 2.6 - 3.0 - 1.0
 channel_top = row_a.origin_y - max(draw.top for _, draw in row_a.items) - 1.5
-track_y = {net: channel_top - 0.6 - i * TRACK_PITCH for i, net in enumerate(nets)}
-channel_bottom = channel_top - 0.6 - len(nets) * TRACK_PITCH - 0.2
+track_y = {net: channel_top - 0.6 - i * TRACK_PITCH for net, i in track_index.items()}
+channel_bottom = channel_top - 0.6 - len(tracks) * TRACK_PITCH - 0.2
 row_b.origin_y = channel_bottom - 1.5 - max(draw.top for _, draw in row_b.items)
 realise(row_a)
 realise(row_b)
@@ -557,44 +591,40 @@ def track_via(x, y, metal):
     square("Via%d" % min(metal, 4), x, y, VIA)
 
 
-spans = {net: [] for net in nets}
+# Capacitor verticals leave Metal3 below the ring, so the upper row can use
+# Metal3 under them.
+below_ring = ring_low - 2.6 - 1.0
+lines = {"Metal3": [], "Metal5": []}
 for x, y, net, metal in risers:
-    spans[net].append(x)
-    if metal == "Metal3":
-        rect("Metal3", x - WIRE / 2, y, x + WIRE / 2, track_y[net])
-        track_via(x, track_y[net], 3)
-    else:
-        rect("Metal5", x - WIRE / 2, y, x + WIRE / 2, track_y[net])
-        track_via(x, track_y[net], 5)
+    rect(metal, x - WIRE / 2, y, x + WIRE / 2, track_y[net])
+    track_via(x, track_y[net], 3 if metal == "Metal3" else 5)
+    lines[metal].append((x, min(y, track_y[net]), max(y, track_y[net]), net))
 for x, y, net in verticals:
-    spans[net].append(x)
-    rect("Metal3", x - WIRE / 2, y, x + WIRE / 2, track_y[net])
-    track_via(x, track_y[net], 3)
+    rect("Metal3", x - WIRE / 2, y, x + WIRE / 2, below_ring)
+    stack(x, below_ring, 3, 5)
+    rect("Metal5", x - WIRE / 2, below_ring, x + WIRE / 2, track_y[net])
+    track_via(x, track_y[net], 5)
+    lines["Metal5"].append((x, track_y[net], below_ring, net))
 
-# Metal3 verticals of different nets must not meet
-lines = sorted((x, min(y, track_y[net]), max(y, track_y[net]), net) for x, y, net, metal in risers if metal == "Metal3")
-lines += [(x, min(y, track_y[net]), max(y, track_y[net]), net) for x, y, net in verticals]
-lines.sort()
-for i, (x, y1, y2, net) in enumerate(lines):
-    for xo, yo1, yo2, other in lines[i + 1:]:
-        if xo - x >= RISER_PITCH - 1e-6:
-            break
-        if other != net and yo1 < y2 + 0.5 and y1 < yo2 + 0.5:
-            raise SystemExit("int1.py: %s and %s meet at x = %.2f" % (net, other, x))
+# verticals of different nets must not meet
+for group in lines.values():
+    group.sort()
+    for i, (x, y1, y2, net) in enumerate(group):
+        for xo, yo1, yo2, other in group[i + 1:]:
+            if xo - x >= RISER_PITCH - 1e-6:
+                break
+            if other != net and yo1 < y2 + 0.5 and y1 < yo2 + 0.5:
+                raise SystemExit("int1.py: %s and %s meet at x = %.2f" % (net, other, x))
 
-# ports labelled on their tracks at the left end of the channel
-label_x = min(min(xs) for xs in spans.values() if xs) - 2.0
-for net in nets:
-    xs = spans[net]
-    x1 = label_x if net in ports else min(xs)
-    x2 = max(xs) if xs else label_x + 2.0
-    y = track_y[net]
+# tracks, with each port labelled at the left end of its own
+for net, xs in spans.items():
+    x1, x2, y = min(xs), max(max(xs), min(xs) + 1.0), track_y[net]
     rect("Metal4", x1 - WIRE / 2, y - TRACK / 2, x2 + WIRE / 2, y + TRACK / 2)
     if net in ports:
-        rect("Metal4.pin", x1 - WIRE / 2, y - TRACK / 2, x1 + 1.0, y + TRACK / 2)
-        top.shapes(layer["Metal4.pin"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x1 + 0.3, y))))
+        rect("Metal4.pin", x1 - WIRE / 2, y - TRACK / 2, x1 + WIRE / 2, y + TRACK / 2)
+        top.shapes(layer["Metal4.pin"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x1, y))))
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)
 box = top.dbbox()
-print("int1: %.1f x %.1f um, %.0f um2, %d tracks, %d risers" % (box.width(), box.height(), box.width() * box.height(), len(nets), len(risers)))
+print("int1: %.1f x %.1f um, %.0f um2, %d tracks, %d risers" % (box.width(), box.height(), box.width() * box.height(), len(tracks), len(risers)))
