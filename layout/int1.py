@@ -27,7 +27,10 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 WIRE        = 0.4     # wires and pads on Metal2 to Metal5
 TRACK       = 0.3     # channel tracks on Metal4
 TRACK_PITCH = 0.6
-RISER_PITCH = 0.8
+RISER       = 0.3     # device risers to the channel
+RISER_PITCH = 0.6
+SLOT_PITCH  = 0.8     # capacitor verticals
+TAP_REACH   = 12.0    # an NMOS shares the last substrate tap within this distance
 VIA         = 0.19
 MIM_GAP     = 2.0     # keeps 0.6 um between the Metal5 plates
 STRIP       = 4.0     # dummy strip width
@@ -114,6 +117,7 @@ class Row:
         self.x = 0.0
         self.origin_y = 0.0
         self.items = []
+        self.tap = None
 
 
 rows = {"A": Row(True), "B": Row(False)}
@@ -128,6 +132,7 @@ class Drawing:
         self.shapes = []
         self.cells = []
         self.ends = []
+        self.tap = None
 
     def rect(self, name, x1, y1, x2, y2):
         self.shapes.append((name, x1, y1, x2, y2))
@@ -172,20 +177,23 @@ def mos_segment(kind, width, l, fingers, d, g, s, b):
     right = max(active, x_gate + 0.2)
     height = max(width, 0.8)
 
-    # body tap
-    draw.rect("Activ", -1.1, 0, -0.6, height)
-    draw.rect("Metal1", -1.1, 0, -0.6, height)
+    # Body tap. An NMOS carries its substrate tap apart, so that the row can
+    # leave it out where a tap is near.
+    tap = Drawing() if kind == "n" else draw
+    tap.rect("Activ", -1.1, 0, -0.6, height)
+    tap.rect("Metal1", -1.1, 0, -0.6, height)
     contacts = max(1, int((height - 0.30) / 0.36) + 1)
     start = (height - (contacts - 1) * 0.36) / 2
     for i in range(contacts):
-        draw.square("Cont", -0.85, start + i * 0.36, 0.16)
+        tap.square("Cont", -0.85, start + i * 0.36, 0.16)
     if kind == "n":
-        draw.rect("pSD", -1.2, -0.1, -0.5, height + 0.1)
+        tap.rect("pSD", -1.2, -0.1, -0.5, height + 0.1)
+        draw.tap = tap
     else:
-        draw.rect("NWell", -1.45, -0.31, right + 0.31, max(width, height) + 0.31)
-    draw.square("Via1", -0.85, height / 2, VIA)
-    draw.square("Metal2", -0.85, height / 2, WIRE)
-    draw.riser(-0.85, height / 2, b, 2)
+        tap.rect("NWell", -1.45, -0.31, right + 0.31, max(width, height) + 0.31)
+    tap.square("Via1", -0.85, height / 2, VIA)
+    tap.square("Metal2", -0.85, height / 2, WIRE)
+    tap.riser(-0.85, height / 2, b, 2)
 
     # sources below the active, drains across its middle
     middle = width / 2
@@ -216,7 +224,9 @@ def mos_segment(kind, width, l, fingers, d, g, s, b):
     draw.square("Metal2", x_gate, width + 0.35, WIRE)
     draw.riser(x_gate, width + 0.35, g, 2)
 
-    draw.left, draw.right, draw.top = -1.6, right + 0.9, max(width, height) + 0.6
+    draw.left = -1.6 if kind == "p" else -0.4
+    draw.right = right + (0.9 if kind == "p" else 0.5)
+    draw.top = max(width, height) + 0.6
     return draw
 
 
@@ -239,18 +249,30 @@ def small_cap(w, l, plus, minus):
 
 def emit(row, draw):
     """Places a Drawing at the row's cursor, clear of the forbidden intervals."""
-    x = row.x - draw.left
     cap_nets = {net for _, _, net in verticals}
     if row.mirrored:
-        moved = any(shape[0] == "Metal5" for shape in draw.shapes)
+        keep_clear = any(shape[0] == "Metal5" for shape in draw.shapes)
     else:
-        moved = any(net in cap_nets for _, _, net, _ in draw.ends)
-    while moved:
-        moved = False
-        for x1, x2 in forbidden:
-            if x + draw.left < x2 and x + draw.right > x1:
-                x = x2 - draw.left
-                moved = True
+        keep_clear = any(net in cap_nets for _, _, net, _ in draw.ends)
+
+    def fit():
+        x = row.x - draw.left
+        moved = keep_clear
+        while moved:
+            moved = False
+            for x1, x2 in forbidden:
+                if x + draw.left < x2 and x + draw.right > x1:
+                    x = x2 - draw.left
+                    moved = True
+        return x
+
+    x = fit()
+    if draw.tap and (row.tap is None or x + draw.right - row.tap > TAP_REACH):
+        draw.shapes += draw.tap.shapes
+        draw.ends += draw.tap.ends
+        draw.left = -1.6
+        x = fit()
+        row.tap = x - 0.85
     row.x = x + draw.right
     row.items.append((x, draw))
 
@@ -408,8 +430,8 @@ def cap_column(x_left, names, y_top):
         for net in caps[name]["nodes"][:2]:
             if net not in nets:
                 nets.append(net)
-    slots = {net: x_left + 0.8 + i * RISER_PITCH for i, net in enumerate(nets)}
-    channel = 0.8 + len(nets) * RISER_PITCH + 1.6
+    slots = {net: x_left + 0.8 + i * SLOT_PITCH for i, net in enumerate(nets)}
+    channel = 0.8 + len(nets) * SLOT_PITCH + 1.6
     x_plate = x_left + channel + 0.6   # the MIM's left edge
     right_edge = x_plate
     tops = {}
@@ -584,10 +606,10 @@ realise(row_a)
 realise(row_b)
 
 
-def track_via(x, y, metal):
-    """A vertical meets its track; the track keeps its width, so the next one keeps its space."""
+def track_via(x, y, metal, width):
+    """A vertical meets its track; neither widens, so the neighbours keep their space."""
     rect("Metal4", x - WIRE / 2, y - TRACK / 2, x + WIRE / 2, y + TRACK / 2)
-    square("Metal%d" % metal, x, y, WIRE)
+    rect("Metal%d" % metal, x - width / 2, y - WIRE / 2, x + width / 2, y + WIRE / 2)
     square("Via%d" % min(metal, 4), x, y, VIA)
 
 
@@ -596,14 +618,14 @@ def track_via(x, y, metal):
 below_ring = ring_low - 2.6 - 1.0
 lines = {"Metal3": [], "Metal5": []}
 for x, y, net, metal in risers:
-    rect(metal, x - WIRE / 2, y, x + WIRE / 2, track_y[net])
-    track_via(x, track_y[net], 3 if metal == "Metal3" else 5)
+    rect(metal, x - RISER / 2, y, x + RISER / 2, track_y[net])
+    track_via(x, track_y[net], 3 if metal == "Metal3" else 5, RISER)
     lines[metal].append((x, min(y, track_y[net]), max(y, track_y[net]), net))
 for x, y, net in verticals:
     rect("Metal3", x - WIRE / 2, y, x + WIRE / 2, below_ring)
     stack(x, below_ring, 3, 5)
     rect("Metal5", x - WIRE / 2, below_ring, x + WIRE / 2, track_y[net])
-    track_via(x, track_y[net], 5)
+    track_via(x, track_y[net], 5, WIRE)
     lines["Metal5"].append((x, track_y[net], below_ring, net))
 
 # verticals of different nets must not meet
