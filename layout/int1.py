@@ -117,7 +117,7 @@ class Row:
         self.x = 0.0
         self.origin_y = 0.0
         self.items = []
-        self.tap = None
+        self.taps = {}      # kind and body: x of the last tap
 
 
 rows = {"A": Row(True), "B": Row(False)}
@@ -133,6 +133,7 @@ class Drawing:
         self.cells = []
         self.ends = []
         self.tap = None
+        self.kind = self.body = None
 
     def rect(self, name, x1, y1, x2, y2):
         self.shapes.append((name, x1, y1, x2, y2))
@@ -179,7 +180,7 @@ def mos_segment(kind, width, l, fingers, d, g, s, b):
 
     # Body tap. An NMOS carries its substrate tap apart, so that the row can
     # leave it out where a tap is near.
-    tap = Drawing() if kind == "n" else draw
+    tap = Drawing()
     tap.rect("Activ", -1.1, 0, -0.6, height)
     tap.rect("Metal1", -1.1, 0, -0.6, height)
     contacts = max(1, int((height - 0.30) / 0.36) + 1)
@@ -188,9 +189,10 @@ def mos_segment(kind, width, l, fingers, d, g, s, b):
         tap.square("Cont", -0.85, start + i * 0.36, 0.16)
     if kind == "n":
         tap.rect("pSD", -1.2, -0.1, -0.5, height + 0.1)
-        draw.tap = tap
     else:
-        tap.rect("NWell", -1.45, -0.31, right + 0.31, max(width, height) + 0.31)
+        tap.rect("NWell", -1.45, -0.31, -0.5, max(width, height) + 0.31)
+        draw.rect("NWell", -0.5, -0.31, right + 0.31, max(width, height) + 0.31)
+    draw.tap, draw.kind, draw.body, draw.well = tap, kind, b, max(width, height) + 0.31
     tap.square("Via1", -0.85, height / 2, VIA)
     tap.square("Metal2", -0.85, height / 2, WIRE)
     tap.riser(-0.85, height / 2, b, 2)
@@ -224,7 +226,7 @@ def mos_segment(kind, width, l, fingers, d, g, s, b):
     draw.square("Metal2", x_gate, width + 0.35, WIRE)
     draw.riser(x_gate, width + 0.35, g, 2)
 
-    draw.left = -1.6 if kind == "p" else -0.4
+    draw.left = -0.4
     draw.right = right + (0.9 if kind == "p" else 0.5)
     draw.top = max(width, height) + 0.6
     return draw
@@ -248,12 +250,8 @@ def small_cap(w, l, plus, minus):
 
 
 def emit(row, draw):
-    """Places a Drawing at the row's cursor, clear of the forbidden intervals."""
-    cap_nets = {net for _, _, net in verticals}
-    if row.mirrored:
-        keep_clear = any(shape[0] == "Metal5" for shape in draw.shapes)
-    else:
-        keep_clear = any(net in cap_nets for _, _, net, _ in draw.ends)
+    """Places a Drawing at the row's cursor; a capacitor in the upper row keeps clear of the verticals."""
+    keep_clear = row.mirrored and any(shape[0] == "Metal5" for shape in draw.shapes)
 
     def fit():
         x = row.x - draw.left
@@ -266,13 +264,22 @@ def emit(row, draw):
                     moved = True
         return x
 
+    # A device shares the last tap of its kind and body if it is near. A PMOS
+    # does only right after another on the same body, whose NWell it joins.
     x = fit()
-    if draw.tap and (row.tap is None or x + draw.right - row.tap > TAP_REACH):
+    last = row.items[-1][1] if row.items else None
+    tap = row.taps.get((draw.kind, draw.body))
+    near = tap is not None and x + draw.right - tap <= TAP_REACH
+    if draw.kind == "p":
+        near = near and last is not None and (last.kind, last.body) == ("p", draw.body)
+    if draw.tap and not near:
         draw.shapes += draw.tap.shapes
         draw.ends += draw.tap.ends
         draw.left = -1.6
         x = fit()
-        row.tap = x - 0.85
+        row.taps[(draw.kind, draw.body)] = x - 0.85
+    elif draw.kind == "p":
+        draw.rect("NWell", row.x - x - 1.0, -0.31, -0.4, max(draw.well, last.well))
     row.x = x + draw.right
     row.items.append((x, draw))
 
@@ -300,9 +307,24 @@ def realise(row):
 # Subcircuits
 # ------------------------------------------------------------------------------
 
+def grouped(devices, nets, row):
+    """Devices with the same kind and body kept together, the row's last group first."""
+    def group(device):
+        return ("p" if "pmos" in device["model"] else "n", nets[device["nodes"][3]])
+    last = row.items[-1][1] if row.items else None
+    order = []
+    for device in devices:
+        if group(device) not in order:
+            order.append(group(device))
+    if last and (last.kind, last.body) in order:
+        order.remove((last.kind, last.body))
+        order.insert(0, (last.kind, last.body))
+    return [device for g in order for device in devices if group(device) == g]
+
+
 def draw_tgate(instance, row):
     devices, nets, env = local_nets(instance, "tgate")
-    for device in devices:
+    for device in grouped(devices, nets, row):
         emit_device(device, nets, row, env)
 
 
@@ -377,9 +399,8 @@ def draw_svma1(instance, lower, upper):
 def draw_bootsw(instance, lower, upper):
     devices, nets, env = local_nets(instance, "bootsw")
     row = shorter(lower, upper)
-    for device in devices:
-        if device["model"] in ("cparasitic", "cap_cmim"):
-            continue
+    devices = [device for device in devices if device["model"] not in ("cparasitic", "cap_cmim")]
+    for device in grouped(devices, nets, row):
         if "nmos" in device["model"] and nets[device["nodes"][3]] != "VSS":
             raise SystemExit("int1.py: %s.%s has its body off VSS, which this process can't isolate"
                              % (instance["name"], device["name"]))
@@ -548,17 +569,20 @@ for name in others + [None]:
 # Device rows
 # ------------------------------------------------------------------------------
 
-for instance in instances:
-    if instance["model"] == "tgate":
-        draw_tgate(instance, rows["A"])
+# SVMA1's input pairs take the lower row, and every other device the
+# shorter row at the time.
 for instance in instances:
     if instance["model"] == "svma1":
         draw_svma1(instance, rows["B"], rows["A"])
+for instance in instances:
+    row = shorter(rows["A"], rows["B"])
+    if instance["model"] == "tgate":
+        draw_tgate(instance, row)
     elif instance["model"] == "bootsw":
-        draw_bootsw(instance, rows["B"], rows["A"])
+        draw_bootsw(instance, row, row)
     elif instance["model"] in ("sg13_lv_nmos", "sg13_lv_pmos"):
-        emit_device(instance, {net: net for net in instance["nodes"]}, shorter(rows["B"], rows["A"]))
-    elif instance["model"] not in ("tgate", "cap_cmim"):
+        emit_device(instance, {net: net for net in instance["nodes"]}, row)
+    elif instance["model"] not in ("svma1", "cap_cmim"):
         raise SystemExit("int1.py: no drawing for %s (%s)" % (instance["name"], instance["model"]))
 
 # ------------------------------------------------------------------------------
@@ -567,15 +591,32 @@ for instance in instances:
 
 row_a = rows["A"]
 row_b = rows["B"]
+cap_nets = {net for _, _, net in verticals}
+left_edge = min(x + draw.left for row in rows.values() for x, draw in row.items) - 1.0
+
+# A capacitor net that the lower row reaches gets a second, lower track,
+# joined to the first at the left end. A riser from below then never passes
+# the end of a capacitor vertical, which lands on the upper tracks.
+lower = sorted({net for x, draw in row_b.items for _, _, net, _ in draw.ends if net in cap_nets})
+links = {net: left_edge - i * SLOT_PITCH for i, net in enumerate(lower)}
+
+
+def key(net, row):
+    return net + "~" if row is row_b and net in links else net
+
+
 spans = {}
 for x, _, net in verticals:
     spans.setdefault(net, []).append(x)
 for row in rows.values():
     for x, draw in row.items:
         for xr, _, net, _ in draw.ends:
-            spans.setdefault(net, []).append(x + xr)
+            spans.setdefault(key(net, row), []).append(x + xr)
+for net, x in links.items():
+    spans[net].append(x)
+    spans[net + "~"].append(x)
 for net in ports:
-    spans.setdefault(net, [min(x for xs in spans.values() for x in xs) - 2.0])
+    spans.setdefault(net, [left_edge - len(links) * SLOT_PITCH - 1.0])
 
 
 def pack(nets):
@@ -591,9 +632,6 @@ def pack(nets):
     return tracks
 
 
-# Capacitor nets take the upper tracks, so a riser from below never passes
-# the end of a capacitor vertical.
-cap_nets = {net for _, _, net in verticals}
 tracks = pack([net for net in spans if net in cap_nets]) + pack([net for net in spans if net not in cap_nets])
 track_index = {net: i for i, track in enumerate(tracks) for net in track}
 
@@ -618,15 +656,22 @@ def track_via(x, y, metal, width):
 below_ring = ring_low - 2.6 - 1.0
 lines = {"Metal3": [], "Metal5": []}
 for x, y, net, metal in risers:
-    rect(metal, x - RISER / 2, y, x + RISER / 2, track_y[net])
-    track_via(x, track_y[net], 3 if metal == "Metal3" else 5, RISER)
-    lines[metal].append((x, min(y, track_y[net]), max(y, track_y[net]), net))
+    y_track = track_y[key(net, row_a if metal == "Metal3" else row_b)]
+    rect(metal, x - RISER / 2, y, x + RISER / 2, y_track)
+    track_via(x, y_track, 3 if metal == "Metal3" else 5, RISER)
+    lines[metal].append((x, min(y, y_track), max(y, y_track), net))
 for x, y, net in verticals:
     rect("Metal3", x - WIRE / 2, y, x + WIRE / 2, below_ring)
     stack(x, below_ring, 3, 5)
     rect("Metal5", x - WIRE / 2, below_ring, x + WIRE / 2, track_y[net])
     track_via(x, track_y[net], 5, WIRE)
     lines["Metal5"].append((x, track_y[net], below_ring, net))
+for net, x in links.items():
+    y1, y2 = track_y[net + "~"], track_y[net]
+    rect("Metal3", x - WIRE / 2, y1, x + WIRE / 2, y2)
+    track_via(x, y1, 3, WIRE)
+    track_via(x, y2, 3, WIRE)
+    lines["Metal3"].append((x, y1, y2, net))
 
 # verticals of different nets must not meet
 for group in lines.values():
