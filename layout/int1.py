@@ -25,15 +25,15 @@ LAYERS = {
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 WIRE        = 0.4     # wires and pads on Metal2 to Metal5
-TRACK       = 0.3     # channel tracks on Metal4
-TRACK_PITCH = 0.6
+TRACK       = 0.25    # channel tracks on Metal4
+TRACK_PITCH = 0.5
 RISER       = 0.3     # device risers to the channel
 RISER_PITCH = 0.6
 SLOT_PITCH  = 0.8     # capacitor verticals
 TAP_REACH   = 12.0    # an NMOS shares the last substrate tap within this distance
 VIA         = 0.19
 MIM_GAP     = 2.0     # keeps 0.6 um between the Metal5 plates
-STRIP       = 4.0     # dummy strip width
+STRIP       = 3.0     # dummy strip width
 FINGER_MAX  = 10.0    # finger width, um
 SEGMENT_MAX = 16.0    # active width of one device, keeps every point near its tap
 HALF        = 36.5    # half of a unit capacitor, um
@@ -635,11 +635,11 @@ def pack(nets):
 tracks = pack([net for net in spans if net in cap_nets]) + pack([net for net in spans if net not in cap_nets])
 track_index = {net: i for i, track in enumerate(tracks) for net in track}
 
-row_a.origin_y = ring_low - 2.6 - 3.0 - 1.0
-channel_top = row_a.origin_y - max(draw.top for _, draw in row_a.items) - 1.5
+row_a.origin_y = ring_low - 2.6 - 2.4
+channel_top = row_a.origin_y - max(draw.top for _, draw in row_a.items) - 0.8
 track_y = {net: channel_top - 0.6 - i * TRACK_PITCH for net, i in track_index.items()}
 channel_bottom = channel_top - 0.6 - len(tracks) * TRACK_PITCH - 0.2
-row_b.origin_y = channel_bottom - 1.5 - max(draw.top for _, draw in row_b.items)
+row_b.origin_y = channel_bottom - 0.8 - max(draw.top for _, draw in row_b.items)
 realise(row_a)
 realise(row_b)
 
