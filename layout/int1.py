@@ -226,8 +226,8 @@ def mos_segment(kind, width, l, fingers, d, g, s, b):
     draw.square("Metal2", x_gate, width + 0.35, WIRE)
     draw.riser(x_gate, width + 0.35, g, 2)
 
-    draw.left = -0.4
-    draw.right = right + (0.9 if kind == "p" else 0.5)
+    draw.left = -0.1
+    draw.right = right + (0.9 if kind == "p" else 0.3)
     draw.top = max(width, height) + 0.6
     return draw
 
@@ -275,11 +275,13 @@ def emit(row, draw):
     if draw.tap and not near:
         draw.shapes += draw.tap.shapes
         draw.ends += draw.tap.ends
-        draw.left = -1.6
+        draw.left = -1.6 if draw.kind == "p" else -1.4
         x = fit()
         row.taps[(draw.kind, draw.body)] = x - 0.85
     elif draw.kind == "p":
-        draw.rect("NWell", row.x - x - 1.0, -0.31, -0.4, max(draw.well, last.well))
+        # into the last PMOS's margin, 0.7 um from its active, in one NWell
+        x = row.x - 0.2
+        draw.rect("NWell", row.x - 0.9 - x, -0.31, 0, max(draw.well, last.well))
     row.x = x + draw.right
     row.items.append((x, draw))
 
