@@ -362,6 +362,14 @@ def shorter(first, second):
     return first if first.x <= second.x else second
 
 
+def pick(first, second):
+    """The first row until it reaches the capacitors' width, then the second, then the shorter."""
+    for row in (first, second):
+        if row.x < cap_width - 10.0:
+            return row
+    return shorter(first, second)
+
+
 def emit_device(device, nets, row, env=None):
     if device["model"] == "cap_cmim":
         plus, minus = (nets[node] for node in device["nodes"])
@@ -392,10 +400,9 @@ def draw_svma1(instance, lower, upper):
                 paired |= {first["name"], second["name"]}
                 break
 
-    # the rest fills whichever row is shorter
     for device in devices:
         if device["name"] not in paired:
-            emit_device(device, nets, shorter(lower, upper), env)
+            emit_device(device, nets, pick(lower, upper), env)
 
 
 def draw_bootsw(instance, lower, upper):
@@ -571,13 +578,15 @@ for name in others + [None]:
 # Device rows
 # ------------------------------------------------------------------------------
 
-# SVMA1's input pairs take the lower row, and every other device the
-# shorter row at the time.
+# SVMA1 fills the lower row first and the switches, mostly on capacitor
+# plates, the upper one, so few capacitor nets need a second track for the
+# lower row.
+cap_width = x
 for instance in instances:
     if instance["model"] == "svma1":
         draw_svma1(instance, rows["B"], rows["A"])
 for instance in instances:
-    row = shorter(rows["A"], rows["B"])
+    row = pick(rows["A"], rows["B"])
     if instance["model"] == "tgate":
         draw_tgate(instance, row)
     elif instance["model"] == "bootsw":
