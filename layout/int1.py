@@ -400,8 +400,16 @@ def draw_svma1(instance, lower, upper):
                 paired |= {first["name"], second["name"]}
                 break
 
-    for device in devices:
-        if device["name"] not in paired:
+    # Devices on the pairs' own nets (mirrors, tails) follow in the lower row.
+    # The rest may go to the upper row if the lower one is full.
+    pair_nets = {nets[node] for device in devices if device["name"] in paired
+                 for node in device["nodes"] if nets[node].startswith(instance["name"] + ".")}
+    rest = [device for device in devices if device["name"] not in paired]
+    near = [device for device in rest if any(nets[node] in pair_nets for node in device["nodes"])]
+    for device in near:
+        emit_device(device, nets, lower, env)
+    for device in rest:
+        if device not in near:
             emit_device(device, nets, pick(lower, upper), env)
 
 
@@ -578,9 +586,12 @@ for name in others + [None]:
 # Device rows
 # ------------------------------------------------------------------------------
 
-# SVMA1 fills the lower row first and the switches, mostly on capacitor
-# plates, the upper one, so few capacitor nets need a second track for the
-# lower row.
+# SVMA1 keeps its pairs, mirrors and tails together in the lower row. With
+# its mirrors spread over both rows, the mirror gates carried about 50 fF
+# more each and the extracted settling at tt rose from 71 to 89 ns. The
+# switches, mostly on capacitor plates, fill the upper row to the width of
+# the capacitors and then the shorter row, so few capacitor nets need a
+# second track for the lower row.
 cap_width = x
 for instance in instances:
     if instance["model"] == "svma1":
@@ -605,15 +616,14 @@ row_b = rows["B"]
 cap_nets = {net for _, _, net in verticals}
 left_edge = min(x + draw.left for row in rows.values() for x, draw in row.items) - 1.0
 
-# A capacitor net that the lower row reaches gets a second, lower track,
-# joined to the first at the left end. A riser from below then never passes
-# the end of a capacitor vertical, which lands on the upper tracks.
+# A capacitor net that the lower row reaches gets a second, lower track. A
+# riser from below then never passes the end of a capacitor vertical, which
+# lands on the upper tracks.
 lower = sorted({net for x, draw in row_b.items for _, _, net, _ in draw.ends if net in cap_nets})
-links = {net: left_edge - i * SLOT_PITCH for i, net in enumerate(lower)}
 
 
 def key(net, row):
-    return net + "~" if row is row_b and net in links else net
+    return net + "~" if row is row_b and net in lower else net
 
 
 spans = {}
@@ -623,11 +633,25 @@ for row in rows.values():
     for x, draw in row.items:
         for xr, _, net, _ in draw.ends:
             spans.setdefault(key(net, row), []).append(x + xr)
-for net, x in links.items():
+for net in ports:
+    spans.setdefault(net, [left_edge])
+
+# The two tracks are joined on Metal3 where both run and no riser of the
+# upper row comes down.
+taken = [x + xr for x, draw in row_a.items for xr, _, _, _ in draw.ends]
+links = {}
+for net in lower:
+    upper_span, lower_span = spans[net], spans[net + "~"]
+    low = max(min(upper_span), min(lower_span))
+    high = min(max(upper_span), max(lower_span))
+    centre = (low + high) / 2
+    for step in range(100000):
+        x = round(centre + (step // 2 + 1) * 0.05 * (1 if step % 2 else -1), 3)
+        if all(abs(x - t) >= RISER_PITCH for t in taken) and all(abs(x - t) >= SLOT_PITCH for t in links.values()):
+            break
+    links[net] = x
     spans[net].append(x)
     spans[net + "~"].append(x)
-for net in ports:
-    spans.setdefault(net, [left_edge - len(links) * SLOT_PITCH - 1.0])
 
 
 def pack(nets):
