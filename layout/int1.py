@@ -400,16 +400,23 @@ def draw_svma1(instance, lower, upper):
                 paired |= {first["name"], second["name"]}
                 break
 
-    # Devices on the pairs' own nets (mirrors, tails) follow in the lower row.
-    # The rest may go to the upper row if the lower one is full.
-    pair_nets = {nets[node] for device in devices if device["name"] in paired
-                 for node in device["nodes"] if nets[node].startswith(instance["name"] + ".")}
-    rest = [device for device in devices if device["name"] not in paired]
-    near = [device for device in rest if any(nets[node] in pair_nets for node in device["nodes"])]
+    # Devices reached from the pairs through the amplifier's own nets
+    # (mirrors, tails and their gate switches) follow in the lower row. The
+    # rest may go to the upper row if the lower one is full.
+    def own(device):
+        return {nets[node] for node in device["nodes"] if nets[node].startswith(instance["name"] + ".")}
+
+    reached = set().union(*(own(device) for device in devices if device["name"] in paired))
+    near = []
+    for _ in devices:
+        for device in devices:
+            if device["name"] not in paired and device not in near and own(device) & reached:
+                near.append(device)
+                reached |= own(device)
     for device in near:
         emit_device(device, nets, lower, env)
-    for device in rest:
-        if device not in near:
+    for device in devices:
+        if device["name"] not in paired and device not in near:
             emit_device(device, nets, pick(lower, upper), env)
 
 
@@ -667,7 +674,12 @@ def pack(nets):
     return tracks
 
 
-tracks = pack([net for net in spans if net in cap_nets]) + pack([net for net in spans if net not in cap_nets])
+# The bias lines run between the supplies, with a free track below, so no
+# clock edge couples into them.
+quiet = [["VSS"], ["VBN"], ["VDD"], ["VBP"], []]
+placed_nets = {net for track in quiet for net in track}
+tracks = (pack([net for net in spans if net in cap_nets]) + quiet
+          + pack([net for net in spans if net not in cap_nets and net not in placed_nets]))
 track_index = {net: i for i, track in enumerate(tracks) for net in track}
 
 row_a.origin_y = ring_low - 2.6 - 2.4
