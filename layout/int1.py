@@ -468,15 +468,20 @@ others = [name for name in caps if name not in placed]
 verticals = []  # (x, y_top, net) on Metal3, down to the track
 
 
-def cap_column(x_left, names, y_top):
-    """A column of capacitors from y_top down, its channel on the left; returns its right edge."""
+def plate_nets(names):
     nets = []
     for name in names:
         for net in caps[name]["nodes"][:2]:
             if net not in nets:
                 nets.append(net)
+    return nets
+
+
+def cap_column(x_left, names, y_top, width=0):
+    """A column of capacitors from y_top down, its channel on the left; returns its right edge."""
+    nets = plate_nets(names)
     slots = {net: x_left + 0.8 + i * SLOT_PITCH for i, net in enumerate(nets)}
-    channel = 0.8 + len(nets) * SLOT_PITCH + 1.6
+    channel = 0.8 + max(len(nets), width) * SLOT_PITCH + 1.6
     x_plate = x_left + channel + 0.6   # the MIM's left edge
     right_edge = x_plate
     tops = {}
@@ -545,9 +550,12 @@ ring_left = 0.0
 x = ring_left + STRIP + 0.6 + 0.6        # right edge of the left strips' Metal5
 array_bottom = CAP_BOTTOM + STRIP + 0.6 + 1.2 + 0.6
 array_top = array_bottom + 4 * PITCH_Y - MIM_GAP
+# Every channel of a block is as wide as its widest, so the columns keep one
+# pitch and each half's partner lies exactly opposite the centre.
 column_edges = [x]
+width = max(len(plate_nets([row[column] for row in ARRAY])) for column in range(4))
 for column in range(4):
-    x = cap_column(x, [ARRAY[row][column] for row in range(4)], array_top)
+    x = cap_column(x, [ARRAY[row][column] for row in range(4)], array_top, width)
     column_edges.append(x)
 strip_right = x + 1.2 + 0.6
 
@@ -577,8 +585,9 @@ forbidden.append((ring_drop - 1.0, ring_drop + 1.0))
 
 # integrating capacitors beside the ring, then any other capacitor of int1
 x = ring_x2 + 2.6
+width = max(len(plate_nets([row[column] for row in INTEGRATING])) for column in range(2))
 for column in range(2):
-    x = cap_column(x, [INTEGRATING[row][column] for row in range(4)], array_top)
+    x = cap_column(x, [INTEGRATING[row][column] for row in range(4)], array_top, width)
 column, height = [], 0.0
 for name in others + [None]:
     l = value(caps[name]["params"]["l"]) if name else None
