@@ -216,19 +216,20 @@ def mos_segment(kind, width, l, fingers, d, g, s, b):
     draw.riser(x_source, -0.55, s, 2)
     draw.riser(x_drain, middle, d, 2)
 
-    # gates joined above the active
-    draw.rect("GatPoly", polys[0][0] - 0.1, width + 0.14, polys[-1][1] + 0.1, width + 0.56)
+    # Gates joined above the active, clear of the drain pads on a narrow finger
+    gate_y = max(width, 0.6) + 0.35
+    draw.rect("GatPoly", polys[0][0] - 0.1, width + 0.14, polys[-1][1] + 0.1, gate_y + 0.21)
     for x1, x2 in polys:
-        draw.square("Cont", (x1 + x2) / 2, width + 0.35, 0.16)
-    draw.rect("Metal1", (polys[0][0] + polys[0][1]) / 2 - 0.13, width + 0.22,
-              max(x_gate + 0.2, (polys[-1][0] + polys[-1][1]) / 2 + 0.13), width + 0.48)
-    draw.square("Via1", x_gate, width + 0.35, VIA)
-    draw.square("Metal2", x_gate, width + 0.35, WIRE)
-    draw.riser(x_gate, width + 0.35, g, 2)
+        draw.square("Cont", (x1 + x2) / 2, gate_y, 0.16)
+    draw.rect("Metal1", (polys[0][0] + polys[0][1]) / 2 - 0.13, gate_y - 0.13,
+              max(x_gate + 0.2, (polys[-1][0] + polys[-1][1]) / 2 + 0.13), gate_y + 0.13)
+    draw.square("Via1", x_gate, gate_y, VIA)
+    draw.square("Metal2", x_gate, gate_y, WIRE)
+    draw.riser(x_gate, gate_y, g, 2)
 
     draw.left = -0.1
     draw.right = right + (0.9 if kind == "p" else 0.3)
-    draw.top = max(width, height) + 0.6
+    draw.top = max(max(width, height) + 0.6, gate_y + 0.45)
     return draw
 
 
