@@ -402,8 +402,8 @@ def draw_svma1(instance, lower, upper):
                 break
 
     # Devices reached from the pairs through the amplifier's own nets
-    # (mirrors, tails and their gate switches) follow in the lower row. The
-    # rest may go to the upper row if the lower one is full.
+    # (mirrors, tails and their gate switches) sit in the upper row over the
+    # pairs, so those nets span no more than the pairs do. The rest follow.
     def own(device):
         return {nets[node] for node in device["nodes"] if nets[node].startswith(instance["name"] + ".")}
 
@@ -415,10 +415,10 @@ def draw_svma1(instance, lower, upper):
                 near.append(device)
                 reached |= own(device)
     for device in near:
-        emit_device(device, nets, lower, env)
+        emit_device(device, nets, upper, env)
     for device in devices:
         if device["name"] not in paired and device not in near:
-            emit_device(device, nets, pick(lower, upper), env)
+            emit_device(device, nets, pick(upper, lower), env)
 
 
 def draw_bootsw(instance, lower, upper):
@@ -603,12 +603,12 @@ for name in others + [None]:
 # Device rows
 # ------------------------------------------------------------------------------
 
-# SVMA1 keeps its pairs, mirrors and tails together in the lower row. With
-# its mirrors spread over both rows, the mirror gates carried about 50 fF
-# more each and the extracted settling at tt rose from 71 to 89 ns. The
-# switches, mostly on capacitor plates, fill the upper row to the width of
-# the capacitors and then the shorter row, so few capacitor nets need a
-# second track for the lower row.
+# SVMA1 comes first, at the left end of both rows. With its mirrors far from
+# its pairs, the mirror gates carried about 50 fF more each and the
+# extracted settling at tt rose from 71 to 89 ns. The switches, mostly on
+# capacitor plates, fill the upper row to the width of the capacitors and
+# then the shorter row, so few capacitor nets need a second track for the
+# lower row.
 cap_width = x
 for instance in instances:
     if instance["model"] == "svma1":
