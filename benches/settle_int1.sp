@@ -5,7 +5,9 @@
 
 * The first P2 after reset integrates +FS (0.15 V) with the DAC held at -FS,
 * so X1 steps from zero by one full DAC step (0.6 V differential) and must
-* settle to 0.1 % of its own final value. Timed from the rise of P2.
+* settle to 0.1 % of its own final value. Timed from the rise of P2. The
+* step must also carry the whole sampled charge, so the summing nodes are
+* saved to account for the part that finite gain leaves on the array.
 * The drawn int1 is extracted flat and its devices are renumbered, so this
 * copy of the settle bench probes nets only, never device currents.
 
@@ -29,7 +31,12 @@ RDSL   dsls  dsel  50
 
 .options method=gear reltol=1e-4
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.p2)
-.tran 0.5n {tstop}
+.save v(xdut.xint1.sump) v(xdut.xint1.sumn)
+
+* Every source, the bias current too, starts at zero on its ramp, so the
+* unpowered state is the start of the run and no operating-point search is
+* made.
+.tran 0.5n {tstop} uic
 
 .control
 run
@@ -38,6 +45,8 @@ let vout = v(xdut.x1p) - v(xdut.x1n)
 let p2   = v(xdut.p2)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt vout p2
+let vsum = v(xdut.xint1.sump) - v(xdut.xint1.sumn)
+wrdata settle.txt vout p2 vsum
+
 .endc
 .end

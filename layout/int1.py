@@ -603,13 +603,16 @@ for name in others + [None]:
 # Device rows
 # ------------------------------------------------------------------------------
 
+# SVMA1 comes first, at the left end of both rows, with its mirrors over its
+# pairs. With its mirrors far from its pairs, the mirror gates carried about
+# 50 fF more each and the extracted settling at tt rose from 71 to 89 ns.
 # The switches, mostly on capacitor plates, fill the upper row to the width
 # of the capacitors and then the shorter row, so few capacitor nets need a
-# second track for the lower row. SVMA1 follows at the right end, under
-# Cint1, with its mirrors over its pairs. With its mirrors far from its
-# pairs, the mirror gates carried about 50 fF more each and the extracted
-# settling at tt rose from 71 to 89 ns.
+# second track for the lower row.
 cap_width = x
+for instance in instances:
+    if instance["model"] == "svma1":
+        draw_svma1(instance, rows["B"], rows["A"])
 for instance in instances:
     row = pick(rows["A"], rows["B"])
     if instance["model"] == "tgate":
@@ -620,10 +623,6 @@ for instance in instances:
         emit_device(instance, {net: net for net in instance["nodes"]}, row)
     elif instance["model"] not in ("svma1", "cap_cmim"):
         raise SystemExit("int1.py: no drawing for %s (%s)" % (instance["name"], instance["model"]))
-for instance in instances:
-    if instance["model"] == "svma1":
-        rows["B"].x = max(rows["B"].x, rows["A"].x)
-        draw_svma1(instance, rows["B"], rows["A"])
 
 # ------------------------------------------------------------------------------
 # Track channel between the rows
