@@ -21,8 +21,6 @@ XMS   B    gate A    VSS  sg13_lv_nmos w={w}  l=0.13u as={w*0.34u} ad={w*0.34u} 
 
 * about ten times the gate node, so the boost keeps 0.9 VDD
 XCB   top  bottom cap_cmim w={wc} l={wc}
-XWTOP top  VSS    cparasitic c=10f
-XWBOT bottom VSS  cparasitic c=20f
 
 * charged from VDD and VSS while the switch is off
 XMC   top  gate VDD  top  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
@@ -65,15 +63,15 @@ XMLT  lift gate bottom VSS  sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2
 * ss_cold.
 XMLP  lift on   VDD  VDD    sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
-* Loads on the small nodes. They damp the kick of the edges through gate
-* overlap, which lifted these nodes up to 0.12 V beyond the rails, and the one
-* on hold sets the time the gate has to charge before the bottom plate goes.
-XWLFT lift   VSS  cparasitic c=20f
-XWMID middle VSS  cparasitic c=40f
-XWON  on     VSS  cparasitic c=10f
-XWHLD hold   VSS  cparasitic c=40f
-XWRDY ready  VSS  cparasitic c=2f
-XWHST hstack VSS  cparasitic c=2f
+* Gate capacitors on the small nodes. They damp the kick of the edges
+* through gate overlap, which lifted these nodes up to 0.12 V beyond the rails,
+* and the one on hold sets the time the gate has to charge before the bottom
+* plate goes. Without them the largest terminal voltage at ff_hot rose from
+* 1.05 to 1.11 VDD (boot_stress). About 15 fF/um2 of gate oxide.
+XKLFT VSS    lift   VSS VSS sg13_lv_nmos w=1.2u l=1.2u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; 20 fF
+XKMID VSS    middle VSS VSS sg13_lv_nmos w=1.6u l=1.6u as=0.544p ad=0.544p ps=3.88u pd=3.88u  ; 40 fF
+XKON  VSS    on     VSS VSS sg13_lv_nmos w=0.8u l=0.8u as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; 10 fF
+XKHLD VSS    hold   VSS VSS sg13_lv_nmos w=1.6u l=1.6u as=0.544p ad=0.544p ps=3.88u pd=3.88u  ; 40 fF
 
 * ------------------------------------------------------------------------------
 * Gate discharge

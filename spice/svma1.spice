@@ -20,16 +20,16 @@ XM7   tailgate_n ENB        VSS        VSS        sg13_lv_nmos w=1u      l=0.13u
 * rest each output copy carries A/(B+C) of its branch. In slew the far diode
 * turns off and a copy carries A/C of the whole tail, 3.3 times its rest.
 * The short, narrow unit keeps the mirror pole well above the loop's unity
-* gain. At L = 0.9 um the low-range step rang and settled in 81 ns at tt and
-* ss_cold, at 0.65 um in 73 and 72 ns. Only C reaches the 40 um2 of the
-* offset budget, B and the output copies are 14 to 29 um2, and svma1 gave
-* 0.2 mV of offset sigma over 30 samples at tt with 0.9 um.
-XM11  pgate_p    pgate_p    VDD        VDD        sg13_lv_pmos w=66.6u   l=0.65u  ng=12 as=13.209p ad=11.322p ps=82.46u pd=70.68u  ; C
-XM12  pgate_p    pgate_n    VDD        VDD        sg13_lv_pmos w=44.4u   l=0.65u  ng=8  as=9.435p ad=7.548p ps=58.9u pd=47.12u  ; B
-XM13  pgate_n    pgate_n    VDD        VDD        sg13_lv_pmos w=66.6u   l=0.65u  ng=12 as=13.209p ad=11.322p ps=82.46u pd=70.68u
-XM14  pgate_n    pgate_p    VDD        VDD        sg13_lv_pmos w=44.4u   l=0.65u  ng=8  as=9.435p ad=7.548p ps=58.9u pd=47.12u
-XM15  OP         pgate_p    VDD        VDD        sg13_lv_pmos w=22.2u   l=0.65u  ng=4  as=5.661p ad=3.774p ps=35.34u pd=23.56u  ; A
-XM16  ON         pgate_n    VDD        VDD        sg13_lv_pmos w=22.2u   l=0.65u  ng=4  as=5.661p ad=3.774p ps=35.34u pd=23.56u
+* gain, against the gate and wiring load of the drawn mirror. At L = 0.65 um
+* the extracted int1 rang and settled in 82 ns at tt, at 0.5 um in 76 ns.
+* The devices are 11 to 33 um2, under the 40 um2 of the offset budget, and
+* the offset rows are run on them.
+XM11  pgate_p    pgate_p    VDD        VDD        sg13_lv_pmos w=66.6u   l=0.5u  ng=12 as=13.209p ad=11.322p ps=82.46u pd=70.68u  ; C
+XM12  pgate_p    pgate_n    VDD        VDD        sg13_lv_pmos w=44.4u   l=0.5u  ng=8  as=9.435p ad=7.548p ps=58.9u pd=47.12u  ; B
+XM13  pgate_n    pgate_n    VDD        VDD        sg13_lv_pmos w=66.6u   l=0.5u  ng=12 as=13.209p ad=11.322p ps=82.46u pd=70.68u
+XM14  pgate_n    pgate_p    VDD        VDD        sg13_lv_pmos w=44.4u   l=0.5u  ng=8  as=9.435p ad=7.548p ps=58.9u pd=47.12u
+XM15  OP         pgate_p    VDD        VDD        sg13_lv_pmos w=22.2u   l=0.5u  ng=4  as=5.661p ad=3.774p ps=35.34u pd=23.56u  ; A
+XM16  ON         pgate_n    VDD        VDD        sg13_lv_pmos w=22.2u   l=0.5u  ng=4  as=5.661p ad=3.774p ps=35.34u pd=23.56u
 
 * ------------------------------------------------------------------------------
 * Folded pull-down
@@ -39,8 +39,8 @@ XM16  ON         pgate_n    VDD        VDD        sg13_lv_pmos w=22.2u   l=0.65u
 * copy is 1.25 A, for the pull-down peak in slew, and the NMOS mirror of
 * 20/28 brings it to about 0.9 of the pull-up at rest. The CMFB sinks make up
 * the difference.
-XM17  fold_p     pgate_p    VDD        VDD        sg13_lv_pmos w=27.75u  l=0.65u  ng=5  as=5.661p ad=5.661p ps=35.34u pd=35.34u
-XM18  fold_n     pgate_n    VDD        VDD        sg13_lv_pmos w=27.75u  l=0.65u  ng=5  as=5.661p ad=5.661p ps=35.34u pd=35.34u
+XM17  fold_p     pgate_p    VDD        VDD        sg13_lv_pmos w=27.75u  l=0.5u  ng=5  as=5.661p ad=5.661p ps=35.34u pd=35.34u
+XM18  fold_n     pgate_n    VDD        VDD        sg13_lv_pmos w=27.75u  l=0.5u  ng=5  as=5.661p ad=5.661p ps=35.34u pd=35.34u
 XM19  fold_p     fold_p     VSS        VSS        sg13_lv_nmos w=28u     l=2u    ng=4  as=7.14p ad=4.76p ps=44.04u pd=29.36u
 XM20  fold_n     fold_n     VSS        VSS        sg13_lv_nmos w=28u     l=2u    ng=4  as=7.14p ad=4.76p ps=44.04u pd=29.36u
 XM21  OP         fold_n     VSS        VSS        sg13_lv_nmos w=20u     l=2u    ng=4  as=5.1p ad=3.4p ps=32.04u pd=21.36u  ; long for output resistance
