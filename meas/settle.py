@@ -66,17 +66,19 @@ def settling(time, vout, p2, vdd, tolerance=1e-3, guard=1e-9, after=0.0):
 def step_error(time, sum_diff, step, window, ideal, array_ratio):
     """Step against the expected charge, in percent.
 
-    The summing nodes move by sum_diff during P2 because the amplifier gain is
-    finite, and that charge stays on the array and the integrating capacitor
-    rather than reaching the output, so the step expected from the sampled
-    charge is ideal + (1 + array_ratio) * that move.
+    Because the amplifier gain is finite, the summing nodes end P2 away from
+    the VCMI level at which the array's top plates were reset, and they move
+    during P2. Both leave charge on the array and the integrating capacitor
+    rather than at the output, so the step expected from the sampled charge is
+    ideal + (after - before) + array_ratio * after, with sum_diff taken
+    against the reset level.
     """
     if ideal == 0:
         raise MeasError("the ideal step must not be zero")
     if array_ratio < 0:
         raise MeasError(f"array ratio must not be negative, got {array_ratio}")
     before, after = sample(time, sum_diff, list(window))
-    expected = ideal + (1 + array_ratio) * (after - before)
+    expected = ideal + (after - before) + array_ratio * after
     if expected * ideal <= 0:
         raise MeasError(f"summing-node move of {after - before:.3g} V leaves no expected step")
     return 100 * (step - expected) / expected, expected

@@ -97,11 +97,11 @@ def test_last_excursion_counts():
 # Step against the expected charge
 # ------------------------------------------------------------------------------
 
-def summing_run(step, sum_move):
+def summing_run(step, sum_move, sum_start=0.0):
     time = np.linspace(0, 120 * NS, 601)
     p2 = clock(time, [(10 * NS, 110 * NS)])
     vout = exponential(time, 10 * NS, 4 * NS, step)
-    vsum = 0.002 + exponential(time, 10 * NS, 4 * NS, sum_move)
+    vsum = sum_start + exponential(time, 10 * NS, 4 * NS, sum_move)
     return time, vout, p2, vsum
 
 
@@ -111,6 +111,16 @@ def test_finite_gain_is_accounted():
     _, step, window = settling(time, vout, p2, VDD)
     error, expected = step_error(time, vsum, step, window, 0.6, 2.0)
     assert expected == pytest.approx(0.582, abs=1e-4)
+    assert error == pytest.approx(0.0, abs=0.05)
+
+
+def test_summing_start_away_from_reset_level():
+    # The summing nodes start P2 9 mV off the level of the reset top plates and
+    # end 2 mV below it. The plates take 2 * (-2 mV) and Cint1 -11 mV.
+    time, vout, p2, vsum = summing_run(0.585, -0.011, sum_start=0.009)
+    _, step, window = settling(time, vout, p2, VDD)
+    error, expected = step_error(time, vsum, step, window, 0.6, 2.0)
+    assert expected == pytest.approx(0.585, abs=1e-4)
     assert error == pytest.approx(0.0, abs=0.05)
 
 
