@@ -344,3 +344,49 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    row stands in the pending list with its best figure. The boost is only
    about 0.78 VDD at ff_hot, because the boot capacitors share charge with
    the gate. Larger boot capacitors would raise it and were not tried.
+
+6 Drawn first integrator
+========================
+
+6.1 DRC on the drawing script
+   The kit's deck found, one after the other: a drain riser left of the
+   drain strap on 2 um devices (M2.d), a notch between a small capacitor's
+   via stub and its plate (TM1.b), 0.4 um via pads on 0.6 um track pitch
+   (M4.b), single-connection tracks below the minimum area (M4.d), a boot
+   capacitor via outside the inset top plate of a small cap_cmim (TV1.d),
+   notches in shared PMOS wells (NW.b) and a gate strap too near the drain
+   pads on 0.3 um fingers (M1.b). Each was mended in the script, which now
+   passes with no error.
+
+6.2 LVS against the schematics
+   The CMFB capacitors of SVMA1 were left open, because a via stack was drawn
+   over an empty layer range. The schematics' estimated wire loads have no
+   device in the layout, so LVS compares with the schematics less those
+   lines (make layout writes them to build/lvs). The bootstrap switch used
+   wire loads to set its turn-on order, and those are now gate capacitors.
+
+6.3 Placement and settling
+   With SVMA1's mirrors spread over both device rows, the mirror gates
+   carried about 50 fF more each and the extracted settling at tt rose from
+   71 to 89 ns. SVMA1 is now kept together at one end. With the class-AB
+   amplifier and the bootstrapped switches the extracted int1 rang and took
+   89.4, 88.1 and 82.4 ns at tt, ss_cold and ff_hot (settle, L = 0.9 um
+   mirrors). The 0.5 um mirrors brought it to 76.0 and 74.2 ns at tt and
+   ss_cold (section 4.10).
+
+6.4 Ratio error on the extracted int1
+   With the extracted int1 in int1_dc, the low-to-wide ratio error was -1.1
+   to -1.4 % at tt (five mismatch samples run) against 0.013 % on the
+   schematic. The extraction shows top plates coupled to bottom plates of
+   other units in the track channel (TAN to BBN 103 fF, TBN to BBP 76 fF, BAP
+   to SUMN 44 fF, TAP to BAP 57 fF). The bottom plates of units B to D move
+   with the input on the low range only, so such coupling changes the low
+   range's input charge against the wide range's. This is not mended, so
+   the modulator configuration still simulates int1's schematic, with wire
+   loads set from the ground parts of the extraction. Shielded or separated
+   top-plate tracks are the likely fix.
+
+6.5 Area
+   The eight bootstrap switches add about 150 small devices, which make each
+   device row about 530 um long against a 405 um capacitor block, so int1
+   comes to 125,000 um2 against the target below 100,000 um2.

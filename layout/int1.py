@@ -621,7 +621,7 @@ for instance in instances:
         draw_bootsw(instance, row, row)
     elif instance["model"] in ("sg13_lv_nmos", "sg13_lv_pmos"):
         emit_device(instance, {net: net for net in instance["nodes"]}, row)
-    elif instance["model"] not in ("svma1", "cap_cmim"):
+    elif instance["model"] not in ("svma1", "cap_cmim", "cparasitic"):
         raise SystemExit("int1.py: no drawing for %s (%s)" % (instance["name"], instance["model"]))
 
 # ------------------------------------------------------------------------------

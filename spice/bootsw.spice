@@ -21,6 +21,8 @@ XMS   B    gate A    VSS  sg13_lv_nmos w={w}  l=0.13u as={w*0.34u} ad={w*0.34u} 
 
 * about ten times the gate node, so the boost keeps 0.9 VDD
 XCB   top  bottom cap_cmim w={wc} l={wc}
+XWTOP top  VSS    cparasitic c=10f
+XWBOT bottom VSS  cparasitic c=20f
 
 * charged from VDD and VSS while the switch is off
 XMC   top  gate VDD  top  sg13_lv_pmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u

@@ -133,4 +133,26 @@ XPKN   X1N  VCM   P1   P1B   VDD VSS tgate wn=30u wp=30u
 XRSP   SUMP VCMI  RST  RSTB  VDD VSS tgate wn=2u  wp=1u
 XRSN   SUMN VCMI  RST  RSTB  VDD VSS tgate wn=2u  wp=1u
 
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* Ground parts of the drawn int1's extraction, rounded up. The layout's own
+* extraction replaces them wherever int1 is simulated from its layout, and
+* its LVS netlist is this file without them.
+XWBAP  BAP  VSS cparasitic c=60f
+XWBAN  BAN  VSS cparasitic c=60f
+XWBBP  BBP  VSS cparasitic c=180f
+XWBBN  BBN  VSS cparasitic c=180f
+XWTAP  TAP  VSS cparasitic c=40f
+XWTAN  TAN  VSS cparasitic c=40f
+XWTBP  TBP  VSS cparasitic c=60f
+XWTBN  TBN  VSS cparasitic c=60f
+XWSP   SUMP VSS cparasitic c=180f
+XWSN   SUMN VSS cparasitic c=180f
+XWXP   X1P  VSS cparasitic c=140f
+XWXN   X1N  VSS cparasitic c=140f
+XWLP   LDP  VSS cparasitic c=60f
+XWLN   LDN  VSS cparasitic c=60f
 .ends int1
