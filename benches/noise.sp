@@ -66,8 +66,8 @@ XCIP2  sum_p  on     cap_cmim w=36.5u l=36.5u
 XCIP3  sum_p  on     cap_cmim w=36.5u l=36.5u
 XCIP4  sum_p  on     cap_cmim w=36.5u l=36.5u
 XWBAP  ba_p   vss    cparasitic c=60f
-XWTAP  ta_p   vss    cparasitic c=10f
-XWSP   sum_p  vss    cparasitic c=30f
+XWTAP  ta_p   vss    cparasitic c=40f
+XWSP   sum_p  vss    cparasitic c=180f
 
 * ------------------------------------------------------------------------------
 * Summing nodes, negative side
@@ -90,8 +90,8 @@ XCIN2  sum_n  op     cap_cmim w=36.5u l=36.5u
 XCIN3  sum_n  op     cap_cmim w=36.5u l=36.5u
 XCIN4  sum_n  op     cap_cmim w=36.5u l=36.5u
 XWBAN  ba_n   vss    cparasitic c=60f
-XWTAN  ta_n   vss    cparasitic c=10f
-XWSN   sum_n  vss    cparasitic c=30f
+XWTAN  ta_n   vss    cparasitic c=40f
+XWSN   sum_n  vss    cparasitic c=180f
 
 * ------------------------------------------------------------------------------
 * X1 loads
@@ -110,7 +110,7 @@ XCLP3  op     ld_p   cap_cmim w=36.5u l=36.5u
 XCLP4  op     ld_p   cap_cmim w=36.5u l=36.5u
 XSLP   ld_p   hi     vss    vss    sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XWLP   ld_p   vss    cparasitic c=60f
-XWOP   op     vss    cparasitic c=80f
+XWOP   op     vss    cparasitic c=170f
 
 XCSN   on     cs_n   cap_cmim w=12.9u l=12.9u
 XSCN   cs_n   hi     vcmi   vss    sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -123,7 +123,7 @@ XCLN3  on     ld_n   cap_cmim w=36.5u l=36.5u
 XCLN4  on     ld_n   cap_cmim w=36.5u l=36.5u
 XSLN   ld_n   hi     vss    vss    sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XWLN   ld_n   vss    cparasitic c=60f
-XWON   on     vss    cparasitic c=80f
+XWON   on     vss    cparasitic c=170f
 
 * ------------------------------------------------------------------------------
 * DC paths for charge-holding nodes

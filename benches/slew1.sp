@@ -211,14 +211,14 @@ XWBAP  ba_p   0      cparasitic c=60f
 XWBAN  ba_n   0      cparasitic c=60f
 XWBBP  bb_p   0      cparasitic c=180f
 XWBBN  bb_n   0      cparasitic c=180f
-XWTAP  ta_p   0      cparasitic c=10f
-XWTAN  ta_n   0      cparasitic c=10f
-XWTBP  tb_p   0      cparasitic c=20f
-XWTBN  tb_n   0      cparasitic c=20f
-XWSP   sum_p  0      cparasitic c=30f
-XWSN   sum_n  0      cparasitic c=30f
-XWXP   x1p    0      cparasitic c=50f
-XWXN   x1n    0      cparasitic c=50f
+XWTAP  ta_p   0      cparasitic c=40f
+XWTAN  ta_n   0      cparasitic c=40f
+XWTBP  tb_p   0      cparasitic c=60f
+XWTBN  tb_n   0      cparasitic c=60f
+XWSP   sum_p  0      cparasitic c=180f
+XWSN   sum_n  0      cparasitic c=180f
+XWXP   x1p    0      cparasitic c=140f
+XWXN   x1n    0      cparasitic c=140f
 XWLP   ld_p   0      cparasitic c=60f
 XWLN   ld_n   0      cparasitic c=60f
 
