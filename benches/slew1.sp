@@ -182,8 +182,8 @@ XCLN1  x1n    ld_n   cap_cmim w=36.5u l=36.5u
 XCLN2  x1n    ld_n   cap_cmim w=36.5u l=36.5u
 XCLN3  x1n    ld_n   cap_cmim w=36.5u l=36.5u
 XCLN4  x1n    ld_n   cap_cmim w=36.5u l=36.5u
-XSLP   ld_p   lo     0      0      sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-XSLN   ld_n   lo     0      0      sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XSLP   ld_p   lo     0      0      sg13_lv_nmos w=80u l=0.13u ng=8 as=20.4p ad=13.6p ps=124.08u pd=82.72u
+XSLN   ld_n   lo     0      0      sg13_lv_nmos w=80u l=0.13u ng=8 as=20.4p ad=13.6p ps=124.08u pd=82.72u
 
 * Cs2 of int2. In P1 its far plate sits on the summing node of int2, which in
 * the first period after EN still holds its reset level, so it is returned to

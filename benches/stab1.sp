@@ -129,7 +129,7 @@ XCLP1  op     ld_p   cap_cmim w=36.5u l=36.5u
 XCLP2  op     ld_p   cap_cmim w=36.5u l=36.5u
 XCLP3  op     ld_p   cap_cmim w=36.5u l=36.5u
 XCLP4  op     ld_p   cap_cmim w=36.5u l=36.5u
-XSLP   ld_p   lowb    vss    vss    sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XSLP   ld_p   lowb    vss    vss    sg13_lv_nmos w=80u l=0.13u ng=8 as=20.4p ad=13.6p ps=124.08u pd=82.72u
 XWLP   ld_p   vss    cparasitic c=60f
 XWOP   op     vss    cparasitic c=170f
 
@@ -142,7 +142,7 @@ XCLN1  on     ld_n   cap_cmim w=36.5u l=36.5u
 XCLN2  on     ld_n   cap_cmim w=36.5u l=36.5u
 XCLN3  on     ld_n   cap_cmim w=36.5u l=36.5u
 XCLN4  on     ld_n   cap_cmim w=36.5u l=36.5u
-XSLN   ld_n   lowb    vss    vss    sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XSLN   ld_n   lowb    vss    vss    sg13_lv_nmos w=80u l=0.13u ng=8 as=20.4p ad=13.6p ps=124.08u pd=82.72u
 XWLN   ld_n   vss    cparasitic c=60f
 XWON   on     vss    cparasitic c=170f
 

@@ -273,13 +273,19 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    mirror L = 0.65 um, 6 pF load                       72.9 / 71.9 ns       16.62 uV
    as above, summing-node gates 60/30 and 120/60 um    not run              16.29 uV
    mirror L = 0.75 um, 8 pF load                       76.1 / 76.8 ns       15.43 uV
-   mirror L = 0.65 um, 8 pF load (kept)                72.9 / 71.9 ns       15.65 uV
+   mirror L = 0.65 um, 8 pF load                       72.9 / 71.9 ns       15.65 uV
+   mirror L = 0.5 um, 8 pF load                        see section 6.3      16.09 uV
+   as above, load switch 80 um wide (kept)             see section 6.3      15.98 uV
    ==================================================  ===================  ==============
 
    The shorter mirror raises the mirror pole, which gave 61 degrees of
    differential margin at ff_hot against 56 (stab1), and the larger load
    lowers the sampled noise of svma1 on the wide range. The 8 pF load is
    above the 4 to 6 pF first planned, because the shorter mirror adds noise.
+   The 0.5 um mirror that the drawn int1 needs (section 6.3) raised the
+   noise again, and a wider load switch, whose resistance adds to the
+   sampled noise, brought it back under 16 uV. A 10 pF load stopped the
+   noise bench's operating point and was not pursued.
 
 5 Bootstrapped switches and reset state
 =======================================

@@ -119,8 +119,8 @@ XCLN1  X1N  LDN  cap_cmim w=36.5u l=36.5u
 XCLN2  X1N  LDN  cap_cmim w=36.5u l=36.5u
 XCLN3  X1N  LDN  cap_cmim w=36.5u l=36.5u
 XCLN4  X1N  LDN  cap_cmim w=36.5u l=36.5u
-XSLP   LDP  WD   VSS  VSS  sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-XSLN   LDN  WD   VSS  VSS  sg13_lv_nmos w=40u l=0.13u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XSLP   LDP  WD   VSS  VSS  sg13_lv_nmos w=80u l=0.13u ng=8 as=20.4p ad=13.6p ps=124.08u pd=82.72u  ; wide, its resistance adds to the sampled noise
+XSLN   LDN  WD   VSS  VSS  sg13_lv_nmos w=80u l=0.13u ng=8 as=20.4p ad=13.6p ps=124.08u pd=82.72u
 
 * ------------------------------------------------------------------------------
 * Reset and parking
