@@ -190,6 +190,11 @@ EBMN1  bt_mn  0      vol='v(sin_n)+0.8*vdd'
 RBMN1  xbmn1.top lb_mn 1meg
 LBMN1  lb_mn  bt_mn  1e12
 
+* Every node gets 1e12 ohm to ground. Without it the operating point failed
+* at ss_cold once the load switch was widened, while the estimate at tt and
+* ff_hot came out the same with and without it.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 

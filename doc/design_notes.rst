@@ -188,6 +188,16 @@ and the fix that was made. Figures name the bench and corner that showed them.
    switches, the VCM returns of units B to D and the VREFP DAC switches are
    now bootstrapped (section 5), which gives 0.006 % at ss_cold.
 
+3.5 Time step too small after the mend
+   With the bootstrapped switches, the class-AB amplifier and the heavier
+   wire loads, mod_low at tt stopped at 51 us with a time step too small at
+   node vcm, about 6 ns after a rising clock edge, where P1 starts and the
+   VCM returns of units B to D turn off. The five other runs of the same CI
+   run finished. The whole-modulator runs now add a shunt of 1e12 ohm on
+   every node, for nodes of the bootstrap switches that float between
+   phases, and allow 100 iterations before a time step is cut. Whether this
+   removes the stop is shown only by the next CI run.
+
 4 Class-AB amplifier and noise
 ==============================
 
@@ -287,6 +297,13 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    sampled noise, brought it back under 16 uV. A 10 pF load stopped the
    noise bench's operating point and was not pursued.
 
+4.11 Noise bench operating point
+   With the wider load switch the operating point of the noise bench failed
+   at ss_cold in the CI run, through gmin and source stepping alike, while tt
+   and ff_hot converged. More iterations did not help. A shunt of 1e12 ohm
+   on every node made it converge and left the tt and ff_hot estimates
+   unchanged to the last digit printed.
+
 5 Bootstrapped switches and reset state
 =======================================
 
@@ -347,7 +364,12 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    dips below ground while the gate takes its charge, and at turn-off the
    gate stays up to 1.16 V above a bottom plate already at ground. The clock
    lines also overshoot the rail by about 5 mV, which alone gives 1.004. The
-   row stands in the pending list with its best figure. The boost is only
+   row stands in the pending list with its best figure. When the layout came,
+   the cell's wire loads on its small nodes had to become devices, since LVS
+   finds no device for a wire load. Without them the figure at ff_hot rose to
+   1.11. Gate capacitors of the same value brought it back to 1.051 at
+   ff_hot, but gave 1.077 at tt and 1.213 at ss_cold, where the gate
+   capacitance of a MOS depends on its bias. The boost is only
    about 0.78 VDD at ff_hot, because the boot capacitors share charge with
    the gate. Larger boot capacitors would raise it and were not tried.
 

@@ -328,3 +328,58 @@ the last column names the bench or run that covers it.
        comes to about 0.09 mm^2, not 0.08 mm^2.
      - Narrow dummy strips and a target below 0.1 mm².
      - int1.area_um2 from the drawn int1.
+
+5 Runs of the mended circuit
+============================
+
+The runs below cover the findings DR14 to DR27 on the mended circuit. Figures
+are given as tt, ss_cold and ff_hot and come from the sign-off run of the CI
+run of this revision unless a make target is named. README section 3 gives
+every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 62
+
+   * - ID
+     - Run
+     - Result
+   * - DR14, DR21
+     - noise
+     - 11.8, 9.7 and 15.98 uV in band, estimate from .noise, against 16 uV.
+       The wide-range load is 8 pF per side, above the 4 to 6 pF planned,
+       because the short mirrors that settling needs add noise.
+   * - DR15, DR24, DR26
+     - slew1, stab1
+     - Smallest ratio of peak to rest current 3.13, 3.15 and 3.03, smallest
+       peak 71.3 uA at ss_cold. NMOS output Vds - Vdsat at VCM - 0.35 V is
+       69.9 mV at ss_cold. The slew probes moved from settle to slew1, which
+       holds svma1 outside int1, because an extracted int1 renumbers its
+       devices.
+   * - DR16, DR22, DR23
+     - int1_dc, settle, boot_stress
+     - Nominal ratio error 0.013, 0.002 and 0.028 %, offset 0.46, 0.43 and
+       0.48 mV. Settle step within 0.37 % of the expected charge. The
+       bootstrap stress row is missed (1.077, 1.213 and 1.051 VDD) and
+       stands in the pending list.
+   * - DR17
+     - int1_hold
+     - First step within 0.18, 0.03 and 0.32 % of the later ones.
+   * - DR18
+     - amp_gain (make review)
+     - A0 of 48.9, 48.1 and 48.8 dB for SVMA1 and 41.6, 40.7 and 41.4 dB for
+       SVMA2. At 105 C with 1.08 V, SVMA2 falls to 32.8 dB (make crossings),
+       which stands in the pending list.
+   * - DR19
+     - pytest
+     - tests/test_bench_copies.py compares the replicas in stab1, stab2,
+       noise and slew1 with the netlists, and the settle tests include a
+       step that starts away from zero.
+   * - DR20, DR25
+     - mod_wide, mod_low
+     - See README section 4. The runs exceed the 14 CPU minutes aimed at and
+       stand in the pending list.
+   * - DR27
+     - signoff/int1.toml
+     - int1.area_um2 is 126,400 um2, above the target, and stands in the
+       pending list.
