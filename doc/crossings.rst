@@ -118,4 +118,21 @@ pending list. The bootstrap stress figures at the crossings are in section 3.
 3 Bootstrap stress
 ==================
 
-BOOTSTRAP_TABLE
+boot_stress drives 1.2 times full scale on the wide range and prints the
+largest terminal voltage of any bootstrap device as a ratio to VDD. The
+figures below are for the current cell with its gate capacitors, with int1
+as a schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Figure
+     - Bench
+     - ss_hot_low, ff_hot_low, ff_cold_high, ss_cold_bcs, ff_hot_wcs, sf_typ, fs_typ
+   * - Largest bootstrap terminal voltage (VDD, at most 1)
+     - boot_stress
+     - 1.071, 1.052, 1.082, 1.213, 1.053, 1.107, 1.066
+
+The row is missed at every crossing as at the sign-off corners, and stands in
+the pending list.
