@@ -120,7 +120,9 @@ The bootstrap stress row is missed and stands in signoff/pending. Its excess las
 
 ### 3.3 Drawn first integrator
 
-int1 is drawn by layout/int1.py and judged by `signoff run signoff/int1.toml` in the same CI run. The array's sixteen
+int1 is drawn by layout/int1.py and judged by `signoff run signoff/int1.toml`. The figures below come from runs of
+that command made before the CI run: DRC, LVS and the area on the final drawing, the settling and the fault on the
+drawing before the wide-range load switch was widened, which the low range does not use. The array's sixteen
 2 pF halves sit in a 4 x 4 common-centroid array inside a ring of narrow dummy strips, with Cint1, the wide-range load
 and the boot capacitors in columns beside it, and the devices in two rows below with one track channel.
 
