@@ -34,16 +34,12 @@ CDOUT  dout  0     50f
 * Run
 * ------------------------------------------------------------------------------
 
-* Gear at reltol = 5e-4 keeps a 256-period run near 31 CPU minutes. Tighter
-* settings cost twice that; looser ones, or steps of 2 ns in the quiet part of
-* a half period, stopped some corners with a time step too small at the next
-* clock edge.
-
-* A run at tt on the low range stopped at 51 us with a time step too small
-* at node vcm, at the start of a P1. The shunt of 1e12 ohm on every node
-* keeps nodes that float between switch phases defined, and more iterations
-* are allowed before a time step is cut.
-.options method=gear reltol=5e-4 klu itl4=100 vntol=1e-5 rshunt=1e12
+* Gear at reltol = 1e-4, as in the block benches. At reltol = 5e-4 a
+* 256-period run took about 31 CPU minutes, but the low range stopped with a
+* time step too small at node vcm at the start of a P1, at tt after 51 us,
+* and at ss_cold after 40 us once a shunt of 1e12 ohm and more iterations
+* were added. No block bench at 1e-4 has stopped so far.
+.options method=gear reltol=1e-4 klu itl4=100 vntol=1e-5 rshunt=1e12
 .save v(dout) v(xdut.xcore.p1e) v(srcp) v(srcn) i(vvdd)
 +     v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
 .tran 2n {tstop} 0 0.5n

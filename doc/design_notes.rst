@@ -195,8 +195,13 @@ and the fix that was made. Figures name the bench and corner that showed them.
    VCM returns of units B to D turn off. The five other runs of the same CI
    run finished. The whole-modulator runs now add a shunt of 1e12 ohm on
    every node, for nodes of the bootstrap switches that float between
-   phases, and allow 100 iterations before a time step is cut. Whether this
-   removes the stop is shown only by the next CI run.
+   phases, and allow 100 iterations before a time step is cut. In the next
+   CI run mod_low stopped the same way at ss_cold after 40 us. The runs now
+   use reltol = 1e-4, as the block benches do, which none of those has
+   stopped at. A 256-period run at that setting was not timed before the
+   stop; about twice the 31 CPU minutes is expected, so the benches may run
+   100 minutes. Whether this removes the stop is shown only by the next CI
+   run.
 
 4 Class-AB amplifier and noise
 ==============================

@@ -75,10 +75,10 @@ starts from zero state with a full P1 after EN is taken.
 ### 3.1 Specification rows
 
 The table below gives every transistor row of the specification at each corner. The figures come from `signoff run
-signoff/ganvar.toml` in the CI run of the previous revision, which differs only in the solver options of the noise bench
-and of the whole-modulator runs, on the schematics with junction areas and estimated wire loads. In that run mod_low
-stopped at tt after 51 us with a time step too small, which the added options are meant to prevent, so its tt figures
-are missing here.
+signoff/ganvar.toml` in a CI run of an earlier revision (f69800b), which differs only in the solver options of the
+noise bench and of the whole-modulator runs, on the schematics with junction areas and estimated wire loads. In that
+run mod_low stopped at tt after 51 us with a time step too small, so its tt figures are missing here. The
+whole-modulator runs now use reltol = 1e-4 against that stop (section 4).
 int1's wire loads are the ground parts of its own extraction, so only its coupling capacitances are missing (section
 3.3). The mismatch rows come from 30 fixed-seed samples at tt. The bitstream error is the largest difference between
 DOUT and the ideal input after the same sinc2 of length 64, over the 224 periods after the first 32, in percent of full
@@ -175,8 +175,9 @@ ngspice's own figure (cpu_min); the others are the wall time of each run in the 
 | range_gate_p2 fault (ratio_error, 30 samples) | 30 | 2.2 to 3.0 |
 | signoff/int1.toml (DRC, LVS, extraction, settle, fault) | 3 settle runs | about 1.5 |
 
-The six whole-modulator runs set the CI time. They took 30.7 to 33.1 CPU minutes each in that run, against about 14
-aimed at, and the case stands in signoff/pending.
+The six whole-modulator runs set the CI time. They took 30.7 to 33.1 CPU minutes each in that run at reltol = 5e-4,
+against about 14 aimed at. mod_low stopped there with a time step too small, so the runs now use reltol = 1e-4, which
+was not timed before this revision and is expected to take about twice as long. The case stands in signoff/pending.
 
 ## 5 Use
 
