@@ -198,9 +198,9 @@ and the fix that was made. Figures name the bench and corner that showed them.
    phases, and allow 100 iterations before a time step is cut. In the next
    CI run mod_low stopped the same way at ss_cold after 40 us. The runs now
    use reltol = 1e-4, as the block benches do, which none of those has
-   stopped at. A 256-period run at that setting was not timed before the
-   stop; about twice the 31 CPU minutes is expected, so the benches may run
-   100 minutes. Whether this removes the stop is shown only by the next CI
+   stopped at. A 25-period run of mod_low at ss_cold took 219 CPU seconds
+   there, which scales to about 39 CPU minutes for a full run, so the
+   benches may run 100 minutes. Whether this removes the stop is shown only by the next CI
    run.
 
 4 Class-AB amplifier and noise

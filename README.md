@@ -176,8 +176,9 @@ ngspice's own figure (cpu_min); the others are the wall time of each run in the 
 | signoff/int1.toml (DRC, LVS, extraction, settle, fault) | 3 settle runs | about 1.5 |
 
 The six whole-modulator runs set the CI time. They took 30.7 to 33.1 CPU minutes each in that run at reltol = 5e-4,
-against about 14 aimed at. mod_low stopped there with a time step too small, so the runs now use reltol = 1e-4, which
-was not timed before this revision and is expected to take about twice as long. The case stands in signoff/pending.
+against about 14 aimed at. mod_low stopped there with a time step too small, so the runs now use reltol = 1e-4. At that setting a 25-period run
+of mod_low at ss_cold (nine of them in reset) took 219 CPU seconds, which scales to about 39 CPU minutes for a full run.
+The case stands in signoff/pending.
 
 ## 5 Use
 
