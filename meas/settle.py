@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from meas import MeasError, cli, wrdata
-from meas.waveform import check_time, crossings, sample
+from meas.waveform import check_time, p2_window, sample
 
 SMALLEST_STEP = 1e-6
 
@@ -21,19 +21,7 @@ def settling(time, vout, p2, vdd, tolerance=1e-3, guard=1e-9, after=0.0):
     time = check_time(time)
     vout = np.asarray(vout, dtype=float)
 
-    # Window from the rise of P2 to its fall, less the guard
-    rises = crossings(time, p2, vdd / 2, "rise")
-    rises = rises[rises > after]
-    if not len(rises):
-        raise MeasError(f"no rising edge of p2 after {after * 1e9:.6g} ns")
-    start = rises[0]
-    falls = crossings(time, p2, vdd / 2, "fall")
-    falls = falls[falls > start]
-    if not len(falls):
-        raise MeasError(f"p2 does not fall after its rise at {start * 1e9:.6g} ns")
-    stop = falls[0] - guard
-    if stop <= start:
-        raise MeasError(f"p2 is high for {(falls[0] - start) * 1e9:.6g} ns, no longer than the guard")
+    start, stop = p2_window(time, p2, vdd, guard, after)
 
     initial, final = sample(time, vout, [start, stop])
     step = final - initial

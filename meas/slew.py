@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from meas import MeasError, cli, wrdata
-from meas.waveform import check_time, crossings, sample
+from meas.waveform import check_time, p2_window, sample
 
 SMALLEST_STEP = 1e-6
 SMALLEST_CURRENT = 1e-7
@@ -15,22 +15,6 @@ SMALLEST_CURRENT = 1e-7
 # Device columns by output and direction
 SOURCES = {"p": "src_p", "n": "src_n"}
 SINKS = {"p": "snk_p", "n": "snk_n"}
-
-
-def window(time, p2, vdd, guard, after):
-    rises = crossings(time, p2, vdd / 2, "rise")
-    rises = rises[rises > after]
-    if not len(rises):
-        raise MeasError(f"no rising edge of p2 after {after * 1e9:.6g} ns")
-    start = rises[0]
-    falls = crossings(time, p2, vdd / 2, "fall")
-    falls = falls[falls > start]
-    if not len(falls):
-        raise MeasError(f"p2 does not fall after its rise at {start * 1e9:.6g} ns")
-    stop = falls[0] - guard
-    if stop <= start:
-        raise MeasError(f"p2 is high for {(falls[0] - start) * 1e9:.6g} ns, no longer than the guard")
-    return start, stop
 
 
 def drive(time, current, start, stop, name):
@@ -59,7 +43,7 @@ def slew_drive(time, vout, p2, currents, vdd, guard=1e-9, after=0.0):
         raise MeasError(f"guard must not be negative, got {guard}")
     time = check_time(time)
     vout = np.asarray(vout, dtype=float)
-    start, stop = window(time, p2, vdd, guard, after)
+    start, stop = p2_window(time, p2, vdd, guard, after)
 
     initial, final = sample(time, vout, [start, stop])
     step = final - initial

@@ -66,3 +66,20 @@ def mean(time, values, start, stop):
     level = np.concatenate(([ends[0]], values[inside], [ends[1]]))
     area = np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(grid))
     return area / (stop - start)
+
+
+def p2_window(time, p2, vdd, guard, after):
+    """First P2 high time after a given instant, less a guard at its end."""
+    rises = crossings(time, p2, vdd / 2, "rise")
+    rises = rises[rises > after]
+    if not len(rises):
+        raise MeasError(f"no rising edge of p2 after {after * 1e9:.6g} ns")
+    start = rises[0]
+    falls = crossings(time, p2, vdd / 2, "fall")
+    falls = falls[falls > start]
+    if not len(falls):
+        raise MeasError(f"p2 does not fall after its rise at {start * 1e9:.6g} ns")
+    stop = falls[0] - guard
+    if stop <= start:
+        raise MeasError(f"p2 is high for {(falls[0] - start) * 1e9:.6g} ns, no longer than the guard")
+    return start, stop
