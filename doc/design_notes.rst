@@ -423,3 +423,20 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    The eight bootstrap switches add about 150 small devices, which make each
    device row about 530 um long against a 405 um capacitor block, so int1
    comes to 125,000 um2 against the target below 100,000 um2.
+
+6.6 Settling row of int1 alone
+   signoff/int1.toml judged the settling row of the drawn int1 with the
+   settle bench, which holds the whole core, and signoff failed the row
+   because clkgen, bias, int2, summer and quant have no layout. With those
+   blocks on their schematics the row was met (75.1, 74.0 and 69.8 ns at tt,
+   ss_cold and ff_hot, signoff sim of settle under the previous
+   signoff/int1.toml on the current drawing). benches/int1_settle.sp now
+   drives int1 alone. Its phases are sources with the clock generator's tt
+   edges at the corner's supply, its bias lines come from the bias block's
+   reference devices fed by ideal currents, and X1 carries Cs2, Cff1 and the
+   core's wire as 0.48 pF per side. The extracted int1 settles there in
+   75.2, 74.3 and 69.9 ns (signoff sim of settle and signoff run of
+   signoff/int1.toml), within 0.4 ns of the core bench. signoff accepts the
+   bench's kit devices and ideal elements, and notes the 17 kit devices that
+   are in no layout. The step error is 0.82 to 0.88 % against 0.41 to
+   0.59 % in the core bench, both inside the 2 % of the step row.

@@ -51,6 +51,13 @@ def test_replica_follows_the_amplifier(bench, copy, block, device):
     assert sizes(replica) == sizes(original)
 
 
+@pytest.mark.parametrize("device", ["XM1", "XM2", "XM5", "XM6", "XM9", "XM12", "XC1", "XC2", "XC3", "XC4", "XC5", "XC6"])
+def test_settle_bias_follows_the_bias_block(device):
+    copy, original = instance("benches/int1_settle.sp", device), instance("spice/bias.spice", device)
+    assert model(copy) == model(original)
+    assert sizes(copy) == sizes(original)
+
+
 def test_a_changed_size_is_caught():
     original = instance("spice/svma1.spice", "XM5")
     altered = [re.sub(r"^w=.*", "w=1u", word) for word in original]

@@ -120,9 +120,10 @@ The bootstrap stress row is missed and stands in signoff/pending. Its excess las
 
 ### 3.3 Drawn first integrator
 
-int1 is drawn by layout/int1.py and judged by `signoff run signoff/int1.toml`. The figures below come from runs of
-that command made before the CI run: DRC, LVS and the area on the final drawing, the settling and the fault on the
-drawing before the wide-range load switch was widened, which the low range does not use. The array's sixteen
+int1 is drawn by layout/int1.py and judged by `signoff run signoff/int1.toml`. The figures below come from one run of
+that command on the current drawing, made before the CI run. Its settle bench (benches/int1_settle.sp) holds int1
+alone, with phases from sources at the clock generator's tt edges, bias lines from the bias block's reference devices
+fed by ideal currents, and 0.48 pF per side on X1 for Cs2, Cff1 and the core's wire. The array's sixteen
 2 pF halves sit in a 4 x 4 common-centroid array inside a ring of narrow dummy strips, with Cint1, the wide-range load
 and the boot capacitors in columns beside it, and the devices in two rows below with one track channel.
 
@@ -132,15 +133,15 @@ and the boot capacitors in columns beside it, and the devices in two rows below 
 | LVS against the schematics less their wire loads | match | match |
 | Extraction | capacitance only | |
 | Area (um2) | 126,400 | below 100,000 (target) |
-| Low-range settling, int1 extracted, other blocks schematic (ns) | 67.5 to 73.7 over the three corners | <= 80 |
+| Low-range settling, int1 extracted, alone (ns) | 75.2, 74.3, 69.9 at tt, ss_cold, ff_hot | <= 80 |
+| Settle step against the expected charge (%) | 0.82 to 0.88 | +/-2 |
 | Planted layout fault (half of unit A drawn as unit B) | caught by LVS | caught |
 
 ![int1 layout](doc/int1_layout.png)
 
 The drawn int1 is not yet used by the modulator benches. With its extraction in int1_dc, the low-to-wide ratio error
 was -1.1 to -1.4 % at tt (five mismatch samples), because top-plate tracks in the channel couple to the bottom plates
-of other units (103 fF from TAN to BBN, 76 fF from TBN to BBP). The settling row of the drawn block alone cannot pass
-yet, since the settle bench holds the whole core and only int1 is drawn. Both stand in signoff/pending.
+of other units (103 fF from TAN to BBN, 76 fF from TBN to BBP). This stands in signoff/pending, as does the area.
 
 ### 3.4 Block targets
 
