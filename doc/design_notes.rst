@@ -434,9 +434,12 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    drives int1 alone. Its phases are sources with the clock generator's tt
    edges at the corner's supply, its bias lines come from the bias block's
    reference devices fed by ideal currents, and X1 carries Cs2, Cff1 and the
-   core's wire as 0.48 pF per side. The extracted int1 settles there in
-   75.2, 74.3 and 69.9 ns (signoff sim of settle and signoff run of
-   signoff/int1.toml), within 0.4 ns of the core bench. signoff accepts the
-   bench's kit devices and ideal elements, and notes the 17 kit devices that
-   are in no layout. The step error is 0.82 to 0.88 % against 0.41 to
-   0.59 % in the core bench, both inside the 2 % of the step row.
+   core's wire as 0.48 pF per side. Just ahead of P2 its VBN lies within
+   0.3 mV and its VCMI within 2.4 mV of the bias block's lines in the core
+   bench at every corner (copies of both benches that print the two lines
+   10 ns before P2). The extracted int1 settles in 75.2, 74.3 and 69.9 ns
+   (signoff sim of settle and signoff run of signoff/int1.toml), within
+   0.4 ns of the core bench. signoff accepts the bench's kit devices and
+   ideal elements, and notes the 17 kit devices that are in no layout. The
+   step error is 0.82 to 0.88 % against 0.41 to 0.59 % in the core bench,
+   both inside the 2 % of the step row.
