@@ -76,8 +76,8 @@ RLO    los    lo     50
 * ------------------------------------------------------------------------------
 
 * The reference devices of the bias block, each fed by the current that its
-* mirror gives there (10 uA for VBN, 5 uA for VBP and each VCMI replica), with
-* the block's decoupling. The feeds ramp with the supply, and with no mirror
+* mirror gives there (IIB of 10 uA for VBN, 5 uA for VBP and each VCMI replica),
+* with the block's decoupling. The feeds ramp with the supply, and with no mirror
 * loop the block's start-up device is not needed.
 IRN    vdd    rep_n  pwl(0 0 0.05u 0 {tramp} 5u)
 IRP    rep_p  0      pwl(0 0 0.05u 0 {tramp} 5u)
