@@ -62,9 +62,16 @@ CDPB  bdp   0 0.15p
 CDN   dn    0 0.15p
 CDNB  bdn   0 0.15p
 
-* amplifier tails, parking, summer reset, plate reset
-CEN1  en1  0 0.1p
-CEN1B ben1 0 0.1p
+* EN1 and EN1B carry int1's load, the gates of SVMA1 (XM6, XM24 and XM26 on
+* EN1, 4 um in all, XM7 and XM23 on EN1B, 2 um, all 0.13 um long) and the
+* 20 fF wires of ganvar_core. Behind 0.1 pF the bench filtered a full-swing
+* EN1 pulse at the end of reset to 0.003 VDD.
+XLEN1  0 en1  0 0 sg13_lv_nmos w=4u l=0.13u
+XLEN1B 0 ben1 0 0 sg13_lv_nmos w=2u l=0.13u
+XWEN1  en1  0 cparasitic c=20f
+XWEN1B ben1 0 cparasitic c=20f
+
+* second amplifier tail, parking, summer reset, plate reset
 CEN2  en2  0 0.1p
 CEN2B ben2 0 0.1p
 CPK2  pk2  0 0.1p
@@ -137,6 +144,12 @@ meas tran l_p1_r  when v(p1)=$&vmid rise=1 td=$&tf1
 meas tran l_p1_f  when v(p1)=$&vmid fall=1 td=$&tf1
 let first_short = ((l_p1_f - l_p1_r) - (f_p1_f - f_p1_r))*1e9
 echo "first_p1_short_ns = $&first_short"
+
+* EN1 must stay low from the edge that takes EN until the first P1 ends.
+let ten = 5*per + 10e-9
+meas tran first_en1 max v(en1) from=$&ten to=$&f_p1_f
+let first_en1_vdd = first_en1/supply
+echo "first_en1_peak_vdd = $&first_en1_vdd"
 
 * ------------------------------------------------------------------------------
 * Phase timing, periods 5 to 13

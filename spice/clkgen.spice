@@ -184,8 +184,14 @@ XP1LB  P1L        P1LB                VDD VSS clkgen_inv   wn=3u   wp=6u
 XP1EWB P1E rlb    P1EWB               VDD VSS clkgen_nor2  wn=1.5u wp=6u
 XP1EW  P1EWB      P1EW                VDD VSS clkgen_inv   wn=3u   wp=6u
 
+* EN1B is gated by started, which the first P1 sets and run clears, to keep
+* EN1 low as reset ends. Gated by run, EN1 pulsed to full swing for 0.3 ns at
+* tt, because run reached EN1B before n1b fell through its long NMOS.
+XSTB   P1 started run started_b       VDD VSS clkgen_oai21
+XST    started_b  started             VDD VSS clkgen_inv   wn=1u   wp=2u
+
 * first amplifier, on from the end of P1 until n1b falls, off in reset, 0.1 pF
-XEN1B  n1b P1B run EN1B               VDD VSS clkgen_nand3 wn=3u   wp=2.8u
+XEN1B  n1b P1B started EN1B           VDD VSS clkgen_nand3 wn=3u   wp=2.8u
 XEN1   EN1B       EN1                 VDD VSS clkgen_inv   wn=2u   wp=4u
 
 * Comparator evaluates from the fall of P1E to the fall of P2E, and the
