@@ -15,16 +15,11 @@ slew1: SVMA1 slew drive and low-range step in a copy of the first integrator's P
 * clock generator gives it at tt. EN is registered at nine periods, and reset,
 * during which every phase is low, ends 1.5 ns later. P1 follows 2.7 ns
 * after that and ends with P1E 5.6 ns and P1 3.2 ns ahead of P2. The
-* amplifier is enabled 0.3 ns after P1 falls. P2 is high for 94.8 ns, P2E
+* amplifier stays off until 0.3 ns after P1 falls. P2 is high for 94.8 ns, P2E
 * ends 2.7 ns early and EN1 falls 0.7 ns after P2. At ss_cold and ff_hot the
 * generator moves these edges by under 1.5 ns. The decision is held low, so
 * unit A goes to VREFN on the positive side and X1 steps by one DAC step
 * (0.6 V differential).
-
-* As reset ends, the generator also lets EN1 pulse high for 0.3 ns at tt and
-* ff_hot. The pulse draws VBN down by 2.5 mV and lowers the peaks in the
-* settle bench by about 2 %. It is a hazard of the generator, not part of the
-* phase plan, so it is left out here.
 
 .param t2    = {9.5*tclk + 6.3n}
 .param trst  = {9*tclk + 1.5n}

@@ -443,3 +443,56 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    ideal elements, and notes the 17 kit devices that are in no layout. The
    step error is 0.82 to 0.88 % against 0.41 to 0.59 % in the core bench,
    both inside the 2 % of the step row.
+
+5.11 EN1 pulse at the end of reset
+   As reset ended, EN1 went high for about 0.3 ns, to full swing at tt and
+   ff_hot and to about 0.25 VDD at ss_cold. The pulse joined the discharged
+   tail gate of SVMA1 to VBN, which dipped by 4.5 mV at tt and was still
+   2.2 mV low 1 ns before the first P1 ended, and the SVMA1 output peaks in
+   the first P2 came out about 2 % low. EN1B was the NAND of n1b, P1B and
+   run, and the three inputs are all high at the end of reset just as at the
+   end of a P1. When run rose, n1b still had to fall through the long NMOS on
+   its P2B input, 0.33 ns at tt, while run pulled EN1B below mid-rail in
+   0.18 ns. clkgen_phases had not shown the pulse, because its 0.1 pF load
+   filtered EN1 to 0.003 VDD. The core loads EN1 with the SVMA1 gates and a
+   20 fF wire only.
+
+   EN1B is now gated by started instead of run. started comes from a latch
+   of an OAI21 and an inverter, set by P1 and cleared by run, so it cannot
+   rise before n1b has fallen, and it is static high at every later end of
+   P1. clkgen_phases now loads EN1 and EN1B as int1 does and prints EN1's
+   peak from the edge that takes EN to the end of the first P1
+   (first_en1_peak_vdd). The lighter load shortens the EN1 figures of that
+   bench (en1_lag_ns 1.047 to 0.795 ns at tt) in both generators.
+
+   The figures below were taken with the generator before and after the
+   change. first_en1_peak_vdd is from signoff sim benches/review.toml
+   clkgen_phases with the int1 load, the settling and step figures from
+   signoff sim signoff/ganvar.toml settle, and the EN1, VBN and SVMA1 figures
+   from copies of that settle deck that save the clock generator lines. The
+   VBN figures are taken against its level 2 ns before the clock edge that
+   takes EN. The peaks are those of XM15 and XM22 of SVMA1 in the first P2.
+
+   =================================  ===============  ===============  ===============
+   Figure                             tt               ss_cold          ff_hot
+   =================================  ===============  ===============  ===============
+   first_en1_peak_vdd, clkgen_phases  1.004 / 0.0002   0.246 / 0.0001   1.005 / 0.0002
+   EN1 peak in settle (V)             1.207 / 0.0003   0.280 / 0.0002   1.327 / 0.0004
+   VBN dip before P1 (mV)             4.48 / 0.89      0.85 / 0.86      4.72 / 0.83
+   VBN 1 ns before P1 ends (mV)       -2.23 / -0.84    -0.86 / -0.86    -3.24 / -1.74
+   SVMA1 source peak (uA)             85.5 / 87.3      84.6 / 84.6      98.5 / 100.2
+   SVMA1 sink peak (uA)               76.4 / 77.8      71.8 / 71.8      90.1 / 91.6
+   t_settle_ns                        60.11 / 59.29    64.65 / 64.65    61.17 / 60.57
+   step_error_pct                     -0.300 / -0.301  -0.283 / -0.283  -0.365 / -0.366
+   =================================  ===============  ===============  ===============
+
+   The dip left after the change comes with the rise of P1 and is the same
+   at every corner. Every other figure of clkgen_phases moved by at most
+   3 ps, except first_p1_short_ns by 11 to 22 ps, and the supply current by
+   less than 0.12 uA, with rst_ok and range_step_ok still 1. At tt, slew1,
+   which has ideal phases, gives 87.6 and 78.1 uA peaks and settles in
+   59.28 ns, against the 59.29 ns of settle now. int1_hold gives a
+   first_step_error_pct of 0.179 % before and 0.178 % after (signoff sim
+   signoff/ganvar.toml int1_hold, tt). When EN is taken low, EN1 still falls
+   about 1.2 ns before P2 ends (1.19 ns before and 1.21 ns after the change,
+   copies of clkgen_phases at tt with EN taken low at edge 13).
