@@ -467,21 +467,32 @@ placed = {name for row in ARRAY + INTEGRATING for name in row}
 others = [name for name in caps if name not in placed]
 
 verticals = []  # (x, y_top, net) on Metal3, down to the track
+shields = []    # x of the VSS verticals between the array's plate groups
+
+# top plates and summing nodes
+top_plates = {caps[name]["nodes"][0] for row in ARRAY for name in row}
+summing = {caps[name]["nodes"][0] for row in INTEGRATING for name in row}
+sensitive = top_plates | summing
 
 
-def plate_nets(names):
+def plate_nets(names, shielded=False):
+    """Plate nets in slot order; None is a VSS shield ahead of each plate group."""
     nets = []
     for name in names:
         for net in caps[name]["nodes"][:2]:
             if net not in nets:
                 nets.append(net)
-    return nets
+    if not shielded:
+        return nets
+    return ([None] + [net for net in nets if net in top_plates]
+            + [None] + [net for net in nets if net not in top_plates])
 
 
-def cap_column(x_left, names, y_top, width=0):
+def cap_column(x_left, names, y_top, width=0, shielded=False):
     """A column of capacitors from y_top down, its channel on the left; returns its right edge."""
-    nets = plate_nets(names)
-    slots = {net: x_left + 0.8 + i * SLOT_PITCH for i, net in enumerate(nets)}
+    nets = plate_nets(names, shielded)
+    slots = {net: x_left + 0.8 + i * SLOT_PITCH for i, net in enumerate(nets) if net}
+    shields.extend(x_left + 0.8 + i * SLOT_PITCH for i, net in enumerate(nets) if net is None)
     channel = 0.8 + max(len(nets), width) * SLOT_PITCH + 1.6
     x_plate = x_left + channel + 0.6   # the MIM's left edge
     right_edge = x_plate
@@ -554,9 +565,9 @@ array_top = array_bottom + 4 * PITCH_Y - MIM_GAP
 # Every channel of a block is as wide as its widest, so the columns keep one
 # pitch and each half's partner lies exactly opposite the centre.
 column_edges = [x]
-width = max(len(plate_nets([row[column] for row in ARRAY])) for column in range(4))
+width = max(len(plate_nets([row[column] for row in ARRAY], True)) for column in range(4))
 for column in range(4):
-    x = cap_column(x, [ARRAY[row][column] for row in range(4)], array_top, width)
+    x = cap_column(x, [ARRAY[row][column] for row in range(4)], array_top, width, True)
     column_edges.append(x)
 strip_right = x + 1.2 + 0.6
 
@@ -583,6 +594,14 @@ ring_drop = ring_left - 1.0
 stack(ring_drop, ring_low - 1.3, 3, 5)
 verticals.append((ring_drop, ring_low - 1.3, "VSS"))
 forbidden.append((ring_drop - 1.0, ring_drop + 1.0))
+
+# Shields run on Metal3 from ring to ring and on down to the channel on Metal5
+ring_top_band = ring_high + STRIP + 1.3
+ring_bottom_band = ring_low - 1.3
+for x_shield in shields:
+    rect("Metal3", x_shield - WIRE / 2, ring_bottom_band, x_shield + WIRE / 2, ring_top_band)
+    stack(x_shield, ring_top_band, 3, 5)
+    stack(x_shield, ring_bottom_band, 3, 5)
 
 # integrating capacitors beside the ring, then any other capacitor of int1
 x = ring_x2 + 2.6
@@ -688,13 +707,36 @@ def pack(nets):
 # clock edge couples into them.
 quiet = [["VSS"], ["VBN"], ["VDD"], ["VBP"], []]
 placed_nets = {net for track in quiet for net in track}
-tracks = (pack([net for net in spans if net in cap_nets]) + quiet
-          + pack([net for net in spans if net not in cap_nets and net not in placed_nets]))
-track_index = {net: i for i, track in enumerate(tracks) for net in track}
+
+# Top plates and summing nodes run in groups of their own between VSS
+# shields, one group for each side. The bottom plates of units B to D move
+# with the input on the low range only, so their coupling to a top plate
+# shifted the low range's charge against the wide range's by over 1 %.
+# Coupling to VSS leaves the ratio as it is.
+SHIELD = "shield"
+side = {net: net for net in summing}
+for instance in instances:
+    nodes = set(instance["nodes"])
+    for node in summing & nodes:
+        side.update({net: node for net in top_plates & nodes})
+upper_sensitive = [net for net in spans if net in cap_nets and net in sensitive]
+upper_others = [net for net in spans if net in cap_nets and net not in sensitive and net != "VSS"]
+lower_sensitive = [net for net in spans if net.endswith("~") and net[:-1] in sensitive]
+rest = [net for net in spans
+        if net not in cap_nets and net not in placed_nets and net not in lower_sensitive]
+tracks = [[SHIELD]]
+for node in sorted(summing):
+    tracks += pack([net for net in upper_sensitive if side[net] == node]) + [[SHIELD]]
+tracks += pack(upper_others) + [[SHIELD]]
+for node in sorted(summing):
+    tracks += pack([net for net in lower_sensitive if side[net[:-1]] == node]) + [[SHIELD]]
+tracks = tracks[:-1] + quiet + pack(rest)
+track_index = {net: i for i, track in enumerate(tracks) for net in track if net != SHIELD}
 
 row_a.origin_y = ring_low - 2.6 - 2.4
 channel_top = row_a.origin_y - max(draw.top for _, draw in row_a.items) - 0.8
 track_y = {net: channel_top - 0.6 - i * TRACK_PITCH for net, i in track_index.items()}
+shield_y = [channel_top - 0.6 - i * TRACK_PITCH for i, track in enumerate(tracks) if track == [SHIELD]]
 channel_bottom = channel_top - 0.6 - len(tracks) * TRACK_PITCH - 0.2
 row_b.origin_y = channel_bottom - 0.8 - max(draw.top for _, draw in row_b.items)
 realise(row_a)
@@ -729,6 +771,26 @@ for net, x in links.items():
     track_via(x, y1, 3, WIRE)
     track_via(x, y2, 3, WIRE)
     lines["Metal3"].append((x, y1, y2, net))
+
+for x in shields:
+    rect("Metal5", x - WIRE / 2, shield_y[0], x + WIRE / 2, ring_bottom_band)
+    track_via(x, shield_y[0], 5, WIRE)
+    lines["Metal5"].append((x, shield_y[0], ring_bottom_band, "VSS"))
+
+# Shield and VSS tracks meet Metal3 links beyond both ends of the channel
+link_left = left_edge - 1.0
+link_right = max(max(xs) for xs in spans.values()) + 1.2
+vss_y = shield_y + [track_y[net] for net in ("VSS", "VSS~") if net in track_y]
+for x in (link_left, link_right):
+    rect("Metal3", x - WIRE / 2, min(vss_y), x + WIRE / 2, max(vss_y))
+    for y in vss_y:
+        track_via(x, y, 3, WIRE)
+    lines["Metal3"].append((x, min(vss_y), max(vss_y), "VSS"))
+for y in shield_y:
+    rect("Metal4", link_left - WIRE / 2, y - TRACK / 2, link_right + WIRE / 2, y + TRACK / 2)
+for net in ("VSS", "VSS~"):
+    if net in spans:
+        spans[net] += [link_left, link_right]
 
 # verticals of different nets must not meet
 for group in lines.values():
