@@ -410,16 +410,91 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
 6.4 Ratio error on the extracted int1
    With the extracted int1 in int1_dc, the low-to-wide ratio error was -1.1
    to -1.4 % at tt (five mismatch samples run) against 0.013 % on the
-   schematic. The extraction shows top plates coupled to bottom plates of
-   other units in the track channel (TAN to BBN 103 fF, TBN to BBP 76 fF, BAP
-   to SUMN 44 fF, TAP to BAP 57 fF). The bottom plates of units B to D move
-   with the input on the low range only, so such coupling changes the low
-   range's input charge against the wide range's. This is not mended, so
-   the modulator configuration still simulates int1's schematic, with wire
-   loads set from the ground parts of the extraction. Shielded or separated
-   top-plate tracks are the likely fix.
+   schematic. The extraction showed top plates coupled to the bottom plates
+   of other units, mostly between neighbouring Metal4 tracks at 0.25 um
+   spacing in the channel and between the Metal3 verticals of the array
+   columns. The bottom plates of units B to D move with the input on the low
+   range only, so such coupling changes the low range's input charge against
+   the wide range's.
+
+   The channel now holds the top plates and summing node of each side in a
+   group of their own, with a VSS shield track above and below each group.
+   Each array column has a VSS vertical ahead of its top-plate verticals and
+   another ahead of its bottom-plate verticals. The shields are joined to the
+   dummy ring and, at both ends of the channel, to the VSS tracks. Coupling
+   to VSS leaves the ratio as it is. The couplings below come from
+   ``signoff extract signoff/int1.toml int1``, before (a3c5326) and after the
+   change.
+
+   ==============================  ==========  ==========
+   Coupling                        Before      After
+   ==============================  ==========  ==========
+   TBN to BBN (same unit)          163.8 fF    20.6 fF
+   TAN to BAN (same unit)          113.1 fF    6.5 fF
+   TAN to BBN                      102.6 fF    1.1 fF
+   TBP to BBP (same unit)          95.9 fF     20.7 fF
+   TBN to BBP                      76.2 fF     1.6 fF
+   TAP to BAP (same unit)          57.1 fF     6.5 fF
+   TBP to BAP                      47.7 fF     1.2 fF
+   SUMP to BAP                     41.4 fF     0.2 fF
+   SUMN to BAP                     40.9 fF     0.1 fF
+   ==============================  ==========  ==========
+
+   Between a top plate or summing node and another unit's bottom plate the
+   largest is now 1.6 fF (TBN to BBP). What remains within a unit is mostly
+   the edge capacitance of the cap_cmim itself, 2.9 fF for one 2 pF half
+   extracted alone, so it grows with the unit and leaves the ratio alone.
+
+   The table below gives int1_dc with the extracted int1 and the other
+   blocks on their schematics. The mismatch figures come from ``signoff sim
+   signoff/ganvar.toml int1_dc --corner tt --out build/runs/int1_dc_tt`` (30
+   samples), which also ran the nominal circuit at tt. The nominal figures at
+   ss_cold and ff_hot come from ``signoff sim signoff/ganvar.toml int1_dc
+   --corner ss_cold,ff_hot --samples 0``. Mismatch was run at tt only.
+
+   ===========================================  ========  ========  ========  ========
+   Figure                                       tt        ss_cold   ff_hot    Limit
+   ===========================================  ========  ========  ========  ========
+   Ratio error, nominal (%)                     -0.032    0.028     0.251     +/-0.3
+   Ratio error, mean - 3 sigma (%)              -0.128                        -0.3
+   Ratio error, mean + 3 sigma (%)              0.078                         0.3
+   Offset, low range, nominal (mV)              1.17      1.15      1.07      +/-4
+   Offset, low range, mean - 3 sigma (mV)       -0.19                         -4
+   Offset, low range, mean + 3 sigma (mV)       2.52                          4
+   ===========================================  ========  ========  ========  ========
+
+   The same bench with int1 drawn by the script of a3c5326 gave -1.07 % and
+   -1.03 % of ratio error and 0.23 and -0.07 mV of offset at tt and ff_hot.
+   The nominal ratio error now moves by 0.28 % from tt to ff_hot, against
+   0.04 % on the drawing before and 0.02 % on the schematic (0.029 % at
+   ff_hot, ``--schematic``). At ff_hot the positive and negative input steps
+   of the low range differ by 1.5 mV, and at tt by 0.1 mV. The cause was not
+   found, and the row keeps 0.05 % of margin there.
+
+   The shields load the summing nodes and top plates, so the extracted
+   settling, 67.5 to 73.7 ns over the three corners before, is now 75.9,
+   73.6 and 68.1 ns at tt, ss_cold and ff_hot (``signoff sim
+   signoff/ganvar.toml settle``). signoff/ganvar.toml now simulates int1
+   from its drawing.
 
 6.5 Area
    The eight bootstrap switches add about 150 small devices, which make each
-   device row about 530 um long against a 405 um capacitor block, so int1
-   comes to 125,000 um2 against the target below 100,000 um2.
+   device row about 535 um long against a 440 um capacitor block, so int1
+   comes to 128,900 um2 (int1.area_um2 from ``signoff run
+   signoff/int1.toml``) against the target below 100,000 um2. The shields
+   added 2,500 um2 with eight more tracks and two more slots in each array
+   column. Rows no longer than the capacitor block would still leave about
+   105,000 um2, so the target also needs a shorter channel or a denser
+   capacitor block. Neither was tried.
+
+6.6 Offset after the shields
+   The shielded drawing missed the stretch row of the low-range offset
+   (+/-2 mV), with a mean of 1.17 mV and an upper 3-sigma bound of 2.52 mV
+   at tt (int1_dc, 30 samples), against 0.23 mV nominal on the drawing
+   before. The row of the specification (+/-4 mV) is met. The shields added
+   236 fF to VSS on the top plates and summing node of the positive side and
+   361 fF on the negative side, because the two sides' tracks differ in
+   length and in their places next to the shields. That difference is the likely cause and was not confirmed by
+   simulation. Shorter summing-node tracks on the lower row would reduce it,
+   since the lower track of SUMN spans the whole channel for a reset switch
+   at the far end.

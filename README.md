@@ -7,9 +7,8 @@ differential input ranges: RANGE switches the first integrator's sampling array 
 and four common-centroid units (+/-0.15 V, low), while the feedback DAC capacitor stays the same unit.
 
 Every block is a hand-written SPICE subcircuit at transistor level. The first integrator is also drawn in KLayout from
-the kit's device cells, and passes DRC and LVS. The modulator benches still simulate its schematic, with wire loads set
-from its extraction, because the extracted array shows a low-to-wide ratio error that is not yet mended (section 3.3).
-The real-number model and the decimator follow.
+the kit's device cells, and passes DRC and LVS. The modulator benches simulate its extraction, and the other blocks
+on their schematics (section 3.3). The real-number model and the decimator follow.
 
 ## 1 Block diagram
 
@@ -120,27 +119,33 @@ The bootstrap stress row is missed and stands in signoff/pending. Its excess las
 
 ### 3.3 Drawn first integrator
 
-int1 is drawn by layout/int1.py and judged by `signoff run signoff/int1.toml`. The figures below come from runs of
-that command made before the CI run: DRC, LVS and the area on the final drawing, the settling and the fault on the
-drawing before the wide-range load switch was widened, which the low range does not use. The array's sixteen
-2 pF halves sit in a 4 x 4 common-centroid array inside a ring of narrow dummy strips, with Cint1, the wide-range load
-and the boot capacitors in columns beside it, and the devices in two rows below with one track channel.
+int1 is drawn by layout/int1.py and judged by `signoff run signoff/int1.toml`. DRC, LVS, the area and the fault
+below come from that command on this drawing, and the other figures from `signoff sim signoff/ganvar.toml` with int1
+extracted and the other blocks on their schematics. The array's sixteen 2 pF halves sit in a 4 x 4 common-centroid
+array inside a ring of narrow dummy strips, with Cint1, the wide-range load and the boot capacitors in columns beside
+it, and the devices in two rows below with one track channel. The top plates and summing node of each side run in
+channel groups of their own between VSS shield tracks, and each array column has VSS verticals between its top-plate
+and bottom-plate verticals, so no top plate couples more than 1.6 fF to another unit's bottom plate.
 
 | Item | Figure | Limit |
 |---|---|---|
 | DRC, kit's KLayout deck | no error | no error |
 | LVS against the schematics less their wire loads | match | match |
 | Extraction | capacitance only | |
-| Area (um2) | 126,400 | below 100,000 (target) |
-| Low-range settling, int1 extracted, other blocks schematic (ns) | 67.5 to 73.7 over the three corners | <= 80 |
+| Area (um2) | 128,900 | below 100,000 (target) |
+| Ratio error, nominal, tt, ss_cold, ff_hot (%) | -0.032, 0.028, 0.251 | +/-0.3 |
+| Ratio error, mean -/+ 3 sigma, tt, 30 samples (%) | -0.128 to 0.078 | +/-0.3 |
+| Offset, low range, nominal, tt, ss_cold, ff_hot (mV) | 1.17, 1.15, 1.07 | +/-4 |
+| Offset, low range, mean -/+ 3 sigma, tt, 30 samples (mV) | -0.19 to 2.52 | +/-4 (stretch +/-2) |
+| Low-range settling, tt, ss_cold, ff_hot (ns) | 75.9, 73.6, 68.1 | <= 80 |
 | Planted layout fault (half of unit A drawn as unit B) | caught by LVS | caught |
 
 ![int1 layout](doc/int1_layout.png)
 
-The drawn int1 is not yet used by the modulator benches. With its extraction in int1_dc, the low-to-wide ratio error
-was -1.1 to -1.4 % at tt (five mismatch samples), because top-plate tracks in the channel couple to the bottom plates
-of other units (103 fF from TAN to BBN, 76 fF from TBN to BBP). The settling row of the drawn block alone cannot pass
-yet, since the settle bench holds the whole core and only int1 is drawn. Both stand in signoff/pending.
+The ratio error was -1.1 to -1.4 % at tt before the shields, from top-plate tracks coupled to the bottom plates of other
+units (doc/design_notes.rst, section 6.4). The shields raised the offset, which now misses its stretch row (section
+6.6), and the settling at tt, which was about 68 ns. The settling row of the drawn block alone cannot pass yet, since
+the settle bench holds the whole core and only int1 is drawn, so it stands in signoff/pending.
 
 ### 3.4 Block targets
 
