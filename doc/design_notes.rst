@@ -468,8 +468,8 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    The nominal ratio error now moves by 0.28 % from tt to ff_hot, against
    0.04 % on the drawing before and 0.02 % on the schematic (0.029 % at
    ff_hot, ``--schematic``). At ff_hot the positive and negative input steps
-   of the low range differ by 1.5 mV, and at tt by 0.1 mV. The cause was not
-   found, and the row keeps 0.05 % of margin there.
+   of the low range differ by 1.5 mV, and at tt by 0.1 mV. The row keeps
+   0.05 % of margin there, and section 6.6 traces the cause.
 
    The shields load the summing nodes and top plates, so the extracted
    settling, 67.5 to 73.7 ns over the three corners before, is now 75.9,
@@ -487,14 +487,36 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    105,000 um2, so the target also needs a shorter channel or a denser
    capacitor block. Neither was tried.
 
-6.6 Offset after the shields
+6.6 Offset and ff_hot ratio after the shields
    The shielded drawing missed the stretch row of the low-range offset
    (+/-2 mV), with a mean of 1.17 mV and an upper 3-sigma bound of 2.52 mV
    at tt (int1_dc, 30 samples), against 0.23 mV nominal on the drawing
-   before. The row of the specification (+/-4 mV) is met. The shields added
-   236 fF to VSS on the top plates and summing node of the positive side and
-   361 fF on the negative side, because the two sides' tracks differ in
-   length and in their places next to the shields. That difference is the likely cause and was not confirmed by
-   simulation. Shorter summing-node tracks on the lower row would reduce it,
-   since the lower track of SUMN spans the whole channel for a reset switch
-   at the far end.
+   before. The row of the specification (+/-4 mV) is met. The nominal ratio
+   error at ff_hot also rose, to 0.251 % (section 6.4).
+
+   Neither comes from the shields' load on the plates. The extraction was
+   copied and edited so that chosen couplings took their values from the
+   drawing before, and int1_dc was run nominal on each copy through the
+   cell's extracted key (``signoff sim`` with configurations that were not
+   kept). The results are given below.
+
+   ================================================  ======  ========  ========
+   Couplings set back                                Corner  Offset    Ratio
+   ================================================  ======  ========  ========
+   none (shielded drawing)                           tt      1.17 mV   -0.032 %
+   top plates and summing nodes to VSS               tt      1.17 mV   -0.032 %
+   EN1 and the mirror gates of SVMA1                 tt      1.17 mV   -0.070 %
+   none (shielded drawing)                           ff_hot  1.07 mV   0.251 %
+   every one between nets other than plates and VSS  ff_hot  0.17 mV   0.024 %
+   among the clock lines                             ff_hot  1.04 mV   0.252 %
+   of SVMA1's own nets                               ff_hot  1.07 mV   0.039 %
+   of the bootstrap switches' own nets               ff_hot  0.69 mV   0.245 %
+   ================================================  ======  ========  ========
+
+   Both come from couplings between the other nets, which changed because
+   the channel's other tracks were packed anew around the shield groups. The
+   ff_hot ratio error follows SVMA1's nets, where the mirror gates now
+   couple 35.7 fF to each other (8.9 fF before) and 23.5 fF from EN1 to one
+   of them (0.2 fF before). About 0.4 mV of the offset follows the nets of
+   the bootstrap switches. Keeping SVMA1's gate tracks apart from each
+   other and from EN1 is the next step, and was not drawn.

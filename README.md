@@ -143,8 +143,9 @@ and bottom-plate verticals, so no top plate couples more than 1.6 fF to another 
 ![int1 layout](doc/int1_layout.png)
 
 The ratio error was -1.1 to -1.4 % at tt before the shields, from top-plate tracks coupled to the bottom plates of other
-units (doc/design_notes.rst, section 6.4). The shields raised the offset, which now misses its stretch row (section
-6.6), and the settling at tt, which was about 68 ns. The settling row of the drawn block alone cannot pass yet, since
+units (doc/design_notes.rst, section 6.4). The shields raised the settling at tt, which was about 68 ns. The other
+tracks of the channel, packed anew around the shield groups, raised the offset, which now misses its stretch row, and
+the ratio error at ff_hot (section 6.6). The settling row of the drawn block alone cannot pass yet, since
 the settle bench holds the whole core and only int1 is drawn, so it stands in signoff/pending.
 
 ### 3.4 Block targets
