@@ -378,6 +378,37 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    about 0.78 VDD at ff_hot, because the boot capacitors share charge with
    the gate. Larger boot capacitors would raise it and were not tried.
 
+5.11 EN1 pulse at the end of reset
+   As reset ended, EN1 went high for about 0.3 ns, to full swing at tt and
+   ff_hot and to about 0.25 VDD at ss_cold. The pulse joined the discharged
+   tail gate of SVMA1 to VBN, which dipped by 4.5 mV at tt and was still
+   2.2 mV low 1 ns before the first P1 ended, and the SVMA1 output peaks in
+   the first P2 came out about 2 % low. EN1B was the NAND of n1b, P1B and
+   run, and the three inputs are all high at the end of reset just as at the
+   end of a P1. When run rose, n1b still had to fall through the long NMOS on
+   its P2B input, 0.33 ns at tt, while run pulled EN1B below mid-rail in
+   0.18 ns. clkgen_phases had not shown the pulse, because its 0.1 pF load
+   filtered EN1 to 0.003 VDD. The core loads EN1 with the SVMA1 gates and a
+   20 fF wire only.
+
+   EN1B is now gated by started instead of run. started comes from a latch
+   of an OAI21 and an inverter, set by P1 and cleared by run, so it cannot
+   rise before n1b has fallen, and it is static high at every later end of
+   P1. clkgen_phases now loads EN1 and EN1B as int1 does and prints EN1's
+   peak from the edge that takes EN to the end of the first P1
+   (first_en1_peak_vdd). The lighter load shortens the EN1 figures of that
+   bench (en1_lag_ns 1.047 to 0.795 ns at tt) in both generators.
+
+   The figures below were taken with the generator before and after the
+   change. first_en1_peak_vdd is from signoff sim benches/review.toml
+   clkgen_phases with the int1 load, the settling and step figures from
+   signoff sim signoff/ganvar.toml settle, and the EN1, VBN and SVMA1 figures
+   from copies of that settle deck that save the clock generator lines. The
+   VBN figures are taken against its level 2 ns before the clock edge that
+   takes EN. The peaks are those of XM15 and XM22 of SVMA1 in the first P2.
+
+   =================================  ===============  ===============  ========
+
 6 Drawn first integrator
 ========================
 
@@ -410,70 +441,75 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
 6.4 Ratio error on the extracted int1
    With the extracted int1 in int1_dc, the low-to-wide ratio error was -1.1
    to -1.4 % at tt (five mismatch samples run) against 0.013 % on the
-   schematic. The extraction shows top plates coupled to bottom plates of
-   other units in the track channel (TAN to BBN 103 fF, TBN to BBP 76 fF, BAP
-   to SUMN 44 fF, TAP to BAP 57 fF). The bottom plates of units B to D move
-   with the input on the low range only, so such coupling changes the low
-   range's input charge against the wide range's. This is not mended, so
-   the modulator configuration still simulates int1's schematic, with wire
-   loads set from the ground parts of the extraction. Shielded or separated
-   top-plate tracks are the likely fix.
+   schematic. The extraction showed top plates coupled to the bottom plates
+   of other units, mostly between neighbouring Metal4 tracks at 0.25 um
+   spacing in the channel and between the Metal3 verticals of the array
+   columns. The bottom plates of units B to D move with the input on the low
+   range only, so such coupling changes the low range's input charge against
+   the wide range's.
+
+   The channel now holds the top plates and summing node of each side in a
+   group of their own, with a VSS shield track above and below each group.
+   Each array column has a VSS vertical ahead of its top-plate verticals and
+   another ahead of its bottom-plate verticals. The shields are joined to the
+   dummy ring and, at both ends of the channel, to the VSS tracks. Coupling
+   to VSS leaves the ratio as it is. The couplings below come from
+   ``signoff extract signoff/int1.toml int1``, before (a3c5326) and after the
+   change.
+
+   ==============================  ==========  ==========
+   Coupling                        Before      After
+   ==============================  ==========  ==========
+   TBN to BBN (same unit)          163.8 fF    20.6 fF
+   TAN to BAN (same unit)          113.1 fF    6.5 fF
+   TAN to BBN                      102.6 fF    1.1 fF
+   TBP to BBP (same unit)          95.9 fF     20.7 fF
+   TBN to BBP                      76.2 fF     1.6 fF
+   TAP to BAP (same unit)          57.1 fF     6.5 fF
+   TBP to BAP                      47.7 fF     1.2 fF
+   SUMP to BAP                     41.4 fF     0.2 fF
+   SUMN to BAP                     40.9 fF     0.1 fF
+   ==============================  ==========  ==========
+
+   Between a top plate or summing node and another unit's bottom plate the
+   largest is now 1.6 fF (TBN to BBP). What remains within a unit is mostly
+   the edge capacitance of the cap_cmim itself, 2.9 fF for one 2 pF half
+   extracted alone, so it grows with the unit and leaves the ratio alone.
+
+   The table below gives int1_dc with the extracted int1 and the other
+   blocks on their schematics. The mismatch figures come from ``signoff sim
+   signoff/ganvar.toml int1_dc --corner tt --out build/runs/int1_dc_tt`` (30
+   samples), which also ran the nominal circuit at tt. The nominal figures at
+   ss_cold and ff_hot come from ``signoff sim signoff/ganvar.toml int1_dc
+   --corner ss_cold,ff_hot --samples 0``. Mismatch was run at tt only.
+
+   ===========================================  ========  ========  ========  ========
+   Figure                                       tt        ss_cold   ff_hot    Limit
+   ===========================================  ========  ========  ========  ========
+   Ratio error, nominal (%)                     -0.032    0.028     0.251     +/-0.3
+   Ratio error, mean - 3 sigma (%)              -0.128                        -0.3
+   Ratio error, mean + 3 sigma (%)              0.078                         0.3
+   Offset, low range, nominal (mV)              1.17      1.15      1.07      +/-4
+   Offset, low range, mean - 3 sigma (mV)       -0.19                         -4
+   Offset, low range, mean + 3 sigma (mV)       2.52                          4
+   ===========================================  ========  ========  ========  ========
+
+   The same bench with int1 drawn by the script of a3c5326 gave -1.07 % and
+   -1.03 % of ratio error and 0.23 and -0.07 mV of offset at tt and ff_hot.
+   The nominal ratio error now moves by 0.28 % from tt to ff_hot, against
+   0.04 % on the drawing before and 0.02 % on the schematic (0.029 % at
+   ff_hot, ``--schematic``). At ff_hot the positive and negative input steps
+   of the low range differ by 1.5 mV, and at tt by 0.1 mV. The row keeps
+   0.05 % of margin there, and section 6.6 traces the cause.
+
+   The shields load the summing nodes and top plates, so the extracted
+   settling, 67.5 to 73.7 ns over the three corners before, is now 75.9,
+   73.6 and 68.1 ns at tt, ss_cold and ff_hot (``signoff sim
+   signoff/ganvar.toml settle``). signoff/ganvar.toml now simulates int1
+   from its drawing.
 
 6.5 Area
    The eight bootstrap switches add about 150 small devices, which make each
-   device row about 530 um long against a 405 um capacitor block, so int1
-   comes to 125,000 um2 against the target below 100,000 um2.
-
-6.6 Settling row of int1 alone
-   signoff/int1.toml judged the settling row of the drawn int1 with the
-   settle bench, which holds the whole core, and signoff failed the row
-   because clkgen, bias, int2, summer and quant have no layout. With those
-   blocks on their schematics the row was met (75.1, 74.0 and 69.8 ns at tt,
-   ss_cold and ff_hot, signoff sim of settle under the previous
-   signoff/int1.toml on the current drawing). benches/int1_settle.sp now
-   drives int1 alone. Its phases are sources with the clock generator's tt
-   edges at the corner's supply, its bias lines come from the bias block's
-   reference devices fed by ideal currents, and X1 carries Cs2, Cff1 and the
-   core's wire as 0.48 pF per side. Just ahead of P2 its VBN lies within
-   0.3 mV and its VCMI within 2.4 mV of the bias block's lines in the core
-   bench at every corner (copies of both benches that print the two lines
-   10 ns before P2). The extracted int1 settles in 75.2, 74.3 and 69.9 ns
-   (signoff sim of settle and signoff run of signoff/int1.toml), within
-   0.4 ns of the core bench. signoff accepts the bench's kit devices and
-   ideal elements, and notes the 17 kit devices that are in no layout. The
-   step error is 0.82 to 0.88 % against 0.41 to 0.59 % in the core bench,
-   both inside the 2 % of the step row.
-
-5.11 EN1 pulse at the end of reset
-   As reset ended, EN1 went high for about 0.3 ns, to full swing at tt and
-   ff_hot and to about 0.25 VDD at ss_cold. The pulse joined the discharged
-   tail gate of SVMA1 to VBN, which dipped by 4.5 mV at tt and was still
-   2.2 mV low 1 ns before the first P1 ended, and the SVMA1 output peaks in
-   the first P2 came out about 2 % low. EN1B was the NAND of n1b, P1B and
-   run, and the three inputs are all high at the end of reset just as at the
-   end of a P1. When run rose, n1b still had to fall through the long NMOS on
-   its P2B input, 0.33 ns at tt, while run pulled EN1B below mid-rail in
-   0.18 ns. clkgen_phases had not shown the pulse, because its 0.1 pF load
-   filtered EN1 to 0.003 VDD. The core loads EN1 with the SVMA1 gates and a
-   20 fF wire only.
-
-   EN1B is now gated by started instead of run. started comes from a latch
-   of an OAI21 and an inverter, set by P1 and cleared by run, so it cannot
-   rise before n1b has fallen, and it is static high at every later end of
-   P1. clkgen_phases now loads EN1 and EN1B as int1 does and prints EN1's
-   peak from the edge that takes EN to the end of the first P1
-   (first_en1_peak_vdd). The lighter load shortens the EN1 figures of that
-   bench (en1_lag_ns 1.047 to 0.795 ns at tt) in both generators.
-
-   The figures below were taken with the generator before and after the
-   change. first_en1_peak_vdd is from signoff sim benches/review.toml
-   clkgen_phases with the int1 load, the settling and step figures from
-   signoff sim signoff/ganvar.toml settle, and the EN1, VBN and SVMA1 figures
-   from copies of that settle deck that save the clock generator lines. The
-   VBN figures are taken against its level 2 ns before the clock edge that
-   takes EN. The peaks are those of XM15 and XM22 of SVMA1 in the first P2.
-
-   =================================  ===============  ===============  ===============
    Figure                             tt               ss_cold          ff_hot
    =================================  ===============  ===============  ===============
    first_en1_peak_vdd, clkgen_phases  1.004 / 0.0002   0.246 / 0.0001   1.005 / 0.0002
@@ -496,3 +532,65 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    signoff/ganvar.toml int1_hold, tt). When EN is taken low, EN1 still falls
    about 1.2 ns before P2 ends (1.19 ns before and 1.21 ns after the change,
    copies of clkgen_phases at tt with EN taken low at edge 13).
+=======
+   device row about 535 um long against a 440 um capacitor block, so int1
+   comes to 128,900 um2 (int1.area_um2 from ``signoff run
+   signoff/int1.toml``) against the target below 100,000 um2. The shields
+   added 2,500 um2 with eight more tracks and two more slots in each array
+   column. Rows no longer than the capacitor block would still leave about
+   105,000 um2, so the target also needs a shorter channel or a denser
+   capacitor block. Neither was tried.
+
+6.6 Offset and ff_hot ratio after the shields
+   The shielded drawing missed the stretch row of the low-range offset
+   (+/-2 mV), with a mean of 1.17 mV and an upper 3-sigma bound of 2.52 mV
+   at tt (int1_dc, 30 samples), against 0.23 mV nominal on the drawing
+   before. The row of the specification (+/-4 mV) is met. The nominal ratio
+   error at ff_hot also rose, to 0.251 % (section 6.4).
+
+   Neither comes from the shields' load on the plates. The extraction was
+   copied and edited so that chosen couplings took their values from the
+   drawing before, and int1_dc was run nominal on each copy through the
+   cell's extracted key (``signoff sim`` with configurations that were not
+   kept). The results are given below.
+
+   ================================================  ======  ========  ========
+   Couplings set back                                Corner  Offset    Ratio
+   ================================================  ======  ========  ========
+   none (shielded drawing)                           tt      1.17 mV   -0.032 %
+   top plates and summing nodes to VSS               tt      1.17 mV   -0.032 %
+   EN1 and the mirror gates of SVMA1                 tt      1.17 mV   -0.070 %
+   none (shielded drawing)                           ff_hot  1.07 mV   0.251 %
+   every one between nets other than plates and VSS  ff_hot  0.17 mV   0.024 %
+   among the clock lines                             ff_hot  1.04 mV   0.252 %
+   of SVMA1's own nets                               ff_hot  1.07 mV   0.039 %
+   of the bootstrap switches' own nets               ff_hot  0.69 mV   0.245 %
+   ================================================  ======  ========  ========
+
+   Both come from couplings between the other nets, which changed because
+   the channel's other tracks were packed anew around the shield groups. The
+   ff_hot ratio error follows SVMA1's nets, where the mirror gates now
+   couple 35.7 fF to each other (8.9 fF before) and 23.5 fF from EN1 to one
+   of them (0.2 fF before). About 0.4 mV of the offset follows the nets of
+   the bootstrap switches. Keeping SVMA1's gate tracks apart from each
+   other and from EN1 is the next step, and was not drawn.
+
+6.7 Settling row of int1 alone
+   signoff/int1.toml judged the settling row of the drawn int1 with the
+   settle bench, which holds the whole core, and signoff failed the row
+   because clkgen, bias, int2, summer and quant have no layout. With those
+   blocks on their schematics the row was met (75.1, 74.0 and 69.8 ns at tt,
+   ss_cold and ff_hot, signoff sim of settle under the previous
+   signoff/int1.toml on the current drawing). benches/int1_settle.sp now
+   drives int1 alone. Its phases are sources with the clock generator's tt
+   edges at the corner's supply, its bias lines come from the bias block's
+   reference devices fed by ideal currents, and X1 carries Cs2, Cff1 and the
+   core's wire as 0.48 pF per side. Just ahead of P2 its VBN lies within
+   0.3 mV and its VCMI within 2.4 mV of the bias block's lines in the core
+   bench at every corner (copies of both benches that print the two lines
+   10 ns before P2). The extracted int1 settles in 75.2, 74.3 and 69.9 ns
+   (signoff sim of settle and signoff run of signoff/int1.toml), within
+   0.4 ns of the core bench. signoff accepts the bench's kit devices and
+   ideal elements, and notes the 17 kit devices that are in no layout. The
+   step error is 0.82 to 0.88 % against 0.41 to 0.59 % in the core bench,
+   both inside the 2 % of the step row.
