@@ -407,7 +407,29 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    VBN figures are taken against its level 2 ns before the clock edge that
    takes EN. The peaks are those of XM15 and XM22 of SVMA1 in the first P2.
 
-   =================================  ===============  ===============  ========
+   =================================  ===============  ===============  ===============
+   Figure                             tt               ss_cold          ff_hot
+   =================================  ===============  ===============  ===============
+   first_en1_peak_vdd, clkgen_phases  1.004 / 0.0002   0.246 / 0.0001   1.005 / 0.0002
+   EN1 peak in settle (V)             1.207 / 0.0003   0.280 / 0.0002   1.327 / 0.0004
+   VBN dip before P1 (mV)             4.48 / 0.89      0.85 / 0.86      4.72 / 0.83
+   VBN 1 ns before P1 ends (mV)       -2.23 / -0.84    -0.86 / -0.86    -3.24 / -1.74
+   SVMA1 source peak (uA)             85.5 / 87.3      84.6 / 84.6      98.5 / 100.2
+   SVMA1 sink peak (uA)               76.4 / 77.8      71.8 / 71.8      90.1 / 91.6
+   t_settle_ns                        60.11 / 59.29    64.65 / 64.65    61.17 / 60.57
+   step_error_pct                     -0.300 / -0.301  -0.283 / -0.283  -0.365 / -0.366
+   =================================  ===============  ===============  ===============
+
+   The dip left after the change comes with the rise of P1 and is the same
+   at every corner. Every other figure of clkgen_phases moved by at most
+   3 ps, except first_p1_short_ns by 11 to 22 ps, and the supply current by
+   less than 0.12 uA, with rst_ok and range_step_ok still 1. At tt, slew1,
+   which has ideal phases, gives 87.6 and 78.1 uA peaks and settles in
+   59.28 ns, against the 59.29 ns of settle now. int1_hold gives a
+   first_step_error_pct of 0.179 % before and 0.178 % after (signoff sim
+   signoff/ganvar.toml int1_hold, tt). When EN is taken low, EN1 still falls
+   about 1.2 ns before P2 ends (1.19 ns before and 1.21 ns after the change,
+   copies of clkgen_phases at tt with EN taken low at edge 13).
 
 6 Drawn first integrator
 ========================
@@ -510,29 +532,6 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
 
 6.5 Area
    The eight bootstrap switches add about 150 small devices, which make each
-   Figure                             tt               ss_cold          ff_hot
-   =================================  ===============  ===============  ===============
-   first_en1_peak_vdd, clkgen_phases  1.004 / 0.0002   0.246 / 0.0001   1.005 / 0.0002
-   EN1 peak in settle (V)             1.207 / 0.0003   0.280 / 0.0002   1.327 / 0.0004
-   VBN dip before P1 (mV)             4.48 / 0.89      0.85 / 0.86      4.72 / 0.83
-   VBN 1 ns before P1 ends (mV)       -2.23 / -0.84    -0.86 / -0.86    -3.24 / -1.74
-   SVMA1 source peak (uA)             85.5 / 87.3      84.6 / 84.6      98.5 / 100.2
-   SVMA1 sink peak (uA)               76.4 / 77.8      71.8 / 71.8      90.1 / 91.6
-   t_settle_ns                        60.11 / 59.29    64.65 / 64.65    61.17 / 60.57
-   step_error_pct                     -0.300 / -0.301  -0.283 / -0.283  -0.365 / -0.366
-   =================================  ===============  ===============  ===============
-
-   The dip left after the change comes with the rise of P1 and is the same
-   at every corner. Every other figure of clkgen_phases moved by at most
-   3 ps, except first_p1_short_ns by 11 to 22 ps, and the supply current by
-   less than 0.12 uA, with rst_ok and range_step_ok still 1. At tt, slew1,
-   which has ideal phases, gives 87.6 and 78.1 uA peaks and settles in
-   59.28 ns, against the 59.29 ns of settle now. int1_hold gives a
-   first_step_error_pct of 0.179 % before and 0.178 % after (signoff sim
-   signoff/ganvar.toml int1_hold, tt). When EN is taken low, EN1 still falls
-   about 1.2 ns before P2 ends (1.19 ns before and 1.21 ns after the change,
-   copies of clkgen_phases at tt with EN taken low at edge 13).
-=======
    device row about 535 um long against a 440 um capacitor block, so int1
    comes to 128,900 um2 (int1.area_um2 from ``signoff run
    signoff/int1.toml``) against the target below 100,000 um2. The shields
