@@ -62,18 +62,31 @@ build/lvs/%.spice: spice/%.spice
 # Sign-off, every configuration
 # ------------------------------------------------------------------------------
 
+# The configurations run side by side, since the whole-modulator runs leave
+# cores free for the drawn block's checks. Each log is printed whole once
+# both have ended.
 signoff: $(STAMP) layout
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
+	@mkdir -p build/logs; \
+	configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	for config in $$configs; do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & \
+	  echo "$$! $$config" >> build/logs/signoff.jobs.$$$$; \
+	done; \
+	status=0; \
+	while read pid config; do \
+	  wait $$pid || status=1; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat build/logs/signoff-$$(basename $$config .toml).log; \
+	done < build/logs/signoff.jobs.$$$$; \
+	rm -f build/logs/signoff.jobs.$$$$; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Design-review benches, outside CI
 # ------------------------------------------------------------------------------
 
-review: $(STAMP)
+review: $(STAMP) layout
 	@for bench in amp_gain clkgen_phases quant_resolve; do \
 	  for corner in $(CORNERS); do \
 	    signoff sim $(REVIEW) $$bench --corner $$corner || exit 1; \
@@ -96,7 +109,7 @@ CROSS_RUNS      := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),$(C
 crossings: $(CROSS_RUNS)
 	@grep -l "^FAILED" $(CROSS_RUNS) || echo "every crossing run finished"
 
-$(CROSS_LOGS)/%.log: $(STAMP) FORCE
+$(CROSS_LOGS)/%.log: $(STAMP) layout FORCE
 	@mkdir -p $(CROSS_LOGS)
 	@bench=$$(echo $* | cut -d. -f1); corner=$$(echo $* | cut -d. -f2); \
 	if signoff sim $(CROSSINGS) $$bench --corner $$corner --out $(CROSS_LOGS)/$* > $@ 2>&1; \

@@ -10,6 +10,9 @@ boot_stress: terminal voltages of the bootstrap switches at 1.2 times full scale
 * are off. The post script reads every device of the bootstrap cell
 * and prints its largest gate-source, gate-drain or drain-source voltage.
 
+* Nodes inside int1 carry the extraction's flat names (xbap1_gate for
+* xbap1.gate), since every configuration simulates int1 from its drawing.
+
 .include spice/ganvar.spice
 .include benches/sources.inc
 .include benches/core.inc
@@ -39,35 +42,35 @@ RDSL   dsls  dsel  50
 * ------------------------------------------------------------------------------
 
 .options method=gear reltol=1e-4
-.save v(vdd) v(inp) v(xdut.xint1.bap) v(xdut.p1b) v(xdut.xint1.xbap1.gate)
-+ v(xdut.xint1.xbap1.top) v(xdut.xint1.xbap1.bottom) v(xdut.xint1.xbap1.lift)
-+ v(xdut.xint1.xbap1.middle) v(xdut.xint1.xbap1.on) v(xdut.xint1.xbap1.ready)
-+ v(xdut.xint1.xbap1.hold) v(xdut.xint1.xbap1.hstack) v(xdut.xint1.bbp)
-+ v(xdut.p1lb) v(xdut.xint1.xbbp1.gate) v(xdut.xint1.xbbp1.top)
-+ v(xdut.xint1.xbbp1.bottom) v(xdut.xint1.xbbp1.lift)
-+ v(xdut.xint1.xbbp1.middle) v(xdut.xint1.xbbp1.on) v(xdut.xint1.xbbp1.ready)
-+ v(xdut.xint1.xbbp1.hold) v(xdut.xint1.xbbp1.hstack) v(vcm) v(xdut.p2b)
-+ v(xdut.xint1.xbbpc.gate) v(xdut.xint1.xbbpc.top) v(xdut.xint1.xbbpc.bottom)
-+ v(xdut.xint1.xbbpc.lift) v(xdut.xint1.xbbpc.middle) v(xdut.xint1.xbbpc.on)
-+ v(xdut.xint1.xbbpc.ready) v(xdut.xint1.xbbpc.hold)
-+ v(xdut.xint1.xbbpc.hstack) v(vrefp) v(xdut.dpb) v(xdut.xint1.xbapp.gate)
-+ v(xdut.xint1.xbapp.top) v(xdut.xint1.xbapp.bottom) v(xdut.xint1.xbapp.lift)
-+ v(xdut.xint1.xbapp.middle) v(xdut.xint1.xbapp.on) v(xdut.xint1.xbapp.ready)
-+ v(xdut.xint1.xbapp.hold) v(xdut.xint1.xbapp.hstack) v(inn) v(xdut.xint1.ban)
-+ v(xdut.xint1.xban1.gate) v(xdut.xint1.xban1.top) v(xdut.xint1.xban1.bottom)
-+ v(xdut.xint1.xban1.lift) v(xdut.xint1.xban1.middle) v(xdut.xint1.xban1.on)
-+ v(xdut.xint1.xban1.ready) v(xdut.xint1.xban1.hold)
-+ v(xdut.xint1.xban1.hstack) v(xdut.xint1.bbn) v(xdut.xint1.xbbn1.gate)
-+ v(xdut.xint1.xbbn1.top) v(xdut.xint1.xbbn1.bottom) v(xdut.xint1.xbbn1.lift)
-+ v(xdut.xint1.xbbn1.middle) v(xdut.xint1.xbbn1.on) v(xdut.xint1.xbbn1.ready)
-+ v(xdut.xint1.xbbn1.hold) v(xdut.xint1.xbbn1.hstack) v(xdut.xint1.xbbnc.gate)
-+ v(xdut.xint1.xbbnc.top) v(xdut.xint1.xbbnc.bottom) v(xdut.xint1.xbbnc.lift)
-+ v(xdut.xint1.xbbnc.middle) v(xdut.xint1.xbbnc.on) v(xdut.xint1.xbbnc.ready)
-+ v(xdut.xint1.xbbnc.hold) v(xdut.xint1.xbbnc.hstack) v(xdut.dnb)
-+ v(xdut.xint1.xbann.gate) v(xdut.xint1.xbann.top) v(xdut.xint1.xbann.bottom)
-+ v(xdut.xint1.xbann.lift) v(xdut.xint1.xbann.middle) v(xdut.xint1.xbann.on)
-+ v(xdut.xint1.xbann.ready) v(xdut.xint1.xbann.hold)
-+ v(xdut.xint1.xbann.hstack)
+.save v(vdd) v(inp) v(xdut.xint1.bap) v(xdut.p1b) v(xdut.xint1.xbap1_gate)
++ v(xdut.xint1.xbap1_top) v(xdut.xint1.xbap1_bottom) v(xdut.xint1.xbap1_lift)
++ v(xdut.xint1.xbap1_middle) v(xdut.xint1.xbap1_on) v(xdut.xint1.xbap1_ready)
++ v(xdut.xint1.xbap1_hold) v(xdut.xint1.xbap1_hstack) v(xdut.xint1.bbp)
++ v(xdut.p1lb) v(xdut.xint1.xbbp1_gate) v(xdut.xint1.xbbp1_top)
++ v(xdut.xint1.xbbp1_bottom) v(xdut.xint1.xbbp1_lift)
++ v(xdut.xint1.xbbp1_middle) v(xdut.xint1.xbbp1_on) v(xdut.xint1.xbbp1_ready)
++ v(xdut.xint1.xbbp1_hold) v(xdut.xint1.xbbp1_hstack) v(vcm) v(xdut.p2b)
++ v(xdut.xint1.xbbpc_gate) v(xdut.xint1.xbbpc_top) v(xdut.xint1.xbbpc_bottom)
++ v(xdut.xint1.xbbpc_lift) v(xdut.xint1.xbbpc_middle) v(xdut.xint1.xbbpc_on)
++ v(xdut.xint1.xbbpc_ready) v(xdut.xint1.xbbpc_hold)
++ v(xdut.xint1.xbbpc_hstack) v(vrefp) v(xdut.dpb) v(xdut.xint1.xbapp_gate)
++ v(xdut.xint1.xbapp_top) v(xdut.xint1.xbapp_bottom) v(xdut.xint1.xbapp_lift)
++ v(xdut.xint1.xbapp_middle) v(xdut.xint1.xbapp_on) v(xdut.xint1.xbapp_ready)
++ v(xdut.xint1.xbapp_hold) v(xdut.xint1.xbapp_hstack) v(inn) v(xdut.xint1.ban)
++ v(xdut.xint1.xban1_gate) v(xdut.xint1.xban1_top) v(xdut.xint1.xban1_bottom)
++ v(xdut.xint1.xban1_lift) v(xdut.xint1.xban1_middle) v(xdut.xint1.xban1_on)
++ v(xdut.xint1.xban1_ready) v(xdut.xint1.xban1_hold)
++ v(xdut.xint1.xban1_hstack) v(xdut.xint1.bbn) v(xdut.xint1.xbbn1_gate)
++ v(xdut.xint1.xbbn1_top) v(xdut.xint1.xbbn1_bottom) v(xdut.xint1.xbbn1_lift)
++ v(xdut.xint1.xbbn1_middle) v(xdut.xint1.xbbn1_on) v(xdut.xint1.xbbn1_ready)
++ v(xdut.xint1.xbbn1_hold) v(xdut.xint1.xbbn1_hstack) v(xdut.xint1.xbbnc_gate)
++ v(xdut.xint1.xbbnc_top) v(xdut.xint1.xbbnc_bottom) v(xdut.xint1.xbbnc_lift)
++ v(xdut.xint1.xbbnc_middle) v(xdut.xint1.xbbnc_on) v(xdut.xint1.xbbnc_ready)
++ v(xdut.xint1.xbbnc_hold) v(xdut.xint1.xbbnc_hstack) v(xdut.dnb)
++ v(xdut.xint1.xbann_gate) v(xdut.xint1.xbann_top) v(xdut.xint1.xbann_bottom)
++ v(xdut.xint1.xbann_lift) v(xdut.xint1.xbann_middle) v(xdut.xint1.xbann_on)
++ v(xdut.xint1.xbann_ready) v(xdut.xint1.xbann_hold)
++ v(xdut.xint1.xbann_hstack)
 .tran 0.1n {tstop}
 
 .control
@@ -76,99 +79,99 @@ let vdd = v(vdd)
 let bap1_a = v(inp)
 let bap1_b = v(xdut.xint1.bap)
 let bap1_phb = v(xdut.p1b)
-let bap1_gate = v(xdut.xint1.xbap1.gate)
-let bap1_top = v(xdut.xint1.xbap1.top)
-let bap1_bottom = v(xdut.xint1.xbap1.bottom)
-let bap1_lift = v(xdut.xint1.xbap1.lift)
-let bap1_middle = v(xdut.xint1.xbap1.middle)
-let bap1_on = v(xdut.xint1.xbap1.on)
-let bap1_ready = v(xdut.xint1.xbap1.ready)
-let bap1_hold = v(xdut.xint1.xbap1.hold)
-let bap1_hstack = v(xdut.xint1.xbap1.hstack)
+let bap1_gate = v(xdut.xint1.xbap1_gate)
+let bap1_top = v(xdut.xint1.xbap1_top)
+let bap1_bottom = v(xdut.xint1.xbap1_bottom)
+let bap1_lift = v(xdut.xint1.xbap1_lift)
+let bap1_middle = v(xdut.xint1.xbap1_middle)
+let bap1_on = v(xdut.xint1.xbap1_on)
+let bap1_ready = v(xdut.xint1.xbap1_ready)
+let bap1_hold = v(xdut.xint1.xbap1_hold)
+let bap1_hstack = v(xdut.xint1.xbap1_hstack)
 let bbp1_a = v(inp)
 let bbp1_b = v(xdut.xint1.bbp)
 let bbp1_phb = v(xdut.p1lb)
-let bbp1_gate = v(xdut.xint1.xbbp1.gate)
-let bbp1_top = v(xdut.xint1.xbbp1.top)
-let bbp1_bottom = v(xdut.xint1.xbbp1.bottom)
-let bbp1_lift = v(xdut.xint1.xbbp1.lift)
-let bbp1_middle = v(xdut.xint1.xbbp1.middle)
-let bbp1_on = v(xdut.xint1.xbbp1.on)
-let bbp1_ready = v(xdut.xint1.xbbp1.ready)
-let bbp1_hold = v(xdut.xint1.xbbp1.hold)
-let bbp1_hstack = v(xdut.xint1.xbbp1.hstack)
+let bbp1_gate = v(xdut.xint1.xbbp1_gate)
+let bbp1_top = v(xdut.xint1.xbbp1_top)
+let bbp1_bottom = v(xdut.xint1.xbbp1_bottom)
+let bbp1_lift = v(xdut.xint1.xbbp1_lift)
+let bbp1_middle = v(xdut.xint1.xbbp1_middle)
+let bbp1_on = v(xdut.xint1.xbbp1_on)
+let bbp1_ready = v(xdut.xint1.xbbp1_ready)
+let bbp1_hold = v(xdut.xint1.xbbp1_hold)
+let bbp1_hstack = v(xdut.xint1.xbbp1_hstack)
 let bbpc_a = v(vcm)
 let bbpc_b = v(xdut.xint1.bbp)
 let bbpc_phb = v(xdut.p2b)
-let bbpc_gate = v(xdut.xint1.xbbpc.gate)
-let bbpc_top = v(xdut.xint1.xbbpc.top)
-let bbpc_bottom = v(xdut.xint1.xbbpc.bottom)
-let bbpc_lift = v(xdut.xint1.xbbpc.lift)
-let bbpc_middle = v(xdut.xint1.xbbpc.middle)
-let bbpc_on = v(xdut.xint1.xbbpc.on)
-let bbpc_ready = v(xdut.xint1.xbbpc.ready)
-let bbpc_hold = v(xdut.xint1.xbbpc.hold)
-let bbpc_hstack = v(xdut.xint1.xbbpc.hstack)
+let bbpc_gate = v(xdut.xint1.xbbpc_gate)
+let bbpc_top = v(xdut.xint1.xbbpc_top)
+let bbpc_bottom = v(xdut.xint1.xbbpc_bottom)
+let bbpc_lift = v(xdut.xint1.xbbpc_lift)
+let bbpc_middle = v(xdut.xint1.xbbpc_middle)
+let bbpc_on = v(xdut.xint1.xbbpc_on)
+let bbpc_ready = v(xdut.xint1.xbbpc_ready)
+let bbpc_hold = v(xdut.xint1.xbbpc_hold)
+let bbpc_hstack = v(xdut.xint1.xbbpc_hstack)
 let bapp_a = v(vrefp)
 let bapp_b = v(xdut.xint1.bap)
 let bapp_phb = v(xdut.dpb)
-let bapp_gate = v(xdut.xint1.xbapp.gate)
-let bapp_top = v(xdut.xint1.xbapp.top)
-let bapp_bottom = v(xdut.xint1.xbapp.bottom)
-let bapp_lift = v(xdut.xint1.xbapp.lift)
-let bapp_middle = v(xdut.xint1.xbapp.middle)
-let bapp_on = v(xdut.xint1.xbapp.on)
-let bapp_ready = v(xdut.xint1.xbapp.ready)
-let bapp_hold = v(xdut.xint1.xbapp.hold)
-let bapp_hstack = v(xdut.xint1.xbapp.hstack)
+let bapp_gate = v(xdut.xint1.xbapp_gate)
+let bapp_top = v(xdut.xint1.xbapp_top)
+let bapp_bottom = v(xdut.xint1.xbapp_bottom)
+let bapp_lift = v(xdut.xint1.xbapp_lift)
+let bapp_middle = v(xdut.xint1.xbapp_middle)
+let bapp_on = v(xdut.xint1.xbapp_on)
+let bapp_ready = v(xdut.xint1.xbapp_ready)
+let bapp_hold = v(xdut.xint1.xbapp_hold)
+let bapp_hstack = v(xdut.xint1.xbapp_hstack)
 let ban1_a = v(inn)
 let ban1_b = v(xdut.xint1.ban)
 let ban1_phb = v(xdut.p1b)
-let ban1_gate = v(xdut.xint1.xban1.gate)
-let ban1_top = v(xdut.xint1.xban1.top)
-let ban1_bottom = v(xdut.xint1.xban1.bottom)
-let ban1_lift = v(xdut.xint1.xban1.lift)
-let ban1_middle = v(xdut.xint1.xban1.middle)
-let ban1_on = v(xdut.xint1.xban1.on)
-let ban1_ready = v(xdut.xint1.xban1.ready)
-let ban1_hold = v(xdut.xint1.xban1.hold)
-let ban1_hstack = v(xdut.xint1.xban1.hstack)
+let ban1_gate = v(xdut.xint1.xban1_gate)
+let ban1_top = v(xdut.xint1.xban1_top)
+let ban1_bottom = v(xdut.xint1.xban1_bottom)
+let ban1_lift = v(xdut.xint1.xban1_lift)
+let ban1_middle = v(xdut.xint1.xban1_middle)
+let ban1_on = v(xdut.xint1.xban1_on)
+let ban1_ready = v(xdut.xint1.xban1_ready)
+let ban1_hold = v(xdut.xint1.xban1_hold)
+let ban1_hstack = v(xdut.xint1.xban1_hstack)
 let bbn1_a = v(inn)
 let bbn1_b = v(xdut.xint1.bbn)
 let bbn1_phb = v(xdut.p1lb)
-let bbn1_gate = v(xdut.xint1.xbbn1.gate)
-let bbn1_top = v(xdut.xint1.xbbn1.top)
-let bbn1_bottom = v(xdut.xint1.xbbn1.bottom)
-let bbn1_lift = v(xdut.xint1.xbbn1.lift)
-let bbn1_middle = v(xdut.xint1.xbbn1.middle)
-let bbn1_on = v(xdut.xint1.xbbn1.on)
-let bbn1_ready = v(xdut.xint1.xbbn1.ready)
-let bbn1_hold = v(xdut.xint1.xbbn1.hold)
-let bbn1_hstack = v(xdut.xint1.xbbn1.hstack)
+let bbn1_gate = v(xdut.xint1.xbbn1_gate)
+let bbn1_top = v(xdut.xint1.xbbn1_top)
+let bbn1_bottom = v(xdut.xint1.xbbn1_bottom)
+let bbn1_lift = v(xdut.xint1.xbbn1_lift)
+let bbn1_middle = v(xdut.xint1.xbbn1_middle)
+let bbn1_on = v(xdut.xint1.xbbn1_on)
+let bbn1_ready = v(xdut.xint1.xbbn1_ready)
+let bbn1_hold = v(xdut.xint1.xbbn1_hold)
+let bbn1_hstack = v(xdut.xint1.xbbn1_hstack)
 let bbnc_a = v(vcm)
 let bbnc_b = v(xdut.xint1.bbn)
 let bbnc_phb = v(xdut.p2b)
-let bbnc_gate = v(xdut.xint1.xbbnc.gate)
-let bbnc_top = v(xdut.xint1.xbbnc.top)
-let bbnc_bottom = v(xdut.xint1.xbbnc.bottom)
-let bbnc_lift = v(xdut.xint1.xbbnc.lift)
-let bbnc_middle = v(xdut.xint1.xbbnc.middle)
-let bbnc_on = v(xdut.xint1.xbbnc.on)
-let bbnc_ready = v(xdut.xint1.xbbnc.ready)
-let bbnc_hold = v(xdut.xint1.xbbnc.hold)
-let bbnc_hstack = v(xdut.xint1.xbbnc.hstack)
+let bbnc_gate = v(xdut.xint1.xbbnc_gate)
+let bbnc_top = v(xdut.xint1.xbbnc_top)
+let bbnc_bottom = v(xdut.xint1.xbbnc_bottom)
+let bbnc_lift = v(xdut.xint1.xbbnc_lift)
+let bbnc_middle = v(xdut.xint1.xbbnc_middle)
+let bbnc_on = v(xdut.xint1.xbbnc_on)
+let bbnc_ready = v(xdut.xint1.xbbnc_ready)
+let bbnc_hold = v(xdut.xint1.xbbnc_hold)
+let bbnc_hstack = v(xdut.xint1.xbbnc_hstack)
 let bann_a = v(vrefp)
 let bann_b = v(xdut.xint1.ban)
 let bann_phb = v(xdut.dnb)
-let bann_gate = v(xdut.xint1.xbann.gate)
-let bann_top = v(xdut.xint1.xbann.top)
-let bann_bottom = v(xdut.xint1.xbann.bottom)
-let bann_lift = v(xdut.xint1.xbann.lift)
-let bann_middle = v(xdut.xint1.xbann.middle)
-let bann_on = v(xdut.xint1.xbann.on)
-let bann_ready = v(xdut.xint1.xbann.ready)
-let bann_hold = v(xdut.xint1.xbann.hold)
-let bann_hstack = v(xdut.xint1.xbann.hstack)
+let bann_gate = v(xdut.xint1.xbann_gate)
+let bann_top = v(xdut.xint1.xbann_top)
+let bann_bottom = v(xdut.xint1.xbann_bottom)
+let bann_lift = v(xdut.xint1.xbann_lift)
+let bann_middle = v(xdut.xint1.xbann_middle)
+let bann_on = v(xdut.xint1.xbann_on)
+let bann_ready = v(xdut.xint1.xbann_ready)
+let bann_hold = v(xdut.xint1.xbann_hold)
+let bann_hstack = v(xdut.xint1.xbann_hstack)
 set wr_singlescale
 set wr_vecnames
 wrdata boot_stress.txt vdd bap1_a bap1_b bap1_phb bap1_gate bap1_top

@@ -34,15 +34,15 @@ CDOUT  dout  0     50f
 * Run
 * ------------------------------------------------------------------------------
 
-* Gear at reltol = 1e-4, as in the block benches. At reltol = 5e-4 a
-* 256-period run took about 31 CPU minutes, but the low range stopped with a
-* time step too small at node vcm at the start of a P1, at tt after 51 us,
-* and at ss_cold after 40 us once a shunt of 1e12 ohm and more iterations
-* were added. No block bench at 1e-4 has stopped so far.
-.options method=gear reltol=1e-4 klu itl4=100 vntol=1e-5 rshunt=1e12
+* Gear at reltol = 1e-4 with a truncation tolerance of 50. The default of 7,
+* with steps of at most 0.5 ns, took about 35 CPU minutes a run and gave the
+* same bitstream, bit for bit, over 41 periods at tt. Trapezoidal steps and a
+* reltol of 5e-4 both stopped the low range with a time step too small at
+* node vcm as P2 ended.
+.options method=gear reltol=1e-4 trtol=50 klu itl4=100 vntol=1e-5 rshunt=1e12
 .save v(dout) v(xdut.xcore.p1e) v(srcp) v(srcn) i(vvdd)
 +     v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
-.tran 2n {tstop} 0 0.5n
+.tran 2n {tstop} 0 2n
 
 .control
 run
