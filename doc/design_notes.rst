@@ -203,6 +203,46 @@ and the fix that was made. Figures name the bench and corner that showed them.
    benches may run 100 minutes. Whether this removes the stop is shown only by the next CI
    run.
 
+3.6 Run time and truncation tolerance
+   The reltol = 1e-4 of section 3.5 removed the stop on the schematic, and
+   the CI run of commit a3c5326 passed, but each whole-modulator run took
+   about 35 CPU minutes. Runs of the low range over 50 periods at tt (nine of
+   them in reset, schematic, ``signoff sim`` of copies of the deck under
+   build/) gave the CPU minutes and bitstreams below, each bitstream read at
+   the fall of P1E and compared with the first.
+
+   ===============================================  ===========  ==============
+   Setting                                          CPU minutes  Decisions
+   ===============================================  ===========  ==============
+   Gear, trtol 7, steps of at most 0.5 ns           6.56         reference
+   Gear, trtol 7, 2 ns                              5.63         same
+   Gear, trtol 7, 5 ns                              5.65         same
+   Gear, trtol 20, 2 ns                             4.14         same
+   Gear, trtol 50, 2 ns                             3.28         same
+   Gear, trtol 100, 2 ns                            2.84         4 of 42 differ
+   trapezoidal, trtol 7, 2 ns                       4.32         same
+   trapezoidal, trtol 30, 2 ns                      2.98         same
+   ===============================================  ===========  ==============
+
+   Full runs with trapezoidal steps at trtol 30 took 18.0 CPU minutes for
+   mod_low at ss_cold and 17.2 for mod_wide at tt, but mod_low at ff_hot
+   stopped with a time step too small at node vcm at 16.02 us, 3.1 ns after a
+   rising clock edge as P2 fell. A rerun of that case up to the stop,
+   saving every node from 15.98 us, showed the boosted gates and top plates
+   above VDD as they are meant to be and no node more than 2 mV below
+   ground, so the cause was not found. Gear at trtol 50 ran
+   mod_low at ss_cold in 20.5 and at ff_hot in 24.8 CPU minutes, with
+   error_pct 0.19 and 0.11 %, and is the setting now used.
+
+   With int1 extracted the MOS count of int1 grows from 213 to 556, since
+   Magic gives every drawn segment as a device of its own, and the runs take
+   1.75 times as long (50-period run, 5.21 against 2.98 CPU minutes). Full
+   runs of mod_low with the drawing before the shields took 41.2 and 42.9
+   CPU minutes at ff_hot and tt. Joining parallel segments into one device
+   each brought the count to 256, but gave a settle step 3 ns faster than
+   Magic's netlist at tt, which was not explained, so the runs keep
+   Magic's netlist. The whole-modulator run time stands in the pending list.
+
 4 Class-AB amplifier and noise
 ==============================
 
