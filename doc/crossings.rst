@@ -61,8 +61,11 @@ where named.
 
 The summer has no bench of its own and is covered only by the whole-modulator
 runs at the three sign-off corners. The settle runs simulate the drawn and
-extracted int1 with every other block as a schematic. The other benches hold no
-int1. Figures are given in the order of the crossings above.
+extracted int1 with every other block as a schematic, and the boot_stress runs
+int1's schematic. The other benches hold no int1. Every run was made before the
+channel of the drawing got its VSS shields and before benches/review.toml took the
+drawn int1 for every bench that holds it, and none was repeated since. Figures
+are given in the order of the crossings above.
 
 .. list-table::
    :header-rows: 1

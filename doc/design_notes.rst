@@ -633,3 +633,17 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    ideal elements, and notes the 17 kit devices that are in no layout. The
    step error is 0.82 to 0.88 % against 0.41 to 0.59 % in the core bench,
    both inside the 2 % of the step row.
+
+6.8 First step on the extracted int1
+   With int1 extracted, int1_hold reads the first step after EN 1.91, 1.74
+   and 2.14 % larger than the later ones at tt, ss_cold and ff_hot (CI run
+   of commit 2b5bcaa), against 0.18 to 0.32 % on the schematic. The later
+   steps of each sign agree within 0.02 %, so no sample is lost. A copy of
+   the deck that saves X1, the summing nodes, P1, RST and EN1 (signoff sim
+   at tt, not kept) shows X1 at 0 through reset and the first P1, and
+   moving to 2.5 mV differential, with the summing nodes at 2.7 mV, as
+   SVMA1 turns on at the end of the first P1. The first step is counted
+   from that level, while each later one is counted from the end of the
+   previous P2. The extracted offset, 1.17 mV against 0.46 mV on the
+   schematic (section 6.6), is the likely source, which was not confirmed.
+   The row stands in the pending list until the offset is brought down.

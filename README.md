@@ -74,33 +74,34 @@ starts from zero state with a full P1 after EN is taken.
 ### 3.1 Specification rows
 
 The table below gives every transistor row of the specification at each corner. The figures come from `signoff run
-signoff/ganvar.toml` in a CI run of an earlier revision (f69800b), which differs only in the solver options of the
-noise bench and of the whole-modulator runs, on the schematics with junction areas and estimated wire loads. In that
-run mod_low stopped at tt after 51 us with a time step too small, so its tt figures are missing here. The
-whole-modulator runs now use reltol = 1e-4 against that stop (section 4).
-int1's wire loads are the ground parts of its own extraction, so only its coupling capacitances are missing (section
-3.3). The mismatch rows come from 30 fixed-seed samples at tt. The bitstream error is the largest difference between
-DOUT and the ideal input after the same sinc2 of length 64, over the 224 periods after the first 32, in percent of full
-scale (0.6 V or 0.15 V differential peak).
+signoff/ganvar.toml` in the CI run of commit 2b5bcaa on a clean clone. int1 is simulated from its extraction
+(capacitance only) in every bench that holds it, and the other blocks from their schematics with junction areas and
+estimated wire loads, which signoff reports as "met on the schematic". The mismatch rows come from 30 fixed-seed
+samples at tt. The bitstream error is the largest difference between DOUT and the ideal input after the same sinc2 of
+length 64, over the 224 periods after the first 32, in percent of full scale (0.6 V or 0.15 V differential peak).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Bitstream against input after sinc2, wide (% FS) | <= 2 | 0.115 | 0.188 | 0.116 | mod_wide |
-| Bitstream against input after sinc2, low (% FS) | <= 2 | stopped | 0.237 | 0.101 | mod_low |
-| Mean supply current, wide (uA) | <= 420 at tt | 263 | 243 | 327 | mod_wide |
-| Mean supply current, low (uA) | <= 420 at tt | stopped | 251 | 338 | mod_low |
-| First-integrator settling, low range (ns) | <= 80 | 60.1 | 64.6 | 61.2 | settle |
-| Input-referred offset, low range, mean -/+ 3 sigma (mV) | +/-4 (stretch +/-2) | -0.71 to 1.64 | | | int1_dc, 30 samples |
-| Low-to-wide ratio error, mean -/+ 3 sigma (%) | +/-0.3 | -0.025 to 0.061 | | | int1_dc, 30 samples |
+| Bitstream against input after sinc2, wide (% FS) | <= 2 | 0.119 | 0.168 | 0.120 | mod_wide |
+| Bitstream against input after sinc2, low (% FS) | <= 2 | 0.173 | 0.271 | 0.095 | mod_low |
+| Mean supply current, wide (uA) | <= 420 at tt | 280 | 254 | 350 | mod_wide |
+| Mean supply current, low (uA) | <= 420 at tt | 300 | 270 | 372 | mod_low |
+| First-integrator settling, low range (ns) | <= 80 | 75.9 | 73.6 | 68.1 | settle |
+| Input-referred offset, low range, mean -/+ 3 sigma (mV) | +/-4 (stretch +/-2) | 0.04 to 2.29 | | | int1_dc, 30 samples |
+| Low-to-wide ratio error, mean -/+ 3 sigma (%) | +/-0.3 | -0.130 to 0.069 | | | int1_dc, 30 samples |
 | SVMA1 phase margin, differential, worst phase and range (deg) | >= 45 | 66.8 | 70.9 | 65.0 | stab1 |
 | SVMA1 phase margin, common mode (deg) | >= 45 | 107.0 | 101.0 | 114.2 | stab1 |
 | SVMA2 phase margin, differential (deg) | >= 45 | 65.1 | 68.7 | 65.5 | stab2 |
 | SVMA2 phase margin, common mode (deg) | >= 45 | 92.8 | 96.1 | 93.8 | stab2 |
 
+The offset misses its stretch row, which gates nothing. The extraction raised it from 0.46 mV nominal on the schematic
+to 1.17 mV, through couplings of the channel's tracks (doc/design_notes.rst, section 6.6). The supply current is
+17 to 34 uA above the schematic's, from the wiring capacitance of the drawn clock lines. stab1, stab2 and the noise
+bench hold copies of int1's P2 network with its estimated wire loads, so their figures are on the schematic.
+
 ### 3.2 Rows of the project
 
 The project holds the plan's budgets with rows of its own in signoff/ganvar.toml, given below from the same run. The
-noise estimate at ss_cold, whose operating point failed there, comes from a run with the added shunt option. The
 noise figure is an estimate from .noise (ngspice has no periodic noise analysis): the P2 network with SVMA1 and its
 switches plus the P1 sampling network, input-referred and in band, on the wide range.
 
@@ -109,19 +110,22 @@ switches plus the P1 sampling network, input-referred and in band, on the wide r
 | In-band thermal noise, wide range, estimate (uV rms) | <= 16 | 11.82 | 9.68 | 15.98 | noise |
 | Slew drive, smallest peak over rest current of SVMA1's output devices | >= 3 | 3.13 | 3.15 | 3.03 | slew1 |
 | Slew drive, smallest peak current (uA) | >= 55 at ss_cold | 78.1 | 71.3 | 91.7 | slew1 |
-| Offset, low range, nominal (mV) | +/-4 | 0.46 | 0.43 | 0.48 | int1_dc |
-| Ratio error, nominal (%) | +/-0.3 | 0.013 | 0.002 | 0.028 | int1_dc |
-| First step after EN against the later ones (%) | +/-1 | 0.18 | 0.03 | 0.32 | int1_hold |
-| Settle step against the expected charge (%) | +/-2 | -0.30 | -0.28 | -0.37 | settle |
-| Largest bootstrap terminal voltage, 1.2 times full scale (VDD) | <= 1 | 1.077 | 1.213 | 1.051 | boot_stress |
+| Offset, low range, nominal (mV) | +/-4 | 1.17 | 1.15 | 1.07 | int1_dc |
+| Ratio error, nominal (%) | +/-0.3 | -0.042 | 0.028 | 0.253 | int1_dc |
+| First step after EN against the later ones (%) | +/-1 | 1.91 | 1.74 | 2.14 | int1_hold |
+| Settle step against the expected charge (%) | +/-2 | -0.54 | -0.46 | -0.75 | settle |
+| Largest bootstrap terminal voltage, 1.2 times full scale (VDD) | <= 1 | 1.150 | 1.170 | 1.134 | boot_stress |
 
-The bootstrap stress row is missed and stands in signoff/pending. Its excess lasts about 0.1 ns at the switch edges.
+Two rows are missed and stand in signoff/pending. The bootstrap stress exceeds VDD for about 0.1 ns at the switch
+edges. The first step after EN reads about 2 % large on the extracted int1 (0.18 to 0.32 % on the schematic), while the
+later steps agree within 0.02 %, so no sample is lost. It is counted from X1 just before the first P2, which moves by
+2.5 mV as SVMA1 turns on (doc/design_notes.rst, section 6.8).
 
 ### 3.3 Drawn first integrator
 
 int1 is drawn by layout/int1.py and judged by `signoff run signoff/int1.toml`. DRC, LVS, the area, the settling
-of int1 alone and the fault below come from that command on this drawing, and the offset and ratio figures from
-`signoff sim signoff/ganvar.toml` with int1 extracted and the other blocks on their schematics. The settle bench of
+of int1 alone and the fault below come from that command on this drawing, in the CI run of commit 2b5bcaa, and the offset and
+ratio figures from `signoff run signoff/ganvar.toml` in the same run. The settle bench of
 int1 alone (benches/int1_settle.sp) drives its phases from sources at the clock generator's tt edges, its bias lines
 from the bias block's reference devices fed by ideal currents, and loads X1 with 0.48 pF per side for Cs2, Cff1 and
 the core's wire. The array's sixteen 2 pF halves sit in a 4 x 4 common-centroid
@@ -135,13 +139,13 @@ and bottom-plate verticals, so no top plate couples more than 1.6 fF to another 
 | DRC, kit's KLayout deck | no error | no error |
 | LVS against the schematics less their wire loads | match | match |
 | Extraction | capacitance only | |
-| Area (um2) | 128,900 | below 100,000 (target) |
-| Ratio error, nominal, tt, ss_cold, ff_hot (%) | -0.032, 0.028, 0.251 | +/-0.3 |
-| Ratio error, mean -/+ 3 sigma, tt, 30 samples (%) | -0.128 to 0.078 | +/-0.3 |
+| Area (um2) | 128,877 | below 100,000 (target) |
+| Ratio error, nominal, tt, ss_cold, ff_hot (%) | -0.042, 0.028, 0.253 | +/-0.3 |
+| Ratio error, mean -/+ 3 sigma, tt, 30 samples (%) | -0.130 to 0.069 | +/-0.3 |
 | Offset, low range, nominal, tt, ss_cold, ff_hot (mV) | 1.17, 1.15, 1.07 | +/-4 |
-| Offset, low range, mean -/+ 3 sigma, tt, 30 samples (mV) | -0.19 to 2.52 | +/-4 (stretch +/-2) |
-| Low-range settling, int1 alone, tt, ss_cold, ff_hot (ns) | SETTLE | <= 80 |
-| Settle step against the expected charge (%) | STEP | +/-2 |
+| Offset, low range, mean -/+ 3 sigma, tt, 30 samples (mV) | 0.04 to 2.29 | +/-4 (stretch +/-2) |
+| Low-range settling, int1 alone, tt, ss_cold, ff_hot (ns) | 75.8, 73.9, 68.2 | <= 80 |
+| Settle step of int1 alone against the expected charge (%) | -0.64, -0.55, -0.81 | +/-2 |
 | Planted layout fault (half of unit A drawn as unit B) | caught by LVS | caught |
 
 ![int1 layout](doc/int1_layout.png)
@@ -154,7 +158,8 @@ the ratio error at ff_hot (section 6.6).
 ### 3.4 Block targets
 
 The design-review benches of benches/review.toml give the block targets of the plan below, each run with `signoff sim
-benches/review.toml BENCH --corner CORNER` on this revision. doc/crossings.rst gives the same benches at the corner
+benches/review.toml BENCH --corner CORNER` at commit a3c5326. The EN1 gating added to the clock generator since then
+moves the gaps of clkgen_phases by at most 3 ps (doc/design_notes.rst, section 5.11). doc/crossings.rst gives the same benches at the corner
 crossings.
 
 | Figure | Target | tt | ss_cold | ff_hot | Bench |
@@ -171,23 +176,24 @@ crossings.
 ## 4 Run schedule
 
 Each bench runs at tt, ss_cold and ff_hot unless named otherwise. The CPU minutes of the whole-modulator runs are
-ngspice's own figure (cpu_min); the others are the wall time of each run in the CI run on 8 cores.
+ngspice's own figure (cpu_min), and the others are the wall time of each run, all from the CI run of commit 2b5bcaa on
+8 cores.
 
 | Bench | Runs | Minutes each |
 |---|---|---|
-| mod_wide, mod_low | 3 each | 30.7 to 33.1 CPU |
-| int1_dc | 30 samples at tt, then 3 | 2.2 to 3.0 |
-| boot_stress | 3 | 4.3 to 5.9 |
-| int1_hold | 3 | 1.9 |
-| settle | 3 | 0.9 |
+| mod_wide, mod_low | 3 each | 39.7 to 41.8 CPU |
+| int1_dc | 30 samples at tt, then 3 | 3.7 to 4.9 |
+| boot_stress | 3 | 7.4 to 8.2 |
+| int1_hold | 3 | 3.8 to 4.1 |
+| settle | 3 | 1.3 to 1.6 |
 | noise, slew1, stab1, stab2 | 3 each | under 1 |
-| range_gate_p2 fault (ratio_error, 30 samples) | 30 | 2.2 to 3.0 |
-| signoff/int1.toml (DRC, LVS, extraction, settle, fault) | 3 settle runs | about 1.5 |
+| range_gate_p2 fault (make layout, then int1_dc with 30 samples) | 30 | about 4 |
+| signoff/int1.toml (DRC, LVS, extraction, settle, fault), beside signoff/ganvar.toml | 3 settle runs | about 1.5 |
 
-The six whole-modulator runs set the CI time. They took 30.7 to 33.1 CPU minutes each in that run at reltol = 5e-4,
-against about 14 aimed at. mod_low stopped there with a time step too small, so the runs now use reltol = 1e-4. At that setting a 25-period run
-of mod_low at ss_cold (nine of them in reset) took 219 CPU seconds, which scales to about 39 CPU minutes for a full run.
-The case stands in signoff/pending.
+The six whole-modulator runs set the CI time. Gear at a truncation tolerance of 50 halved their CPU time on the
+schematic with the same bitstream (doc/design_notes.rst, section 3.6), but the extracted int1 holds 556 MOS segments
+against 213 devices in its schematic, so each run takes about 40 CPU minutes against about 14 aimed at. The case stands
+in signoff/pending.
 
 ## 5 Use
 
@@ -208,7 +214,7 @@ The other targets are listed below.
 | Command | What it does |
 |---|---|
 | `make layout` | draws int1 into build/gds/int1.gds and writes the LVS netlists to build/lvs |
-| `make signoff` | runs `signoff run` on every configuration in signoff/, as CI does |
+| `make signoff` | runs `signoff run` on every configuration in signoff/ side by side, as CI does |
 | `make review` | runs the design-review benches of benches/review.toml at the three corners |
 | `make crossings` | runs each block's shortest bench at the corner crossings (doc/crossings.rst) |
 
