@@ -35,10 +35,10 @@ CDOUT  dout  0     50f
 * ------------------------------------------------------------------------------
 
 * Gear at reltol = 1e-4 with a truncation tolerance of 50. The default of 7,
-* with steps of at most 0.5 ns, took about 35 CPU minutes a run and gave the
-* same bitstream, bit for bit, over 41 periods at tt. Trapezoidal steps and a
-* reltol of 5e-4 both stopped the low range with a time step too small at
-* node vcm as P2 ended.
+* with steps of at most 0.5 ns, took about 35 CPU minutes a run on the
+* schematic and gave the same bitstream, bit for bit, over 41 periods at tt.
+* Trapezoidal steps and a reltol of 5e-4 both stopped the low range with a
+* time step too small at node vcm as P2 ended.
 .options method=gear reltol=1e-4 trtol=50 klu itl4=100 vntol=1e-5 rshunt=1e12
 .save v(dout) v(xdut.xcore.p1e) v(srcp) v(srcn) i(vvdd)
 +     v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)

@@ -241,7 +241,9 @@ and the fix that was made. Figures name the bench and corner that showed them.
    CPU minutes at ff_hot and tt. Joining parallel segments into one device
    each brought the count to 256, but gave a settle step 3 ns faster than
    Magic's netlist at tt, which was not explained, so the runs keep
-   Magic's netlist. The whole-modulator run time stands in the pending list.
+   Magic's netlist. On the shielded drawing the six runs took 39.7 to 41.8
+   CPU minutes each (CI run of commit 2b5bcaa), without a stop. The
+   whole-modulator run time stands in the pending list.
 
 4 Class-AB amplifier and noise
 ==============================
