@@ -13,7 +13,6 @@ module ganvar_model #(
     parameter real INPUT_GAIN    = 1.0,      // g: input charge over DAC charge
     parameter real OFFSET_STEP   = 0.0,      // o: X1 step with no input
     parameter real LEAK1         = 0.0,      // X1 lost per period per volt of X1
-    parameter real LOSS1         = 0.0,      // X1 lost per period at X1 = 0, V
 
     // First-integrator settling, from settle
     parameter real TAU_NS        = 1.0,
@@ -106,7 +105,7 @@ module ganvar_model #(
             if (replay) y = replay_bit ? 1.0 : -1.0;
 
             step    = DAC_STEP * (INPUT_GAIN * u - y) + OFFSET_STEP;
-            settled = settle(step - LEAK1 * x1 - LOSS1);
+            settled = settle(step - LEAK1 * x1);
             x1      = clip(x1 + settled, SWING1);
         end
     end
