@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all main test layout signoff review crossings clean FORCE
+.PHONY: all main test layout signoff model agree review crossings clean FORCE
 
 all: test main
 
@@ -81,6 +81,15 @@ signoff: $(STAMP) layout
 	done < build/logs/signoff.jobs.$$$$; \
 	rm -f build/logs/signoff.jobs.$$$$; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Loop model and its agreement with the transistors, one corner
+# ------------------------------------------------------------------------------
+
+CORNER ?= tt
+
+model agree: $(STAMP) layout
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/$@-$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Design-review benches, outside CI

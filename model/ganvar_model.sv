@@ -49,10 +49,10 @@ module ganvar_model #(
     output real  x2            // X2 at the end of P1, V differential
 );
 
-    // X1 and X2 are held in volts. One unit of the loop's state is the DAC
-    // step over a1 = 0.5, so x1 / X1_UNIT is the x1 of the loop equations.
-    localparam real A1      = 0.5;
-    localparam real X1_UNIT = DAC_STEP / A1;
+    // X1 and X2 are held in volts. The summer weighs them against the input
+    // through Cff1, Cff2 and Cff0 times the full scale, which is 0.06 pC/V on
+    // both ranges, so one unit of the loop's state is 0.6 V at X1 and X2.
+    localparam real STATE_UNIT = 0.6;
 
     int  seed = SEED;
     real noise_sigma;
@@ -96,7 +96,7 @@ module ganvar_model #(
             u = vin / FULL_SCALE + gauss() / FULL_SCALE;
 
             x2 = clip((1.0 - LEAK2) * x2 + A2 * x1, SWING2);
-            v  = u + (F1 * x1 + F2 * x2) / X1_UNIT;
+            v  = u + (F1 * x1 + F2 * x2) / STATE_UNIT;
 
             threshold = (COMP_OFFSET - 0.5 * COMP_HYST * ylast) / SUMMER_GAIN;
             y = (v > threshold) ? 1.0 : -1.0;

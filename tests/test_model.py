@@ -1,0 +1,109 @@
+# ==============================================================================
+# test_model.py   Known answers of the real-number loop model
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from meas.spectrum import sndr
+from model import icarus
+from model.blocks import BenchError
+from model.params import loop_parameters
+
+
+RECORD = 65536
+BAND = 256
+
+
+def tone_run(tmp_path, parameters, amplitude_db, name):
+    image = icarus.compile_bench("model_tb", parameters, tmp_path, name)
+    icarus.run_bench(image, {"amplitude_db": float(amplitude_db), "tone_bin": 51, "record": RECORD,
+                             "lead": 1024, "out": f"{name}.bits"}, tmp_path)
+    bits = np.loadtxt(tmp_path / f"{name}.bits")
+    return sndr(2 * bits - 1, 51, BAND)
+
+
+def replay_run(tmp_path, parameters, inputs, decisions, name):
+    image = icarus.compile_bench("replay_tb", parameters, tmp_path, name)
+    (tmp_path / "in.txt").write_text("".join(f"{u} {y}\n" for u, y in zip(inputs, decisions)))
+    icarus.run_bench(image, {"in": "in.txt", "out": "out.txt", "replay": 1}, tmp_path)
+    return np.loadtxt(tmp_path / "out.txt", ndmin=2)
+
+
+def test_ideal_loop_reaches_the_second_order_ceiling(tmp_path):
+    value = tone_run(tmp_path, {"FULL_SCALE": 0.6, "DAC_STEP": 0.3}, -4, "ideal")
+    assert 83.5 < value < 87
+
+
+def test_input_noise_sets_the_sndr(tmp_path):
+    # 1 mV rms in band against a -6 dBFS sine of 0.212 V rms gives 46.5 dB
+    value = tone_run(tmp_path, {"FULL_SCALE": 0.6, "DAC_STEP": 0.3, "NOISE_UV": 1000.0}, -6, "noisy")
+    assert value == pytest.approx(46.5, abs=0.6)
+
+
+def test_replay_integrates_each_decision(tmp_path):
+    inputs = [0.06, 0.06, -0.12, 0.0]
+    decisions = [1, 0, 0, 1]
+    out = replay_run(tmp_path, {"FULL_SCALE": 0.6, "DAC_STEP": 0.3}, inputs, decisions, "replay")
+    steps = 0.3 * (np.array(inputs) / 0.6 - (2 * np.array(decisions) - 1))
+    assert np.allclose(out[:, 0], np.cumsum(steps), atol=1e-9)
+
+
+def test_leak_and_offset_follow_their_equation(tmp_path):
+    leak, offset = 0.01, 0.002
+    inputs = [0.0] * 6
+    decisions = [0, 0, 0, 1, 1, 1]
+    parameters = {"FULL_SCALE": 0.6, "DAC_STEP": 0.3, "LEAK1": leak, "OFFSET_STEP": offset}
+    out = replay_run(tmp_path, parameters, inputs, decisions, "leak")
+    expected, x1 = [], 0.0
+    for bit in decisions:
+        x1 = x1 + 0.3 * -(2 * bit - 1) + offset - leak * x1
+        expected.append(x1)
+    assert np.allclose(out[:, 0], expected, atol=1e-9)
+
+
+def test_clipping_holds_x1_at_its_swing(tmp_path):
+    out = replay_run(tmp_path, {"FULL_SCALE": 0.6, "DAC_STEP": 0.3, "SWING1": 0.5}, [0.0] * 4, [0] * 4, "clip")
+    assert np.allclose(out[:, 0], [0.3, 0.5, 0.5, 0.5])
+
+
+# ------------------------------------------------------------------------------
+# Parameters from block figures
+# ------------------------------------------------------------------------------
+
+FIGURES = {
+    "int1_dc.dac_step_wide_mv": -600.0, "int1_dc.gain_wide": 1.001, "int1_dc.step_zero_wide_mv": 2.0,
+    "int1_hold.leak1_per_period": 0.006, "settle.tau_ns": 8.0, "settle.slew_v_per_ns": 0.02,
+    "settle.window_ns": 85.0, "amp_gain.a0_amp2_db": 40.0, "quant_resolve.comp_offset_mv": 0.5,
+    "quant_resolve.comp_hyst_mv": 0.2, "amp_gain.swing_amp1_v": 0.9, "amp_gain.swing_amp2_v": 1.0,
+    "noise.noise_uv": 12.0,
+}
+
+
+def test_parameters_take_the_dac_sign_into_the_offset():
+    parameters = loop_parameters(FIGURES, "wide")
+    assert parameters["DAC_STEP"] == pytest.approx(0.3)
+    assert parameters["OFFSET_STEP"] == pytest.approx(-0.002)
+    assert parameters["LEAK2"] == pytest.approx(0.0025)
+    assert parameters["NOISE_UV"] == 12.0
+    flipped = dict(FIGURES, **{"int1_dc.dac_step_wide_mv": 600.0})
+    assert loop_parameters(flipped, "wide")["OFFSET_STEP"] == pytest.approx(0.002)
+
+
+@pytest.mark.parametrize("change", [{"int1_hold.leak1_per_period": None}, {"settle.tau_ns": float("nan")},
+                                    {"int1_dc.dac_step_wide_mv": 30.0}, {"amp_gain.swing_amp1_v": 5.0}])
+def test_missing_or_implausible_figures_fail(change):
+    figures = dict(FIGURES)
+    for key, value in change.items():
+        if value is None:
+            del figures[key]
+        else:
+            figures[key] = value
+    with pytest.raises(BenchError):
+        loop_parameters(figures, "wide")
+
+
+def test_low_range_needs_its_own_noise():
+    with pytest.raises(BenchError):
+        loop_parameters(dict(FIGURES, **{"int1_dc.dac_step_low_mv": 600.0, "int1_dc.gain_low": 1.0,
+                                         "int1_dc.step_zero_low_mv": 1.0}), "low")
