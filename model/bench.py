@@ -59,6 +59,8 @@ def main():
             parameters = loop_parameters(found, range_name)
             parameters["SEED"] = 11 if range_name == "wide" else 23
             image = icarus.compile_bench("model_tb", parameters, folder, range_name)
+            with open(folder / f"params_{range_name}.txt", "w") as record:
+                record.writelines(f"{key} = {value!r}\n" for key, value in parameters.items())
             best, where, x1_peak, x2_peak = sweep(image, folder, range_name, log)
             lines += [
                 f"sndr_{range_name}_db = {best:.3f}",
