@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all main test layout signoff review crossings clean FORCE
+.PHONY: all main test decimator layout signoff review crossings clean FORCE
 
 all: test main
 
@@ -40,6 +40,13 @@ main: $(STAMP)
 
 test: $(STAMP)
 	python3 -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Sinc3 decimator bench in Icarus; prints failures = N, files in build/decimator
+# ------------------------------------------------------------------------------
+
+decimator:
+	bash logic/run_bench.sh
 
 # ------------------------------------------------------------------------------
 # Layout of the first integrator

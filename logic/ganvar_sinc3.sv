@@ -1,6 +1,25 @@
 // =============================================================================
 // ganvar_sinc3.sv   Sinc3 decimator by 128 for the Ganvar bitstream
 // =============================================================================
+//
+// Reset and valid, as simulated by logic/tb_ganvar_sinc3.sv:
+//   - rst_n low clears every register at once, asynchronously: data reads 0
+//     and valid 0 for as long as it is low.
+//   - Rising edges are counted from the first one with rst_n high (edge 1).
+//     The bit register takes DOUT at every edge, and the output written at
+//     edge t is the sinc3 sum of the bits registered at edges t - 385 to
+//     t - 4 (382 samples; bit register, three integrators, then the comb).
+//   - data is written at the edges 128 k and holds between them; it stays 0
+//     up to edge 128. The outputs of edges 128, 256 and 384 reach back to
+//     before the release (to the zeroed state and the bit register's reset
+//     value), so valid stays low for them.
+//   - The first valid output is the fourth, written at edge 512 (window of
+//     edges 127 to 508); from then on valid is high for one clock after each
+//     edge 128 k, k >= 4.
+//   - The output saturates at 2^21 - 1 and -2^21: a constant 1 reads
+//     2^21 - 1, a constant 0 -2^21.
+
+`timescale 1ns / 1ps
 
 module ganvar_sinc3 (
     input  logic               clk,
@@ -15,7 +34,11 @@ module ganvar_sinc3 (
     // final result is saturated to 22 bits.
     localparam int WIDTH    = 23;
     localparam int RATIO    = 128;
-    localparam int FILL     = 3;
+    // The FILL-th output after the release of reset is the first valid one.
+    // Three outputs would fill the 382-sample window if the path had no
+    // latency; the bit register and the three integrator registers delay the
+    // window by four samples, so the third output still holds the reset state.
+    localparam int FILL     = 4;
 
     localparam logic signed [WIDTH-1:0] OUT_MAX = (1 <<< 21) - 1;
     localparam logic signed [WIDTH-1:0] OUT_MIN = -(1 <<< 21);
@@ -80,9 +103,9 @@ module ganvar_sinc3 (
                 else if (comb3 < OUT_MIN) data <= OUT_MIN[21:0];
                 else                      data <= comb3[21:0];
 
-                // The first outputs after reset hold samples from before it
+                // The first FILL - 1 outputs hold samples from before reset
                 if (filled == 2'(FILL - 1)) valid <= 1'b1;
-                else                    filled <= filled + 1'b1;
+                else                        filled <= filled + 1'b1;
             end
         end
     end
