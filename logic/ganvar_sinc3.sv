@@ -2,6 +2,8 @@
 // ganvar_sinc3.sv   Sinc3 decimator by 128 for the Ganvar bitstream
 // =============================================================================
 
+`timescale 1ns / 1ps
+
 module ganvar_sinc3 (
     input  logic               clk,
     input  logic               rst_n,
@@ -15,7 +17,10 @@ module ganvar_sinc3 (
     // final result is saturated to 22 bits.
     localparam int WIDTH    = 23;
     localparam int RATIO    = 128;
-    localparam int FILL     = 3;
+    // The bit register and the three integrators delay the 382-sample
+    // window by four samples, so the third output after reset still holds
+    // the reset state and the fourth is the first valid one.
+    localparam int FILL     = 4;
 
     localparam logic signed [WIDTH-1:0] OUT_MAX = (1 <<< 21) - 1;
     localparam logic signed [WIDTH-1:0] OUT_MIN = -(1 <<< 21);
@@ -80,9 +85,9 @@ module ganvar_sinc3 (
                 else if (comb3 < OUT_MIN) data <= OUT_MIN[21:0];
                 else                      data <= comb3[21:0];
 
-                // The first outputs after reset hold samples from before it
+                // The first FILL - 1 outputs hold samples from before reset
                 if (filled == 2'(FILL - 1)) valid <= 1'b1;
-                else                    filled <= filled + 1'b1;
+                else                        filled <= filled + 1'b1;
             end
         end
     end
