@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,19 +22,21 @@ class BenchError(Exception):
     """A block bench that did not run, or did not print what the model needs."""
 
 
-# Each block bench: its deck and the post scripts that signoff runs after it
-BLOCKS = {
-    "settle":        ("benches/settle.sp",
-                      ["python3 -m meas.settle --after-ns 1700 --ideal-step 0.6 --array-ratio 2"]),
-    "int1_dc":       ("benches/int1_dc.sp", ["python3 -m meas.int1dc --after-ns 1700"]),
-    "int1_hold":     ("benches/int1_hold.sp",
-                      ["python3 -m meas.steps --file int1_hold.txt --column x1 --clock p2 --name x1 "
-                       "--first-of 6 --after-ns 1700"]),
-    "amp_gain":      ("benches/amp_gain.sp", []),
-    "quant_resolve": ("benches/quant_resolve.sp", []),
-    "noise":         ("benches/noise.sp", []),
-    "noise_low":     ("benches/noise_low.sp", []),
-}
+# Block benches of the model, each run with the deck and post script that its
+# configuration gives it, so the model sees what signoff judges.
+BLOCKS = ("settle", "int1_dc", "int1_hold", "amp_gain", "quant_resolve", "noise", "noise_low")
+CONFIGURATIONS = ("signoff/ganvar.toml", "benches/review.toml")
+
+
+def bench_entry(name):
+    """Deck and post commands of a bench, from the first configuration that holds it."""
+    for config in CONFIGURATIONS:
+        for bench in tomllib.loads((ROOT / config).read_text()).get("bench", []):
+            if bench.get("name") == name:
+                if "deck" not in bench:
+                    raise BenchError(f"{config}: bench {name} has no deck")
+                return bench["deck"], [bench["post"]] if "post" in bench else []
+    raise BenchError(f"no configuration holds a bench {name}")
 
 
 def environment():
@@ -67,7 +70,7 @@ def figures(text):
 
 
 def run_block(name, env, log=sys.stderr):
-    deck, posts = BLOCKS[name]
+    deck, posts = bench_entry(name)
     return run_deck(name, deck, posts, env, log)
 
 

@@ -107,3 +107,30 @@ def test_low_range_needs_its_own_noise():
     with pytest.raises(BenchError):
         loop_parameters(dict(FIGURES, **{"int1_dc.dac_step_low_mv": 600.0, "int1_dc.gain_low": 1.0,
                                          "int1_dc.step_zero_low_mv": 1.0}), "low")
+
+
+# ------------------------------------------------------------------------------
+# Block decks
+# ------------------------------------------------------------------------------
+
+def test_decks_get_the_corner_after_their_title(tmp_path):
+    from model.blocks import ROOT, compose
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title line\n.include spice/ganvar.spice\n.inc /abs/file.inc\nR1 a b 1k\n")
+    lines = compose(deck, "/h/header.spice", "/h/cells.spice").splitlines()
+    assert lines[:3] == ["title line", ".include /h/header.spice", ".include /h/cells.spice"]
+    assert lines[3] == f".include {ROOT / 'spice/ganvar.spice'}"
+    assert lines[4:] == [".inc /abs/file.inc", "R1 a b 1k"]
+
+
+def test_an_unknown_block_bench_fails():
+    from model.blocks import bench_entry
+    with pytest.raises(BenchError):
+        bench_entry("no_such_bench")
+
+
+def test_ngspice_failures_are_recognised():
+    from model.blocks import NGSPICE_FAILURE
+    for text in ("Error: no such vector x1", "doAnalyses: TRAN:  Timestep too small", "simulation(s) aborted"):
+        assert NGSPICE_FAILURE.search(text)
+    assert not NGSPICE_FAILURE.search("Warning: redefinition of .subckt tgate, ignored")
