@@ -64,17 +64,17 @@ def rms_error_pct(model, circuit, full_scale):
     return 100 * np.sqrt(np.mean((model - circuit) ** 2)) / full_scale
 
 
-def recovery(x1, x2, normal, after):
-    """Periods after the overload until X1 and X2 stay within their normal bounds.
+def recovery(decisions, inputs, overload, after):
+    """Periods after the overload before the first decision against its sign.
 
-    The bounds are the largest |X1| and |X2| of the periods before the
-    overload. A record that never recovers fails.
+    While the integrators unwind from the overload every decision keeps the
+    overload's sign, which a sine inside full scale never holds for long. A
+    record that never recovers fails.
     """
-    x1 = np.abs(np.asarray(x1, dtype=float))
-    x2 = np.abs(np.asarray(x2, dtype=float))
-    bound1, bound2 = x1[normal].max(), x2[normal].max()
-    outside = np.flatnonzero((x1[after] > bound1) | (x2[after] > bound2))
-    length = len(x1[after])
-    if outside.size and outside[-1] >= length - 4:
-        raise MeasError(f"X1 or X2 is still outside its normal bound in the last periods")
-    return int(outside[-1] + 1) if outside.size else 0
+    decisions = np.asarray(decisions)
+    inputs = np.asarray(inputs, dtype=float)
+    sign = 1 if inputs[overload].mean() > 0 else 0
+    against = np.flatnonzero(decisions[after] != sign)
+    if against.size == 0:
+        raise MeasError("every decision after the overload keeps its sign")
+    return int(against[0])

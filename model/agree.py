@@ -47,19 +47,19 @@ def main():
         parameters = loop_parameters(found, "wide", noise=False)
         sign = 1.0 if found["int1_dc.dac_step_wide_mv"] > 0 else -1.0
 
-        (inputs, decisions, x1_circuit, x2_circuit), minutes = circuit_run(env, log)
+        (inputs, decisions, x1_circuit, _), minutes = circuit_run(env, log)
         normal, overload, after = segments(inputs, FULL_SCALE["wide"])
 
         image = icarus.compile_bench("replay_tb", parameters, folder, "replay")
         x1_replay, _, _ = model_run(image, inputs, decisions, folder, replay=True)
-        x1_free, x2_free, _ = model_run(image, inputs, decisions, folder, replay=False)
-        x1_replay, x1_free = sign * x1_replay, sign * x1_free
+        _, _, decisions_free = model_run(image, inputs, decisions, folder, replay=False)
+        x1_replay = sign * x1_replay
 
         full_scale = FULL_SCALE["wide"]
         error = rms_error_pct(x1_replay[normal], x1_circuit[normal], full_scale)
         error_overload = rms_error_pct(x1_replay[overload.start:], x1_circuit[overload.start:], full_scale)
-        recovery_circuit = recovery(x1_circuit, x2_circuit, normal, after)
-        recovery_model = recovery(x1_free, x2_free, normal, after)
+        recovery_circuit = recovery(decisions, inputs, overload, after)
+        recovery_model = recovery(decisions_free, inputs, overload, after)
     except (blocks.BenchError, MeasError, OSError, ValueError) as error:
         print(f"agree: {error}", file=log)
         return 1

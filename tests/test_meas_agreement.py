@@ -104,16 +104,17 @@ def test_rms_error_of_bad_records_fails(model, circuit):
         rms_error_pct(model, circuit, 0.6)
 
 
-def test_recovery_counts_periods_outside_the_bounds():
-    x1 = np.array([0.2, -0.3, 0.25, 0.9, 0.9, 0.9, 0.5, 0.31, 0.1, -0.2, 0.1, 0.2, -0.1, 0.0])
-    x2 = np.array([0.1, -0.1, 0.05, 0.9, 0.9, 0.9, 0.5, 0.05, 0.3, 0.0, 0.0, 0.0, 0.0, 0.0])
-    normal, after = slice(0, 3), slice(6, 14)
-    # after the overload: X1 is outside at 0 and 1, X2 at 0 and 2
-    assert recovery(x1, x2, normal, after) == 3
+def test_recovery_counts_periods_until_a_decision_against_the_overload():
+    inputs = np.array([0.3] * 4 + [0.72] * 4 + [0.3] * 8)
+    decisions = np.array([1, 0, 1, 0] + [1] * 4 + [1, 1, 1, 0, 1, 0, 1, 1])
+    assert recovery(decisions, inputs, slice(4, 8), slice(8, 16)) == 3
+    negative = -inputs
+    flipped = 1 - decisions
+    assert recovery(flipped, negative, slice(4, 8), slice(8, 16)) == 3
 
 
 def test_recovery_that_never_ends_fails():
-    x1 = np.array([0.2, -0.3, 0.9, 0.9, 0.1, 0.1, 0.1, 0.1, 0.1, 0.5])
-    x2 = np.zeros(10)
+    inputs = np.array([0.3] * 4 + [0.72] * 4 + [0.3] * 4)
+    decisions = np.array([1, 0, 1, 0] + [1] * 8)
     with pytest.raises(MeasError):
-        recovery(x1, x2, slice(0, 2), slice(4, 10))
+        recovery(decisions, inputs, slice(4, 8), slice(8, 12))

@@ -134,3 +134,24 @@ def test_ngspice_failures_are_recognised():
     for text in ("Error: no such vector x1", "doAnalyses: TRAN:  Timestep too small", "simulation(s) aborted"):
         assert NGSPICE_FAILURE.search(text)
     assert not NGSPICE_FAILURE.search("Warning: redefinition of .subckt tgate, ignored")
+
+
+# ------------------------------------------------------------------------------
+# Agreement with a recorded transistor run
+# ------------------------------------------------------------------------------
+
+def test_agreement_row_catches_a_first_integrator_gain_off_by_ten_percent(tmp_path):
+    from pathlib import Path
+    from meas.agreement import rms_error_pct, segments
+    from model.agree import model_run
+    record = np.loadtxt(Path(__file__).parent / "cases" / "agree" / "ss_cold_periods.txt")
+    inputs, decisions, x1 = record[:, 0], record[:, 1].astype(int), record[:, 2]
+    normal, _, _ = segments(inputs, 0.6)
+    errors = {}
+    for name, step in (("nominal", 0.3), ("gain_high", 0.33)):
+        parameters = {"FULL_SCALE": 0.6, "DAC_STEP": step, "LEAK1": 0.005, "LEAK2": 0.0025}
+        image = icarus.compile_bench("replay_tb", parameters, tmp_path, name)
+        replayed, _, _ = model_run(image, inputs, decisions, tmp_path, replay=True)
+        errors[name] = rms_error_pct(replayed[normal], x1[normal], 0.6)
+    assert errors["nominal"] < 1
+    assert errors["gain_high"] > 3
