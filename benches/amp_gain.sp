@@ -11,6 +11,8 @@ amp_gain: open-loop gain, transconductance and supply current of SVMA1 and SVMA2
 * volts. The gain is read at 1 kHz, far below the output pole. Gm is the
 * differential output current per differential input with the outputs
 * shorted to AC ground, which is the half-circuit Gm of the settling budget.
+* The swing sweep then takes the targets out to +/-1.6 V in 0.1 V steps,
+* beyond the rails at 1.32 V, so that every corner ends below 20 dB.
 
 * ------------------------------------------------------------------------------
 * Supplies and bench sources
@@ -134,6 +136,74 @@ foreach target -0.7 0 0.7
 end
 echo "a0_amp1_db = $worst1"
 echo "a0_amp2_db = $worst2"
+
+* ------------------------------------------------------------------------------
+* Swing
+* ------------------------------------------------------------------------------
+
+* The servo leaves the output short of its target where the gain is low, so
+* each point counts at the output that its operating point reached. A sign's
+* swing ends at the last point before the first one below 20 dB, and a sweep
+* that never falls below 20 dB fails the run. Every plot is destroyed before
+* each point, so an analysis that fails cannot leave the last point's vectors
+* to be read again.
+set swing1_pos = 0
+set swing1_neg = 0
+set swing2_pos = 0
+set swing2_neg = 0
+foreach sign 1 -1
+  set open1 = 1
+  set open2 = 1
+  set reach1 = 0
+  set reach2 = 0
+  foreach size 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6
+    let target = $sign*$size
+    set target_v = "$&target"
+    alter vod1 = $target_v
+    alter vod2 = $target_v
+    destroy all
+    op
+    let out1 = abs(v(op1) - v(on1))
+    let out2 = abs(v(op2) - v(on2))
+    set out1_v = "$&out1"
+    set out2_v = "$&out2"
+    destroy all
+    ac lin 1 1k 1k
+    let g1 = db((v(op1)-v(on1))/(v(ip1)-v(in1)))
+    let g2 = db((v(op2)-v(on2))/(v(ip2)-v(in2)))
+    echo "swing at $target_v V: amp1 $out1_v V, $&g1 dB, amp2 $out2_v V, $&g2 dB"
+    if $open1
+      if g1 ge 20
+        set reach1 = "$out1_v"
+      else
+        set open1 = 0
+      end
+    end
+    if $open2
+      if g2 ge 20
+        set reach2 = "$out2_v"
+      else
+        set open2 = 0
+      end
+    end
+  end
+  if $open1 + $open2 > 0
+    echo "error: gain still at least 20 dB at a target of $target_v V"
+    quit 1
+  end
+  if $sign > 0
+    set swing1_pos = "$reach1"
+    set swing2_pos = "$reach2"
+  else
+    set swing1_neg = "$reach1"
+    set swing2_neg = "$reach2"
+  end
+end
+let swing_amp1 = min($swing1_pos, $swing1_neg)
+let swing_amp2 = min($swing2_pos, $swing2_neg)
+echo "swing, amp1: $swing1_pos V up, $swing1_neg V down, amp2: $swing2_pos V up, $swing2_neg V down"
+echo "swing_amp1_v = $&swing_amp1"
+echo "swing_amp2_v = $&swing_amp2"
 .endc
 
 .end

@@ -9,14 +9,30 @@
 * gain does not change from step to step. The first step must match the
 * later ones of its sign. The input changes in the P2 ahead of its period
 * and the DAC level in its P1.
+*
+* From P2 number 7 after EN (the first is number 0), X1 is taken to the
+* levels of the leak fit and held at each by the same pairs of opposite
+* steps, so each pair nets the charge lost in two periods. The fit takes
+* the pairs that start at P2 2, 4, 9, 10, 15 and 16. A pair that starts
+* right after a move to a new level is left out, because X1 is still
+* settling at the end of that P2 (0.4 mV/ns 1 ns before the fall at
+* ss_cold).
+*
+*   P2         u                y          X1 after (V)
+*   7          +0.767           -1         +0.41
+*   8 to 11    -0.6, +0.6 ...   -1, +1 ... +0.53, +0.41 ...
+*   12, 13     -0.567           +1         -0.06, -0.53
+*   14 to 17   -0.6, +0.6 ...   -1, +1 ... -0.41, -0.53 ...
 
 .include spice/ganvar.spice
 .include benches/sources.inc
 .include benches/core.inc
 
 .param h     = 0.18
+.param hup   = 0.23
+.param hdn   = -0.17
 .param ten   = {8.75*tclk}
-.param tstop = {16*tclk + 10n}
+.param tstop = {27*tclk + 10n}
 
 * ------------------------------------------------------------------------------
 * Input, per side
@@ -25,7 +41,12 @@
 VINP   srcp  vcms  pwl(0 {h}
 +      {9.75*tclk}  {h}  {9.75*tclk+1n}  {-h} {10.75*tclk} {-h} {10.75*tclk+1n} {h}
 +      {11.75*tclk} {h}  {11.75*tclk+1n} {-h} {12.75*tclk} {-h} {12.75*tclk+1n} {h}
-+      {13.75*tclk} {h}  {13.75*tclk+1n} {-h} {14.75*tclk} {-h} {14.75*tclk+1n} {h})
++      {13.75*tclk} {h}  {13.75*tclk+1n} {-h} {14.75*tclk} {-h} {14.75*tclk+1n} {h}
++      {15.75*tclk} {h}  {15.75*tclk+1n} {hup} {16.75*tclk} {hup} {16.75*tclk+1n} {-h}
++      {17.75*tclk} {-h} {17.75*tclk+1n} {h}   {18.75*tclk} {h}   {18.75*tclk+1n} {-h}
++      {19.75*tclk} {-h} {19.75*tclk+1n} {h}   {20.75*tclk} {h}   {20.75*tclk+1n} {hdn}
++      {22.75*tclk} {hdn} {22.75*tclk+1n} {-h} {23.75*tclk} {-h}  {23.75*tclk+1n} {h}
++      {24.75*tclk} {h}  {24.75*tclk+1n} {-h}  {25.75*tclk} {-h}  {25.75*tclk+1n} {h})
 EINN   srcn  vcms  srcp vcms -1
 RINP   srcp  inp   100
 RINN   srcn  inn   100
@@ -37,7 +58,11 @@ RINN   srcn  inn   100
 VDSL   dsls  0     pwl(0 {vdd}
 +      {10.25*tclk} {vdd} {10.25*tclk+1n} 0     {11.25*tclk} 0     {11.25*tclk+1n} {vdd}
 +      {12.25*tclk} {vdd} {12.25*tclk+1n} 0     {13.25*tclk} 0     {13.25*tclk+1n} {vdd}
-+      {14.25*tclk} {vdd} {14.25*tclk+1n} 0     {15.25*tclk} 0     {15.25*tclk+1n} {vdd})
++      {14.25*tclk} {vdd} {14.25*tclk+1n} 0     {15.25*tclk} 0     {15.25*tclk+1n} {vdd}
++      {16.25*tclk} {vdd} {16.25*tclk+1n} 0     {18.25*tclk} 0     {18.25*tclk+1n} {vdd}
++      {19.25*tclk} {vdd} {19.25*tclk+1n} 0     {20.25*tclk} 0     {20.25*tclk+1n} {vdd}
++      {23.25*tclk} {vdd} {23.25*tclk+1n} 0     {24.25*tclk} 0     {24.25*tclk+1n} {vdd}
++      {25.25*tclk} {vdd} {25.25*tclk+1n} 0     {26.25*tclk} 0     {26.25*tclk+1n} {vdd})
 RDSL   dsls  dsel  50
 VEN    ens   0     pwl(0 0 {ten} 0 {ten+0.5n} {vdd})
 REN    ens   en    50

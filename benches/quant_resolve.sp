@@ -26,10 +26,21 @@ RSTB strobe_src strobe 50
 
 * Differential input per period: +10, -1, +1, -1, 0, 0 mV. Each level is
 * loaded while the switches are closed and held on 1.2 pF once they open.
+*
+* The threshold ramp follows at 1.2 us. It holds -2 mV for decisions 6 and
+* 7, rises to +2 mV at decision 107 and falls back to -2 mV at decision
+* 207, so the held input moves 0.04 mV from one decision to the next. The
+* ramp's corners fall at the switch opening, 5.25 ns ahead of each strobe.
+.param tramp0 = {94.75n + 7*period}
+.param tramp1 = {94.75n + 107*period}
+.param tramp2 = {94.75n + 207*period}
+.param ramp   = 1m
 VINP src_p 0 PWL(0 {vcm+5m} 150n {vcm+5m} 151n {vcm-0.5m} 345n {vcm-0.5m} 346n {vcm+0.5m}
-+ 541n {vcm+0.5m} 542n {vcm-0.5m} 736n {vcm-0.5m} 737n {vcm} 2u {vcm})
++ 541n {vcm+0.5m} 542n {vcm-0.5m} 736n {vcm-0.5m} 737n {vcm} 1.2u {vcm}
++ 1.201u {vcm-ramp} {tramp0} {vcm-ramp} {tramp1} {vcm+ramp} {tramp2} {vcm-ramp})
 VINN src_n 0 PWL(0 {vcm-5m} 150n {vcm-5m} 151n {vcm+0.5m} 345n {vcm+0.5m} 346n {vcm-0.5m}
-+ 541n {vcm-0.5m} 542n {vcm+0.5m} 736n {vcm+0.5m} 737n {vcm} 2u {vcm})
++ 541n {vcm-0.5m} 542n {vcm+0.5m} 736n {vcm+0.5m} 737n {vcm} 1.2u {vcm}
++ 1.201u {vcm+ramp} {tramp0} {vcm+ramp} {tramp1} {vcm-ramp} {tramp2} {vcm+ramp})
 RINP src_p drive_p 50
 RINN src_n drive_n 50
 
@@ -66,7 +77,7 @@ XCWD d 0 cparasitic c=10f
 .save v(vddq) v(strobe) v(inp) v(inn) v(d) v(db) i(VDDQ)
 
 .control
-tran 20p 1.2u 0 1n
+tran 20p 40.73u 0 1n
 meas tran supply find v(vddq) at=1n
 let vmid = supply/2
 let vd = v(inp) - v(inn)
@@ -141,6 +152,66 @@ echo "zero_decision_second = $&zero_5"
 meas tran iavg avg i(VDDQ) from=195.3125n to=976.5625n
 let idd = -iavg*1e6
 echo "idd_ua = $&idd"
+
+* ------------------------------------------------------------------------------
+* Offset and hysteresis on the threshold ramp
+* ------------------------------------------------------------------------------
+
+* Each threshold lies between the held inputs of the first decision that
+* changes on its ramp and of the one before it. The up threshold follows a
+* low decision and the down threshold a high one. Where the comparator
+* favours the opposite of its last decision, the decisions between the two
+* thresholds alternate and the hysteresis comes out negative. Both ends of
+* each ramp must give steady decisions, otherwise the run fails.
+let period = 195.3125e-9
+let strobe_0 = 100e-9
+
+* rising ramp, decisions 7 to 107
+let td_up = strobe_0 + 7*period + 3e-9
+meas tran t_up_flip when v(d)=$&vmid rise=1 td=$&td_up
+let k_up = floor((t_up_flip - strobe_0)/period)
+let t_up_at = strobe_0 + k_up*period - 1e-9
+let t_up_before = t_up_at - period
+meas tran vd_up_at find vd at=$&t_up_at
+meas tran vd_up_before find vd at=$&t_up_before
+
+* falling ramp, decisions 108 to 207
+let td_dn = strobe_0 + 107*period + 3e-9
+meas tran t_dn_flip when v(d)=$&vmid fall=1 td=$&td_dn
+let k_dn = floor((t_dn_flip - strobe_0)/period)
+let t_dn_at = strobe_0 + k_dn*period - 1e-9
+let t_dn_before = t_dn_at - period
+meas tran vd_dn_at find vd at=$&t_dn_at
+meas tran vd_dn_before find vd at=$&t_dn_before
+
+* decisions 7, 106, 107, 206 and 207, each read before the next strobe
+let t_read_7 = strobe_0 + 8*period - 5e-9
+let t_read_106 = strobe_0 + 107*period - 5e-9
+let t_read_107 = strobe_0 + 108*period - 5e-9
+let t_read_206 = strobe_0 + 207*period - 5e-9
+let t_read_207 = strobe_0 + 208*period - 5e-9
+meas tran d_ramp_7 find v(d) at=$&t_read_7
+meas tran d_ramp_106 find v(d) at=$&t_read_106
+meas tran d_ramp_107 find v(d) at=$&t_read_107
+meas tran d_ramp_206 find v(d) at=$&t_read_206
+meas tran d_ramp_207 find v(d) at=$&t_read_207
+let ends_ok = (d_ramp_7 lt vmid) * (d_ramp_106 gt vmid) * (d_ramp_107 gt vmid) * (d_ramp_206 lt vmid) * (d_ramp_207 lt vmid)
+
+let step_up = abs(vd_up_at - vd_up_before)*1e3
+let step_dn = abs(vd_dn_at - vd_dn_before)*1e3
+echo "ramp: rise at decision $&k_up, fall at $&k_dn, input steps there $&step_up and $&step_dn mV"
+let flips_ok = (k_up ge 8) * (k_up le 106) * (k_dn ge 108) * (k_dn le 206)
+let steps_ok = (step_up lt 0.05) * (step_dn lt 0.05)
+if ends_ok * flips_ok * steps_ok < 0.5
+  echo "error: the threshold ramp does not bracket both thresholds in steps below 0.05 mV"
+  quit 1
+end
+let threshold_up = 0.5*(vd_up_at + vd_up_before)
+let threshold_dn = 0.5*(vd_dn_at + vd_dn_before)
+let offset = 0.5*(threshold_up + threshold_dn)*1e3
+let hyst = (threshold_up - threshold_dn)*1e3
+echo "comp_offset_mv = $&offset"
+echo "comp_hyst_mv = $&hyst"
 rusage totalcputime traniter tranpoints
 .endc
 

@@ -11,6 +11,13 @@ from meas.waveform import check_time, p2_window, sample
 
 SMALLEST_STEP = 1e-6
 
+# Settling parameters of the loop model
+DEPARTURE    = 0.01     # start, fraction of the step
+FIT_UPPER    = 0.05     # tail fit, fractions of the step
+FIT_LOWER    = 1e-3
+FIT_BANDS    = 21
+SLOPE_SPAN   = 1e-9     # slew read over this span, seconds
+
 
 def settling(time, vout, p2, vdd, tolerance=1e-3, guard=1e-9, after=0.0):
     """Time from the rise of P2 until vout stays within tolerance of its final value."""
@@ -51,6 +58,70 @@ def settling(time, vout, p2, vdd, tolerance=1e-3, guard=1e-9, after=0.0):
     return instant - start, step, (start, stop)
 
 
+def _last_exit(grid, error, band):
+    outside = np.flatnonzero(error > band)
+    last = outside[-1]
+    if last == len(grid) - 2:
+        raise MeasError(f"error never falls below {band:.3g} V before {grid[-1] * 1e9:.6g} ns")
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    return grid[last] + fraction * (grid[last + 1] - grid[last])
+
+
+def parameters(time, vout, p2, vdd, guard=1e-9, after=0.0, span=SLOPE_SPAN):
+    """Time constant, slew rate, start and window of a step in the first P2 after a given time.
+
+    Returns seconds and volts per second. The start is the first instant at
+    which vout has moved 1 % of the step from its level at the rise of P2, in
+    the direction of the step, and the window runs from there to the fall.
+    """
+    if span <= 0:
+        raise MeasError(f"slope span must be positive, got {span}")
+    time = check_time(time)
+    vout = np.asarray(vout, dtype=float)
+
+    rise, stop = p2_window(time, p2, vdd, guard, after)
+    fall = stop + guard
+    initial, final = sample(time, vout, [rise, stop])
+    step = final - initial
+    if abs(step) < SMALLEST_STEP:
+        raise MeasError(f"step of {step:.3g} V, too small to measure")
+
+    inside = (time > rise) & (time < stop)
+    grid = np.concatenate(([rise], time[inside], [stop]))
+    level = np.concatenate(([initial], vout[inside], [final]))
+
+    # start, against the step only, because SVMA1 can kick X1 the other way
+    # as it turns on
+    travel = np.sign(step) * (level - initial)
+    edge = DEPARTURE * abs(step)
+    moved = np.flatnonzero(travel > edge)
+    if not len(moved) or moved[0] == len(grid) - 1:
+        raise MeasError(f"vout never moves {DEPARTURE:.0%} of the step before {stop * 1e9:.6g} ns")
+    first = moved[0]
+    fraction = (edge - travel[first - 1]) / (travel[first] - travel[first - 1])
+    start = grid[first - 1] + fraction * (grid[first] - grid[first - 1])
+
+    # Tail time constant. The last exits from log-spaced bands are fitted
+    # instead of the error itself, because the step rings and its error
+    # passes through zero between the band edges.
+    error = np.abs(level - final)
+    bands = np.geomspace(FIT_UPPER, FIT_LOWER, FIT_BANDS)
+    exits = np.array([_last_exit(grid, error, band * abs(step)) for band in bands])
+    tau, _ = np.polyfit(-np.log(bands), exits, 1)
+    if not tau > 0:
+        raise MeasError(f"tail fit gives a time constant of {tau * 1e9:.3g} ns")
+
+    # slew over a fixed span, so that one short simulator step cannot set it
+    half = span / 2
+    centres = grid[(grid >= start + half) & (grid <= stop - half)]
+    if not len(centres):
+        raise MeasError(f"window from {start * 1e9:.6g} to {stop * 1e9:.6g} ns is shorter than the slope span")
+    slopes = (np.interp(centres + half, time, vout) - np.interp(centres - half, time, vout)) / span
+    slew = float(np.max(np.abs(slopes)))
+
+    return {"tau": tau, "slew": slew, "start": start - rise, "window": fall - start}
+
+
 def step_error(time, sum_diff, step, window, ideal, array_ratio):
     """Step against the expected charge, in percent.
 
@@ -80,6 +151,8 @@ def main(argv=None):
     parser.add_argument("--after-ns", type=float, default=0.0, help="first P2 rise after this time")
     parser.add_argument("--ideal-step", type=float, help="differential step for an ideal amplifier, volts")
     parser.add_argument("--array-ratio", type=float, help="array capacitance over the integrating capacitance")
+    parser.add_argument("--parameters", action="store_true",
+                        help="also print the tail time constant, slew rate, start and window")
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
 
@@ -97,6 +170,15 @@ def main(argv=None):
             error, expected = step_error(
                 time, table.real("vsum"), step, window, args.ideal_step, args.array_ratio)
             figures += [("step_expected_v", expected), ("step_error_pct", error)]
+        if args.parameters:
+            found = parameters(time, table.real("vout"), table.real("p2"), vdd,
+                               args.guard_ns * 1e-9, args.after_ns * 1e-9)
+            figures += [
+                ("tau_ns",        1e9 * found["tau"]),
+                ("slew_v_per_ns", 1e-9 * found["slew"]),
+                ("start_ns",      1e9 * found["start"]),
+                ("window_ns",     1e9 * found["window"]),
+            ]
         return figures
 
     return cli.finish("settle", measure)

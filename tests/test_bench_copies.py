@@ -72,12 +72,28 @@ def count(path, pattern):
     return sum(1 for line in (ROOT / path).read_text().splitlines() if re.match(pattern, line))
 
 
-@pytest.mark.parametrize("bench", ["benches/stab1.sp", "benches/noise.sp"])
+@pytest.mark.parametrize("bench", ["benches/stab1.sp", "benches/noise.sp", "benches/noise_low.sp"])
 def test_network_copies_hold_the_integrator_capacitors(bench):
     for int1_prefix, bench_prefix in (("XCAP", "XCAP"), ("XCBP", "XCBP"), ("XCIP", "XCIP"), ("XCLP", "XCLP")):
         assert count(bench, rf"{bench_prefix}\d+\s") == count("spice/int1.spice", rf"{int1_prefix}\d+\s"), bench_prefix
     half = instance("spice/int1.spice", "XCIP1")
     assert sizes(instance(bench, "XCIP1")) == sizes(half)
+
+
+def test_low_range_sampling_holds_every_unit():
+    for bench_prefix, int1_prefix in (("XSMP", "XCAP"), ("XSMN", "XCAN"), ("XSBP", "XCBP"), ("XSBN", "XCBN")):
+        bench_count = count("benches/noise_low.sp", rf"{bench_prefix}\d+\s")
+        assert bench_count == count("spice/int1.spice", rf"{int1_prefix}\d+\s"), bench_prefix
+    for copy in ("XSMP2", "XSBP1", "XSBN6"):
+        assert sizes(instance("benches/noise_low.sp", copy)) == sizes(instance("spice/int1.spice", "XCBP1"))
+
+
+@pytest.mark.parametrize("bench", ["benches/noise.sp", "benches/noise_low.sp"])
+def test_load_switch_copies_follow_the_integrator(bench):
+    for name in ("XSLP", "XSLN"):
+        copied, drawn = instance(bench, name), instance("spice/int1.spice", name)
+        assert model(copied) == model(drawn)
+        assert sizes(copied) == sizes(drawn)
 
 
 # ------------------------------------------------------------------------------
@@ -131,7 +147,7 @@ def test_slew_network_has_every_switch_of_the_integrator():
         assert_same_switch("benches/slew1.sp", name, name, block)
 
 
-# P2 path of both benches, and the P1 input of the noise bench
+# P2 path of the stability and noise benches, and the P1 input of the noise benches
 P2_PATH = ["XSAPS", "XSBPS", "XBBPC", "XBAPP", "XSANS", "XSBNS", "XBBNC", "XSANP"]
 
 
@@ -142,6 +158,15 @@ P2_PATH = ["XSAPS", "XSBPS", "XBBPC", "XBAPP", "XSANS", "XSBNS", "XBBNC", "XSANP
     ("benches/noise.sp", "XBMN1", "XBAN1"),
     ("benches/noise.sp", "XSMPE", "XSAPE"),
     ("benches/noise.sp", "XSMNE", "XSANE"),
+    *[("benches/noise_low.sp", name, name) for name in P2_PATH],
+    ("benches/noise_low.sp", "XBMP1", "XBAP1"),
+    ("benches/noise_low.sp", "XBMN1", "XBAN1"),
+    ("benches/noise_low.sp", "XSMPE", "XSAPE"),
+    ("benches/noise_low.sp", "XSMNE", "XSANE"),
+    ("benches/noise_low.sp", "XBMP2", "XBBP1"),
+    ("benches/noise_low.sp", "XBMN2", "XBBN1"),
+    ("benches/noise_low.sp", "XSMPW", "XSBPE"),
+    ("benches/noise_low.sp", "XSMNW", "XSBNE"),
 ])
 def test_switch_copies_follow_the_integrator(bench, copy, original):
     assert_same_switch(bench, copy, original)

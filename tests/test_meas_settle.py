@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from meas import MeasError
-from meas.settle import settling, step_error
+from meas.settle import parameters, settling, step_error
 
 VDD = 1.2
 NS = 1e-9
@@ -94,6 +94,68 @@ def test_last_excursion_counts():
 
 
 # ------------------------------------------------------------------------------
+# Settling parameters
+# ------------------------------------------------------------------------------
+
+def slewed_step(time, begin, slope, tau, step, initial=0.0):
+    """Ramp at slope from begin until the error is slope * tau, then an exponential of tau."""
+    direction = math.copysign(1.0, step)
+    knee = begin + (abs(step) - slope * tau) / slope
+    ramp = initial + direction * slope * np.clip(time - begin, 0, None)
+    tail = initial + step - direction * slope * tau * np.exp(-np.clip(time - knee, 0, None) / tau)
+    return np.where(time < knee, ramp, tail)
+
+
+@pytest.mark.parametrize("step, slope, tau, delay", [
+    (0.6, 0.025e9, 6 * NS, 3 * NS),
+    (-0.45, 0.04e9, 4 * NS, 7 * NS),
+])
+def test_parameters_of_a_slewed_step(step, slope, tau, delay):
+    time = grid(200 * NS, np.random.default_rng(7), [10 * NS, 110 * NS], 5000)
+    vout = slewed_step(time, 10 * NS + delay, slope, tau, step, initial=0.02)
+    p2 = clock(time, [(10 * NS, 110 * NS)])
+
+    found = parameters(time, vout, p2, VDD)
+    start = delay + 0.01 * abs(step) / slope
+    assert found["tau"] == pytest.approx(tau, rel=0.02)
+    assert found["slew"] == pytest.approx(slope, rel=0.02)
+    assert found["start"] == pytest.approx(start, rel=0.02)
+    assert found["window"] == pytest.approx(100 * NS - start, rel=0.02)
+
+
+def test_kick_against_the_step_is_not_the_start():
+    # X1 first dips 60 mV at 0.12 V/ns as the amplifier turns on, then slews up
+    time = grid(200 * NS, np.random.default_rng(8), [10 * NS, 110 * NS], 5000)
+    vout = slewed_step(time, 13 * NS, 0.025e9, 6 * NS, 0.6)
+    kick = np.interp(time, [10 * NS, 10.5 * NS, 13 * NS], [0.0, -0.06, 0.0], left=0, right=0)
+    p2 = clock(time, [(10 * NS, 110 * NS)])
+
+    found = parameters(time, vout + kick, p2, VDD)
+    assert found["start"] == pytest.approx(3 * NS + 0.24 * NS, rel=0.02)
+    assert found["slew"] == pytest.approx(0.025e9, rel=0.02)
+
+
+def test_ringing_tail_gives_its_envelope():
+    time = grid(200 * NS, np.random.default_rng(9), [10 * NS, 110 * NS], 5000)
+    elapsed = np.clip(time - 20 * NS, 0, None)
+    ringing = 0.3 * np.exp(-elapsed / (6 * NS)) * np.cos(2 * np.pi * elapsed / (15 * NS))
+    vout = np.where(time < 10 * NS, 0.0, 0.6 - ringing)
+    p2 = clock(time, [(10 * NS, 110 * NS)])
+    assert parameters(time, vout, p2, VDD)["tau"] == pytest.approx(6 * NS, rel=0.1)
+
+
+def test_parameters_of_the_later_phase():
+    time = grid(400 * NS, np.random.default_rng(10), [10 * NS, 110 * NS, 210 * NS, 310 * NS], 8000)
+    vout = (slewed_step(time, 12 * NS, 0.05e9, 3 * NS, 0.3)
+            + slewed_step(time, 215 * NS, 0.02e9, 8 * NS, -0.6))
+    p2 = clock(time, [(10 * NS, 110 * NS), (210 * NS, 310 * NS)])
+    found = parameters(time, vout, p2, VDD, after=150 * NS)
+    assert found["tau"] == pytest.approx(8 * NS, rel=0.02)
+    assert found["slew"] == pytest.approx(0.02e9, rel=0.02)
+    assert found["start"] == pytest.approx(5 * NS + 0.3 * NS, rel=0.02)
+
+
+# ------------------------------------------------------------------------------
 # Step against the expected charge
 # ------------------------------------------------------------------------------
 
@@ -176,6 +238,23 @@ def test_missing_edges_fail():
         settling(time, vout, clock(time, [(10 * NS, 130 * NS)]), VDD)
 
 
+def test_parameters_of_a_ramp_fail():
+    time = np.arange(0, 121, 0.5) * NS
+    vout = np.clip(time - 10 * NS, 0, None) / (100 * NS)
+    p2 = clock(time, [(10 * NS, 110 * NS)])
+    with pytest.raises(MeasError, match="never falls"):
+        parameters(time, vout, p2, VDD)
+
+
+def test_parameters_of_no_step_fail():
+    time = np.linspace(0, 120 * NS, 200)
+    p2 = clock(time, [(10 * NS, 110 * NS)])
+    with pytest.raises(MeasError, match="too small"):
+        parameters(time, np.full_like(time, 0.3), p2, VDD)
+    with pytest.raises(MeasError, match="span"):
+        parameters(time, exponential(time, 10 * NS, 5 * NS, 0.3), p2, VDD, span=0)
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -223,4 +302,45 @@ def test_garbled_file_fails(tmp_path, meas_command):
     (tmp_path / "settle.txt").write_text(" time vout p2\n 0 0 0\n 1e-9 nan 0\n")
     result = meas_command("settle")
     assert result.returncode != 0 and "settle.txt:3" in result.stderr
+    assert result.stdout == ""
+
+
+def test_command_line_parameters(wrdata_file, meas_command):
+    time = grid(200 * NS, np.random.default_rng(11), [10 * NS, 110 * NS], 5000)
+    wrdata_file("settle.txt", {
+        "time": time,
+        "vout": slewed_step(time, 14 * NS, 0.025e9, 6 * NS, 0.6),
+        "p2": clock(time, [(10 * NS, 110 * NS)]),
+    })
+    plain = meas_command("settle")
+    assert plain.returncode == 0, plain.stderr
+    assert "tau_ns" not in plain.figures
+
+    result = meas_command("settle", "--parameters")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["t_settle_ns"] == pytest.approx(plain.figures["t_settle_ns"])
+    assert result.figures["tau_ns"] == pytest.approx(6, rel=0.02)
+    assert result.figures["slew_v_per_ns"] == pytest.approx(0.025, rel=0.02)
+    assert result.figures["start_ns"] == pytest.approx(4.24, rel=0.02)
+    assert result.figures["window_ns"] == pytest.approx(95.76, rel=0.02)
+
+
+def test_parameters_without_clock_fail(wrdata_file, meas_command):
+    time = grid(200 * NS, np.random.default_rng(12), [10 * NS, 110 * NS])
+    wrdata_file("settle.txt", {"time": time, "vout": slewed_step(time, 14 * NS, 0.025e9, 6 * NS, 0.6)})
+    result = meas_command("settle", "--parameters")
+    assert result.returncode != 0 and "p2" in result.stderr
+    assert result.stdout == ""
+
+
+def test_parameters_of_a_garbled_file_fail(tmp_path, meas_command):
+    (tmp_path / "settle.txt").write_text(" time vout p2\n 0 0 0\n 1e-9 0.1\n")
+    result = meas_command("settle", "--parameters")
+    assert result.returncode != 0 and "settle.txt:3" in result.stderr
+    assert result.stdout == ""
+
+
+def test_parameters_of_a_missing_file_fail(meas_command):
+    result = meas_command("settle", "--parameters", "--file", "absent.txt")
+    assert result.returncode != 0 and "absent.txt" in result.stderr
     assert result.stdout == ""
