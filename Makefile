@@ -112,7 +112,7 @@ model agree: $(STAMP) layout
 # ------------------------------------------------------------------------------
 
 review: $(STAMP) layout
-	@for bench in amp_gain clkgen_phases quant_resolve; do \
+	@for bench in amp_gain clkgen_phases quant_resolve noise_low; do \
 	  for corner in $(CORNERS); do \
 	    signoff sim $(REVIEW) $$bench --corner $$corner || exit 1; \
 	  done; \
