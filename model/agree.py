@@ -40,11 +40,12 @@ def main():
     try:
         env = blocks.environment()
         folder = Path(env["DIR"]) / "model"
+        netlist = Path(env["NETLIST"]).read_text()
         found = {}
         for name in PARAMETER_BLOCKS:
             for key, value in blocks.run_block(name, env, log).items():
                 found[f"{name}.{key}"] = value
-        parameters = loop_parameters(found, "wide", noise=False)
+        parameters = loop_parameters(found, netlist, "wide", noise=False)
         sign = 1.0 if found["int1_dc.dac_step_wide_mv"] > 0 else -1.0
 
         (inputs, decisions, x1_circuit, _), minutes = circuit_run(env, log)

@@ -49,6 +49,7 @@ def main():
     try:
         env = blocks.environment()
         folder = Path(env["DIR"]) / "model"
+        netlist = Path(env["NETLIST"]).read_text()
         found = {}
         for name in blocks.BLOCKS:
             for key, value in blocks.run_block(name, env, log).items():
@@ -56,7 +57,7 @@ def main():
 
         lines = []
         for range_name in ("wide", "low"):
-            parameters = loop_parameters(found, range_name)
+            parameters = loop_parameters(found, netlist, range_name)
             parameters["SEED"] = 11 if range_name == "wide" else 23
             image = icarus.compile_bench("model_tb", parameters, folder, range_name)
             with open(folder / f"params_{range_name}.txt", "w") as record:

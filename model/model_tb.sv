@@ -15,6 +15,8 @@ module model_tb #(
     parameter real WINDOW_NS   = 90.0,
     parameter real A2          = 0.25,
     parameter real LEAK2       = 0.0,
+    parameter real F1          = 2.0,
+    parameter real F2          = 8.0,
     parameter real SUMMER_GAIN = 0.05,
     parameter real COMP_OFFSET = 0.0,
     parameter real COMP_HYST   = 0.0,
@@ -37,7 +39,8 @@ module model_tb #(
         .FULL_SCALE (FULL_SCALE),  .DAC_STEP   (DAC_STEP),   .INPUT_GAIN (INPUT_GAIN),
         .OFFSET_STEP(OFFSET_STEP), .LEAK1      (LEAK1),      .TAU_NS     (TAU_NS),
         .SLEW_V_NS  (SLEW_V_NS),   .WINDOW_NS  (WINDOW_NS),  .A2         (A2),
-        .LEAK2      (LEAK2),       .SUMMER_GAIN(SUMMER_GAIN), .COMP_OFFSET(COMP_OFFSET),
+        .LEAK2      (LEAK2),       .F1         (F1),         .F2         (F2),
+        .SUMMER_GAIN(SUMMER_GAIN), .COMP_OFFSET(COMP_OFFSET),
         .COMP_HYST  (COMP_HYST),   .SWING1     (SWING1),     .SWING2     (SWING2),
         .NOISE_UV   (NOISE_UV),    .SEED       (SEED)
     ) dut (

@@ -3,21 +3,12 @@
 # ==============================================================================
 
 from model.blocks import BenchError, need
+from model.capacitors import coefficients
 
 FULL_SCALE = {"wide": 0.6, "low": 0.15}
 
-# Cs2 and Cint2 are drawn in an area ratio of 1 to 4, and no bench measures
-# int2's step, so a2 is the design value.
-A2 = 0.25
-
-# Charge gain from v (full-scale units) to the comparator input: Cff0 times
-# the full scale over the summer's total capacitance, which is the same on
-# both ranges (0.1 pF * 0.6 V or 0.4 pF * 0.15 V over about 1.43 pF).
-SUMMER_GAIN = 0.042
-
-
-def loop_parameters(found, range_name, noise=True):
-    """Parameters of ganvar_model for one range, from the merged block figures."""
+def loop_parameters(found, netlist, range_name, noise=True):
+    """Parameters of ganvar_model for one range, from the block figures and the netlist."""
     if range_name not in FULL_SCALE:
         raise BenchError(f"unknown range {range_name}")
 
@@ -27,6 +18,7 @@ def loop_parameters(found, range_name, noise=True):
     sign = 1.0 if dac_step > 0 else -1.0
 
     a0_amp2 = 10 ** (need(found, "amp_gain.a0_amp2_db", 10, 80) / 20)
+    capacitors = coefficients(netlist, FULL_SCALE[range_name], range_name == "low")
     noise_name = "noise.noise_uv" if range_name == "wide" else "noise_low.noise_uv"
 
     return {
@@ -38,9 +30,11 @@ def loop_parameters(found, range_name, noise=True):
         "TAU_NS":      need(found, "settle.tau_ns", 0.5, 30),
         "SLEW_V_NS":   need(found, "settle.slew_v_per_ns", 1e-3, 10),
         "WINDOW_NS":   need(found, "settle.window_ns", 30, 98),
-        "A2":          A2,
-        "LEAK2":       A2 / a0_amp2,
-        "SUMMER_GAIN": SUMMER_GAIN,
+        "A2":          capacitors["A2"],
+        "LEAK2":       capacitors["A2"] / a0_amp2,
+        "F1":          capacitors["F1"],
+        "F2":          capacitors["F2"],
+        "SUMMER_GAIN": capacitors["SUMMER_GAIN"],
         "COMP_OFFSET": need(found, "quant_resolve.comp_offset_mv", -20, 20) / 1e3,
         "COMP_HYST":   need(found, "quant_resolve.comp_hyst_mv", -5, 20) / 1e3,
         "SWING1":      need(found, "amp_gain.swing_amp1_v", 0.3, 2.4),

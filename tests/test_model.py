@@ -80,14 +80,51 @@ FIGURES = {
 }
 
 
+NETLIST = """
+.subckt summer INP INN X1P X1N X2P X2N VCM QP QN P1 P1B PK2 PK2B P1L P1LB
+XC0P   QP   B0P  cap_cmim w=10u l=10u
+XC0LP  QP   B0LP cap_cmim w=17.32u l=17.32u
+XC1N   QP   X1N  cap_cmim w=14.14u l=14.14u
+XC2P   QP   X2P  cap_cmim w=28.28u l=28.28u
+XWQP   QP   VSS cparasitic c=20f
+.ends summer
+.subckt int2 X1P X1N VCM VCMI X2P X2N P1 P1B SR SRB EN2 EN2B PK2 PK2B RST RSTB VBN VBP VDD VSS
+XCSP   CSP  X1P  cap_cmim w=10u l=10u
+XCIP   SUMP X2P  cap_cmim w=20u l=20u
+.ends int2
+"""
+
+
+def test_coefficients_follow_the_capacitors():
+    from model.capacitors import coefficients
+    wide = coefficients(NETLIST, 0.6, False)
+    low = coefficients(NETLIST, 0.15, True)
+    # areas 100, 300, 200 and 800 um2, edge terms of a few tenths of a percent
+    assert wide["F1"] == pytest.approx(2.0, rel=0.01)
+    assert wide["F2"] == pytest.approx(8.0, rel=0.01)
+    assert low["F2"] == pytest.approx(8.0, rel=0.01)
+    assert wide["A2"] == pytest.approx(0.25, rel=0.01)
+    assert wide["SUMMER_GAIN"] == pytest.approx(0.09 / 2.12, rel=0.01)
+    resized = NETLIST.replace("XC2P   QP   X2P  cap_cmim w=28.28u l=28.28u", "XC2P   QP   X2P  cap_cmim w=14.14u l=14.14u")
+    assert coefficients(resized, 0.6, False)["F2"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_a_summer_capacitor_on_the_wrong_nodes_fails():
+    from model.capacitors import coefficients
+    with pytest.raises(BenchError):
+        coefficients(NETLIST.replace("XC1N   QP   X1N", "XC1N   QN   X1N"), 0.6, False)
+    with pytest.raises(BenchError):
+        coefficients(NETLIST.replace("XCIP", "XCIX"), 0.6, False)
+
+
 def test_parameters_take_the_dac_sign_into_the_offset():
-    parameters = loop_parameters(FIGURES, "wide")
+    parameters = loop_parameters(FIGURES, NETLIST, "wide")
     assert parameters["DAC_STEP"] == pytest.approx(0.3)
     assert parameters["OFFSET_STEP"] == pytest.approx(-0.002)
-    assert parameters["LEAK2"] == pytest.approx(0.0025)
+    assert parameters["LEAK2"] == pytest.approx(0.0025, rel=0.01)
     assert parameters["NOISE_UV"] == 12.0
     flipped = dict(FIGURES, **{"int1_dc.dac_step_wide_mv": 600.0})
-    assert loop_parameters(flipped, "wide")["OFFSET_STEP"] == pytest.approx(0.002)
+    assert loop_parameters(flipped, NETLIST, "wide")["OFFSET_STEP"] == pytest.approx(0.002)
 
 
 @pytest.mark.parametrize("change", [{"int1_hold.leak1_per_period": None}, {"settle.tau_ns": float("nan")},
@@ -100,13 +137,13 @@ def test_missing_or_implausible_figures_fail(change):
         else:
             figures[key] = value
     with pytest.raises(BenchError):
-        loop_parameters(figures, "wide")
+        loop_parameters(figures, NETLIST, "wide")
 
 
 def test_low_range_needs_its_own_noise():
     with pytest.raises(BenchError):
         loop_parameters(dict(FIGURES, **{"int1_dc.dac_step_low_mv": 600.0, "int1_dc.gain_low": 1.0,
-                                         "int1_dc.step_zero_low_mv": 1.0}), "low")
+                                         "int1_dc.step_zero_low_mv": 1.0}), NETLIST, "low")
 
 
 # ------------------------------------------------------------------------------
