@@ -649,3 +649,45 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    previous P2. The extracted offset, 1.17 mV against 0.46 mV on the
    schematic (section 6.6), is the likely source, which was not confirmed.
    The row stands in the pending list until the offset is brought down.
+
+7 Model, decimator and flow
+===========================
+
+7.1 State unit of the model
+   The first cut of the model took one unit of X1 as the measured DAC step
+   over a1, so a DAC step off by some percent also rescaled the summer's
+   weights and left the loop unchanged. A Cint1 short by a quarter then gave
+   the same loop as the design. The summer weighs X1 and X2 against Cff0
+   times the full scale, which is fixed by capacitors, so the unit is now
+   0.6 V at both outputs and the measured step enters the integrator alone.
+
+7.2 Summer and int2 coefficients
+   a2, f1 and f2 were first design constants in the model, so no slip in the
+   summer or int2 could move a model figure. They are now read from the
+   capacitors of the netlist that the model bench is given. Trial sweeps of
+   the model outside the benches, with the other parameters set near their
+   tt figures and 12 uV of noise, showed how little a single-bit loop cares
+   about some of them, because the comparator's gain adapts to
+   v: f2 = 2 instead of 8 gave 83.5 dB and f1 = 4 gave 84.8 dB, against
+   84.5 dB for the design. a2 = 1 gave 64.1 dB and f2 = 32 gave 70.4 dB, with
+   X2 held at its swing. The planted model fault therefore draws Cint2 with
+   the cell of Cs2 (a2 = 1).
+
+7.3 Recovery from overload
+   Recovery was first counted until X1 and X2 stayed within the largest
+   values of the periods before the overload. After 64 periods at 1.2 times
+   full scale the transistors' X2 rang down through -0.87 V and the states
+   were still outside those bounds after the 48 periods of the run at
+   ss_cold and ff_hot (agree runs at commit db34a5c). The
+   transistors keep every decision at +1 for 20 periods after the input
+   returns within full scale, the model with its hard clip for 16 to 17,
+   because a saturated switched-capacitor integrator keeps the charge that
+   it could not pass to its output. Recovery is now counted to the first
+   decision against the overload's sign.
+
+7.4 First valid decimator output
+   The first cut raised VALID on the third output after reset. The bit
+   register and the three integrators delay the 382-sample window by four
+   samples, so that output still held the reset state, and the decimator
+   bench failed it at edge 384. The fourth output is now the first valid
+   one.
