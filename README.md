@@ -198,7 +198,8 @@ in signoff/pending.
 ## 5 Use
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, KLayout, Magic,
-Netgen, the IHP SG13G2 PDK under `$PDK_ROOT` and Python 3 with venv. Only a run whose last line reads SIGNOFF PASS is
+Netgen, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT` and
+Python 3 with venv. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists each unmet row with its
 figure and every part not built yet.
 
@@ -217,6 +218,10 @@ The other targets are listed below.
 | `make signoff` | runs `signoff run` on every configuration in signoff/ side by side, as CI does |
 | `make review` | runs the design-review benches of benches/review.toml at the three corners |
 | `make crossings` | runs each block's shortest bench at the corner crossings (doc/crossings.rst) |
+| `make model` | runs the model bench (block benches, then the SNDR sweeps) at CORNER, tt by default |
+| `make agree` | runs the agreement bench (transistors against the model) at CORNER |
+| `make decimator` | runs the decimator's Icarus testbench |
+| `make flow` | runs the decimator through the kit's OpenROAD flow into build/flow |
 
 `.ci/run` installs what it needs, runs the tests and the sign-off, prints the pending list and its own run time.
 `python3 layout/int1_png.py` redraws doc/int1_layout.png from build/gds/int1.gds.
