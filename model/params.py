@@ -17,16 +17,22 @@ def loop_parameters(found, netlist, range_name, noise=True):
         raise BenchError(f"DAC step of {dac_step} V is far below the 0.3 V of the design")
     sign = 1.0 if dac_step > 0 else -1.0
 
+    # int1_dc's first two steps start from X1 = -D and from X1 = 0, so each of
+    # its DAC and offset steps carries the leak of X1 at D/2. It is taken out,
+    # because the model leaks X1 itself.
+    leak = need(found, "int1_hold.leak1_per_period", -0.02, 0.1)
+    offset_step = need(found, f"int1_dc.step_zero_{range_name}_mv", -50, 50) / 1e3 - leak * dac_step / 2
+
     a0_amp2 = 10 ** (need(found, "amp_gain.a0_amp2_db", 10, 80) / 20)
     capacitors = coefficients(netlist, FULL_SCALE[range_name], range_name == "low")
     noise_name = "noise.noise_uv" if range_name == "wide" else "noise_low.noise_uv"
 
     return {
         "FULL_SCALE":  FULL_SCALE[range_name],
-        "DAC_STEP":    abs(dac_step),
+        "DAC_STEP":    abs(dac_step) * (1 - leak / 2),
         "INPUT_GAIN":  need(found, f"int1_dc.gain_{range_name}", 0.8, 1.2),
-        "OFFSET_STEP": sign * need(found, f"int1_dc.step_zero_{range_name}_mv", -50, 50) / 1e3,
-        "LEAK1":       need(found, "int1_hold.leak1_per_period", -0.02, 0.1),
+        "OFFSET_STEP": sign * offset_step,
+        "LEAK1":       leak,
         "TAU_NS":      need(found, "settle.tau_ns", 0.5, 30),
         "SLEW_V_NS":   need(found, "settle.slew_v_per_ns", 1e-3, 10),
         "WINDOW_NS":   need(found, "settle.window_ns", 30, 98),

@@ -119,12 +119,13 @@ def test_a_summer_capacitor_on_the_wrong_nodes_fails():
 
 def test_parameters_take_the_dac_sign_into_the_offset():
     parameters = loop_parameters(FIGURES, NETLIST, "wide")
-    assert parameters["DAC_STEP"] == pytest.approx(0.3)
-    assert parameters["OFFSET_STEP"] == pytest.approx(-0.002)
+    # int1_dc's steps carry the leak of X1 at half a DAC step
+    assert parameters["DAC_STEP"] == pytest.approx(0.3 * (1 - 0.003))
+    assert parameters["OFFSET_STEP"] == pytest.approx(-(0.002 + 0.006 * 0.3 / 2))
     assert parameters["LEAK2"] == pytest.approx(0.0025, rel=0.01)
     assert parameters["NOISE_UV"] == 12.0
     flipped = dict(FIGURES, **{"int1_dc.dac_step_wide_mv": 600.0})
-    assert loop_parameters(flipped, NETLIST, "wide")["OFFSET_STEP"] == pytest.approx(0.002)
+    assert loop_parameters(flipped, NETLIST, "wide")["OFFSET_STEP"] == pytest.approx(0.002 - 0.006 * 0.3 / 2)
 
 
 @pytest.mark.parametrize("change", [{"int1_hold.leak1_per_period": None}, {"settle.tau_ns": float("nan")},
