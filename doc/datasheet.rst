@@ -229,7 +229,9 @@ library corners with a 5 % derate.
 ================
 
 The mean supply current of the modulator, with bias, clock generator and
-drivers, from the whole-modulator benches, is given below.
+drivers, is given below from the whole-modulator benches of the CI run of
+commit 2b5bcaa, whose circuits are the present ones. The limit of 420 uA
+holds at tt.
 
 .. list-table::
    :header-rows: 1
@@ -240,21 +242,23 @@ drivers, from the whole-modulator benches, is given below.
      - ss_cold
      - ff_hot
    * - Wide range, -6 dBFS at 20 kHz
-     - SUPPLY_WIDE_TT
-     - SUPPLY_WIDE_SS
-     - SUPPLY_WIDE_FF
+     - 280
+     - 254
+     - 350
    * - Low range, -6 dBFS at 20 kHz
-     - SUPPLY_LOW_TT
-     - SUPPLY_LOW_SS
-     - SUPPLY_LOW_FF
+     - 300
+     - 270
+     - 372
 
 8 Area
 ======
 
 The drawn first integrator, with its array, Cint1, the wide-range load, the
-bootstrap switches and SVMA1, measures AREA_INT1 um2 as its bounding box. The
-other analog blocks are not drawn. The routed decimator takes AREA_DEC um2 of
-standard cells.
+bootstrap switches and SVMA1, measures 128,877 um2 as its bounding box
+(537.8 um by 239.7 um), against a target below 100,000 um2. The other analog
+blocks are not drawn. The routed decimator holds 1,665 cells (171 registers)
+in 24,625 um2 of cell area on a 102,160 um2 die at 31 % utilization, from
+the flow bench run by signoff sim at commit c11900d.
 
 9 Model
 =======

@@ -691,3 +691,17 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    samples, so that output still held the reset state, and the decimator
    bench failed it at edge 384. The fourth output is now the first valid
    one.
+
+7.5 Leak in the DAC and offset steps of int1_dc
+   The first agree runs gave an X1 error of 6.28 % of full scale at tt
+   against 3 %, because the replayed model drifted by about 1 mV a period
+   (agree by signoff sim at commit 884f5b7). int1_dc's periods 1 and 2 start
+   from X1 = -D and from X1 = 0, so its offset step carries the leak of X1
+   at D/2, 1.03 mV at tt with 0.69 % a period from int1_hold, and its DAC
+   step half a leak as well. The model now takes both out, which brought
+   the replay to 0.75, 1.85 and 1.22 % at tt, ss_cold and ff_hot on the
+   recorded runs. The same term sits in int1_dc's offset figure, which the
+   offset rows judge: on the low range it is about 0.5 mV of the 1.17 mV
+   nominal offset at tt. The bench was left as it is, so the offset rows
+   stay on the conservative side. Counting the steps from the level that
+   each one starts at would remove the term from the bench itself.

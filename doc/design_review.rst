@@ -39,7 +39,8 @@ bench or run that covers the finding and its state in the current design.
        single-bit loop at OSR 128.
      - The stretch row stays printed and unmet. Only a third-order loop can
        reach it.
-     - Belongs to the model, not built yet (pending).
+     - The model bench prints the ideal loop's peak (sqnr_ideal_db) beside
+       its own figures, see section 6.
    * - DR3
      - serious
      - At ss_cold a PMOS pair of L = 1 um leaves no tail headroom below a
@@ -68,13 +69,14 @@ bench or run that covers the finding and its state in the current design.
        full-scale x1 error.
      - The model replays the transistor bitstream with its noise off and
        compares x1 at each end of P2.
-     - Belongs to the agreement bench, not built yet (pending).
+     - agree at every corner, and a test that replays a recorded run with
+       the first-integrator gain off by 10 %, see section 6.
    * - DR7
      - minor
      - With a2 = 0.5, x2 leaves the 0.35 V linear range near -3 dBFS.
      - a2 = 0.25 and f2 = 8.
-     - mod_wide and mod_low print the peak x1 and x2. The model's own print
-       is pending with the model.
+     - mod_wide and mod_low print the peak x1 and x2, and so does the model
+       bench, see section 6.
    * - DR8
      - minor
      - Charge dumped by an amplifier as it turns off reaches the summing node
@@ -85,7 +87,8 @@ bench or run that covers the finding and its state in the current design.
      - minor
      - An unclipped model never recovers from an overload.
      - The model clips x1 and x2 at their measured swing.
-     - Belongs to the model and agreement benches (pending).
+     - The model clips at the swing that amp_gain measures, and agree drives
+       1.2 times full scale, see section 6.
    * - DR10
      - minor
      - A 256-period run may take 15 to 30 CPU minutes and push CI past
@@ -121,9 +124,8 @@ held for the plan and are entered below in the same form.
        -2^21, so an over-range rail reads as negative full scale.
      - The decimator output is two's complement and saturates at 2^21 - 1 and
        -2^21.
-     - The decimator is not built yet. Its bench must hold constant-1 and
-       constant-0 inputs of at least 400 periods, and the case stands in the
-       pending list.
+     - The decimator bench holds constant-1 and constant-0 inputs of 1024
+       periods each, see section 6.
    * - DR13
      - serious
      - A VCMI taken from an NMOS replica alone falls to about 0.25 V at
@@ -383,3 +385,57 @@ every row.
      - signoff/int1.toml
      - int1.area_um2 is 126,400 um2, above the target, and stands in the
        pending list.
+
+6 Runs of the model and decimator
+=================================
+
+The runs below cover the findings that belong to the model, the agreement
+and the decimator. Figures are given as tt, ss_cold and ff_hot and come from
+RUN_NAME unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 62
+
+   * - ID
+     - Run
+     - Result
+   * - DR1, DR2
+     - model
+     - Peak SNDR on the wide range SNDR_WIDE dB, against 80 dB, and
+       SQNR_IDEAL dB for the ideal loop over the same sweep. The 86 dB
+       stretch row lies at the ideal loop's ceiling and is missed.
+   * - DR6
+     - agree, pytest
+     - X1 of the model replaying the transistors' DOUT differs by X1_ERROR %
+       of full scale rms over the periods before the overload, against 3 %.
+       tests/test_model.py replays a recorded ss_cold run: the measured
+       error is below 1 % with the nominal gain and above 3 % with a1 off by
+       10 %.
+   * - DR7
+     - model
+     - Largest X2 over the sweep X2_PEAK V differential on the wide range
+       (X1 X1_PEAK V), inside the amplifiers' measured swing.
+   * - DR9
+     - agree
+     - After 64 periods at 1.2 times full scale every decision keeps +1 for
+       RECOVERY_CIRCUIT periods on the transistors and RECOVERY_MODEL periods
+       in the free-running model, whose clip at the measured swing releases
+       the integrators sooner than the circuit's saturation does (design
+       notes, section 7.3).
+   * - DR12
+     - decimator
+     - failures = 0. A constant 1 reads 2^21 - 1 and a constant 0 reads
+       -2^21 over 1024 periods each. The planted fault that lets +2^21 wrap
+       gives 22 failures.
+   * - DR13
+     - int1_hold
+     - The loss per period follows X1 linearly with a fit residual of
+       LEAK_RESIDUAL mV over +/-0.53 V, and the model takes leak1_per_period
+       (LEAK1 per period).
+   * - DR25
+     - CI
+     - CI took CI_MINUTES minutes on 8 cores against the 30 aimed at. The
+       whole-modulator runs take about 40 CPU minutes each with int1
+       extracted (pending list, mod_run_time), and each agree run about
+       AGREE_MINUTES CPU minutes of transistor simulation for 176 periods.

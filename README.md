@@ -8,7 +8,9 @@ and four common-centroid units (+/-0.15 V, low), while the feedback DAC capacito
 
 Every block is a hand-written SPICE subcircuit at transistor level. The first integrator is also drawn in KLayout from
 the kit's device cells, and passes DRC and LVS. The modulator benches simulate its extraction, and the other blocks
-on their schematics (section 3.3). The real-number model and the decimator follow.
+on their schematics (section 3.4). A real-number SystemVerilog model of the loop takes its parameters from block
+benches at each corner and gives the resolution rows, and a sinc3 decimator by 128 in SystemVerilog turns the bitstream
+into 22-bit words at 40 kHz. doc/datasheet.rst is the datasheet, with every row at every corner.
 
 ## 1 Block diagram
 
@@ -121,7 +123,27 @@ edges. The first step after EN reads about 2 % large on the extracted int1 (0.18
 later steps agree within 0.02 %, so no sample is lost. It is counted from X1 just before the first P2, which moves by
 2.5 mV as SVMA1 turns on (doc/design_notes.rst, section 6.8).
 
-### 3.3 Drawn first integrator
+### 3.3 Model, agreement and decimator
+
+The model rows come from the real-number model (model/ganvar_model.sv), whose parameters the model bench measures at
+the same corner with block benches that simulate the extracted int1 (doc/datasheet.rst, section 9). The figures are
+from RUN_NAME.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Peak SNDR, wide range, model (dB) | >= 80 (stretch 86) | MODEL_WIDE | model |
+| Peak SNDR, low range, model (dB) | >= 70 | MODEL_LOW | model |
+| Ideal loop over the same sweep, model (dB) | | MODEL_IDEAL | model |
+| X1 of the model against the transistors (% FS rms) | <= 3 | AGREE | agree |
+| Decimator bench failures | 0 | DEC_FAILURES | | | decimator |
+| Worst setup and hold slack, slow and fast library corners (ns) | >= 0 | FLOW_SLACK | | | flow |
+| Routing and antenna violations | 0 | FLOW_VIOLATIONS | | | flow |
+
+The planted circuit fault (Cint2 drawn with the cell of Cs2, so a2 = 1) drops the model's wide-range peak to
+FAULT_SNDR dB, and the planted logic fault (the positive saturation bound without its minus one) gives 22 failures
+in the decimator bench.
+
+### 3.4 Drawn first integrator
 
 int1 is drawn by layout/int1.py and judged by `signoff run signoff/int1.toml`. DRC, LVS, the area, the settling
 of int1 alone and the fault below come from that command on this drawing, in the CI run of commit 2b5bcaa, and the offset and
@@ -155,7 +177,7 @@ units (doc/design_notes.rst, section 6.4). The shields raised the settling at tt
 tracks of the channel, packed anew around the shield groups, raised the offset, which now misses its stretch row, and
 the ratio error at ff_hot (section 6.6).
 
-### 3.4 Block targets
+### 3.5 Block targets
 
 The design-review benches of benches/review.toml give the block targets of the plan below, each run with `signoff sim
 benches/review.toml BENCH --corner CORNER` at commit a3c5326. The EN1 gating added to the clock generator since then
@@ -182,12 +204,18 @@ ngspice's own figure (cpu_min), and the others are the wall time of each run, al
 | Bench | Runs | Minutes each |
 |---|---|---|
 | mod_wide, mod_low | 3 each | 39.7 to 41.8 CPU |
+| agree (block benches, then 176 periods on transistors) | 3 | about 13 plus AGREE_MINUTES CPU |
+| model (block benches, then 48 sweeps of 65,536 periods in Icarus) | 3 | about 14 |
 | int1_dc | 30 samples at tt, then 3 | 3.7 to 4.9 |
 | boot_stress | 3 | 7.4 to 8.2 |
-| int1_hold | 3 | 3.8 to 4.1 |
+| int1_hold | 3 | about 7 |
 | settle | 3 | 1.3 to 1.6 |
 | noise, slew1, stab1, stab2 | 3 each | under 1 |
-| range_gate_p2 fault (make layout, then int1_dc with 30 samples) | 30 | about 4 |
+| flow (OpenROAD, 2 cores) | 1 | about 3 |
+| decimator (Icarus) | 1 | under 1 |
+| cint2_from_cs2 fault (model) | 3 | about 14 |
+| range_gate_p2 fault (make layout, then int1_dc) | 3 | about 5 |
+| sinc3_saturation_wrap fault (decimator) | 1 | under 1 |
 | signoff/int1.toml (DRC, LVS, extraction, settle, fault), beside signoff/ganvar.toml | 3 settle runs | about 1.5 |
 
 The six whole-modulator runs set the CI time. Gear at a truncation tolerance of 50 halved their CPU time on the
@@ -226,16 +254,13 @@ The other targets are listed below.
 `.ci/run` installs what it needs, runs the tests and the sign-off, prints the pending list and its own run time.
 `python3 layout/int1_png.py` redraws doc/int1_layout.png from build/gds/int1.gds.
 
-## 6 Parts not built yet
+## 6 Open items
 
-The real-number SystemVerilog model will take its integrator gain, leakage, settling, offset, kT/C and amplifier noise
-from the block benches at each corner. The decimator will be a sinc3 filter by 128 with a 22-bit output at 40 kHz
-that registers DOUT on the rising edge of CLK. Its output is two's complement and saturates at 2^21 - 1 and -2^21, so
-a rail over range reads as positive full scale and never wraps. Its bench must hold constant-1 and constant-0 inputs
-for at least 400 periods. signoff/pending lists these parts with every unmet row.
+signoff/pending lists every row that is not met, with its figure and reason, and CI prints it. doc/datasheet.rst,
+section 11, holds the same list.
 
 ## 7 Documents
 
-doc/design_review.rst holds the findings against the plan with the run that covers each, doc/design_notes.rst the
+doc/datasheet.rst is the datasheet. doc/design_review.rst holds the findings against the plan with the run that covers each, doc/design_notes.rst the
 design failures met on the way with cause and fix, and doc/crossings.rst the block benches at the corner crossings.
 doc/int1_layout.png shows the drawn first integrator.
