@@ -332,7 +332,8 @@ also runs free on the same input to compare the recovery.
 10 Curves
 =========
 
-The curves below are drawn by doc/plots.py from the run folders of PLOT_RUN.
+The curves below are drawn by doc/plots.py, the SNDR sweeps and the spectrum from the model benches run by
+signoff sim at commit c11900d, and the settling step from the int1 configuration in the CI run of commit 1aa4b3b.
 
 .. image:: sndr_amplitude.png
 

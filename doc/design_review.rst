@@ -391,7 +391,7 @@ every row.
 
 The runs below cover the findings that belong to the model, the agreement
 and the decimator. Figures are given as tt, ss_cold and ff_hot and come from
-RUN_NAME unless another run is named.
+the runs named in README section 3.3 (signoff sim at commits c11900d and 884f5b7, and replays of recorded agree runs) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -402,24 +402,24 @@ RUN_NAME unless another run is named.
      - Result
    * - DR1, DR2
      - model
-     - Peak SNDR on the wide range SNDR_WIDE dB, against 80 dB, and
-       SQNR_IDEAL dB for the ideal loop over the same sweep. The 86 dB
+     - Peak SNDR on the wide range 84.7, 85.4 and 83.8 dB, against 80 dB, and
+       86.6 dB for the ideal loop over the same sweep. The 86 dB
        stretch row lies at the ideal loop's ceiling and is missed.
    * - DR6
      - agree, pytest
-     - X1 of the model replaying the transistors' DOUT differs by X1_ERROR %
+     - X1 of the model replaying the transistors' DOUT differs by 0.75, 1.85 and 1.22 %
        of full scale rms over the periods before the overload, against 3 %.
        tests/test_model.py replays a recorded ss_cold run: the measured
        error is below 1 % with the nominal gain and above 3 % with a1 off by
        10 %.
    * - DR7
      - model
-     - Largest X2 over the sweep X2_PEAK V differential on the wide range
-       (X1 X1_PEAK V), inside the amplifiers' measured swing.
+     - Largest X2 over the sweep 0.588, 0.582 and 0.599 V differential on the wide range
+       (X1 0.525, 0.540 and 0.520 V), inside the amplifiers' measured swing.
    * - DR9
      - agree
      - After 64 periods at 1.2 times full scale every decision keeps +1 for
-       RECOVERY_CIRCUIT periods on the transistors and RECOVERY_MODEL periods
+       12 (tt) and 20 (ss_cold and ff_hot) periods on the transistors and 8 (tt) and 16 to 17 periods
        in the free-running model, whose clip at the measured swing releases
        the integrators sooner than the circuit's saturation does (design
        notes, section 7.3).
@@ -431,11 +431,11 @@ RUN_NAME unless another run is named.
    * - DR13
      - int1_hold
      - The loss per period follows X1 linearly with a fit residual of
-       LEAK_RESIDUAL mV over +/-0.53 V, and the model takes leak1_per_period
-       (LEAK1 per period).
+       0.028, 0.020 and 0.039 mV over +/-0.53 V, and the model takes leak1_per_period
+       (0.69, 0.64 and 0.75 % per period).
    * - DR25
      - CI
-     - CI took CI_MINUTES minutes on 8 cores against the 30 aimed at. The
+     - CI took 86 (CI run of commit 2b5bcaa, before the model and agreement benches) minutes on 8 cores against the 30 aimed at. The
        whole-modulator runs take about 40 CPU minutes each with int1
        extracted (pending list, mod_run_time), and each agree run about
-       AGREE_MINUTES CPU minutes of transistor simulation for 176 periods.
+       22.5 to 24.9 CPU minutes of transistor simulation for 176 periods.

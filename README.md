@@ -126,21 +126,25 @@ later steps agree within 0.02 %, so no sample is lost. It is counted from X1 jus
 ### 3.3 Model, agreement and decimator
 
 The model rows come from the real-number model (model/ganvar_model.sv), whose parameters the model bench measures at
-the same corner with block benches that simulate the extracted int1 (doc/datasheet.rst, section 9). The figures are
-from RUN_NAME.
+the same corner with block benches that simulate the extracted int1 (doc/datasheet.rst, section 9). The model figures
+come from `signoff sim signoff/ganvar.toml model` at each corner at commit c11900d, before the model read a2, f1 and f2
+from the netlist and took the leak out of int1_dc's steps (doc/design_notes.rst, sections 7.2 and 7.5). The agreement
+figures come from replays of the transistor records of `signoff sim ... agree` (tt at commit 884f5b7) and of the same
+deck at ss_cold and ff_hot (commit db34a5c), with the corrected parameters of each corner; the settling parameters of
+those replays were set to the tt figures. The decimator and flow figures come from `signoff sim` at commit c11900d.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Peak SNDR, wide range, model (dB) | >= 80 (stretch 86) | MODEL_WIDE | model |
-| Peak SNDR, low range, model (dB) | >= 70 | MODEL_LOW | model |
-| Ideal loop over the same sweep, model (dB) | | MODEL_IDEAL | model |
-| X1 of the model against the transistors (% FS rms) | <= 3 | AGREE | agree |
-| Decimator bench failures | 0 | DEC_FAILURES | | | decimator |
-| Worst setup and hold slack, slow and fast library corners (ns) | >= 0 | FLOW_SLACK | | | flow |
-| Routing and antenna violations | 0 | FLOW_VIOLATIONS | | | flow |
+| Peak SNDR, wide range, model (dB) | >= 80 (stretch 86) | 84.7 | 85.4 | 83.8 | model |
+| Peak SNDR, low range, model (dB) | >= 70 | 82.2 | 83.7 | 81.0 | model |
+| Ideal loop over the same sweep, model (dB) | | 86.6 | 86.6 | 86.6 | model |
+| X1 of the model against the transistors (% FS rms) | <= 3 | 0.75 | 1.85 | 1.22 | agree (replays) |
+| Decimator bench failures | 0 | 0 | | | decimator |
+| Worst setup and hold slack, slow and fast library corners (ns) | >= 0 | 87.97, 0.168 | | | flow |
+| Routing and antenna violations | 0 | 0 | | | flow |
 
 The planted circuit fault (Cint2 drawn with the cell of Cs2, so a2 = 1) drops the model's wide-range peak to
-FAULT_SNDR dB, and the planted logic fault (the positive saturation bound without its minus one) gives 22 failures
+64.1 dB at tt (signoff sim on a patched copy of commit 44d7c23), and the planted logic fault (the positive saturation bound without its minus one) gives 22 failures
 in the decimator bench.
 
 ### 3.4 Drawn first integrator
@@ -204,7 +208,7 @@ ngspice's own figure (cpu_min), and the others are the wall time of each run, al
 | Bench | Runs | Minutes each |
 |---|---|---|
 | mod_wide, mod_low | 3 each | 39.7 to 41.8 CPU |
-| agree (block benches, then 176 periods on transistors) | 3 | about 13 plus AGREE_MINUTES CPU |
+| agree (block benches, then 176 periods on transistors) | 3 | about 13 plus 22.5 to 24.9 CPU |
 | model (block benches, then 48 sweeps of 65,536 periods in Icarus) | 3 | about 14 |
 | int1_dc | 30 samples at tt, then 3 | 3.7 to 4.9 |
 | boot_stress | 3 | 7.4 to 8.2 |
