@@ -172,6 +172,84 @@ and the other blocks from their schematics with junction areas and estimated
 wire loads. ngspice has no periodic noise analysis, so every noise figure is
 an estimate from .noise.
 
+The model, agreement and decimator rows are given below. The model figures
+come from the model bench in the CI run of commit 1aa4b3b. The agreement
+figures come from replays of recorded transistor runs of the agree deck with
+the parameters that the model bench now derives (design notes, section 7.5),
+and the decimator and flow figures from signoff sim at commit c11900d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 22
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Peak SNDR, wide range (dB)
+     - >= 80 (stretch 86)
+     - 85.0
+     - 84.3
+     - 83.5
+     - model
+   * - Peak SNDR, low range (dB)
+     - >= 70
+     - 82.7
+     - 83.1
+     - 80.6
+     - model
+   * - Ideal loop over the same sweep (dB)
+     -
+     - 86.6
+     - 86.6
+     - 86.6
+     - model, ideal parameters
+   * - In-band thermal noise, wide range (uV rms)
+     - stretch, no limit
+     - 11.82
+     - 9.68
+     - 15.98
+     - .noise estimate, through the model bench
+   * - X1 of the model against the transistors (% FS rms)
+     - <= 3
+     - 0.75
+     - 1.85
+     - 1.22
+     - replays of agree records
+   * - Decimator testbench and reset test (failures)
+     - 0
+     - 0
+     -
+     -
+     - Icarus
+   * - Worst setup slack, slow and fast library corners (ns)
+     - >= 0
+     - 87.97
+     -
+     -
+     - OpenROAD
+   * - Worst hold slack, slow and fast library corners (ns)
+     - >= 0
+     - 0.168
+     -
+     -
+     - OpenROAD
+   * - Routing and antenna violations
+     - 0
+     - 0
+     -
+     -
+     - OpenROAD
+
+The transistor rows of signoff/ganvar.toml are given in README section 3.1
+and 3.2 from the CI run of commit 2b5bcaa, whose circuits are the present
+ones. doc/table.py writes the table of every row of both configurations from
+a finished sign-off run. The CI run of commit 1aa4b3b had not finished the
+modulator configuration when this revision was written, so the generated
+table below holds the rows of the drawn first integrator alone.
+
 .. include:: performance.rst
 
 5 Timing
@@ -332,8 +410,8 @@ also runs free on the same input to compare the recovery.
 10 Curves
 =========
 
-The curves below are drawn by doc/plots.py, the SNDR sweeps and the spectrum from the model benches run by
-signoff sim at commit c11900d, and the settling step from the int1 configuration in the CI run of commit 1aa4b3b.
+The curves below are drawn by doc/plots.py from the run folders of the CI run of commit 1aa4b3b: the SNDR sweeps and
+the spectrum from the model bench, and the settling step from signoff/int1.toml.
 
 .. image:: sndr_amplitude.png
 

@@ -391,7 +391,7 @@ every row.
 
 The runs below cover the findings that belong to the model, the agreement
 and the decimator. Figures are given as tt, ss_cold and ff_hot and come from
-the runs named in README section 3.3 (signoff sim at commits c11900d and 884f5b7, and replays of recorded agree runs) unless another run is named.
+the runs named in README section 3.3 (the model bench in the CI run of commit 1aa4b3b, signoff sim at commits c11900d and 884f5b7, and replays of recorded agree runs) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +402,7 @@ the runs named in README section 3.3 (signoff sim at commits c11900d and 884f5b7
      - Result
    * - DR1, DR2
      - model
-     - Peak SNDR on the wide range 84.7, 85.4 and 83.8 dB, against 80 dB, and
+     - Peak SNDR on the wide range 85.0, 84.3 and 83.5 dB, against 80 dB, and
        86.6 dB for the ideal loop over the same sweep. The 86 dB
        stretch row lies at the ideal loop's ceiling and is missed.
    * - DR6
@@ -414,8 +414,8 @@ the runs named in README section 3.3 (signoff sim at commits c11900d and 884f5b7
        10 %.
    * - DR7
      - model
-     - Largest X2 over the sweep 0.588, 0.582 and 0.599 V differential on the wide range
-       (X1 0.525, 0.540 and 0.520 V), inside the amplifiers' measured swing.
+     - Largest X2 over the sweep 0.604, 0.637 and 0.593 V differential on the wide range
+       (X1 0.538, 0.532 and 0.530 V), inside the amplifiers' measured swing.
    * - DR9
      - agree
      - After 64 periods at 1.2 times full scale every decision keeps +1 for

@@ -77,6 +77,7 @@ def main():
     parser.add_argument("--run", required=True, help="the run that made the values, named in the table")
     parser.add_argument("--build", default="build/signoff")
     parser.add_argument("--out", default="doc/performance.rst")
+    parser.add_argument("--configs", default="ganvar,int1", help="configurations whose rows are listed")
     args = parser.parse_args()
 
     # Unmet rows and parts not built, as signoff/pending lists them
@@ -111,7 +112,7 @@ def main():
         "",
         "   * - Row", "     - Limit", "     - tt", "     - ss_cold", "     - ff_hot", "     - Source",
     ]
-    for config_name in ("ganvar", "int1"):
+    for config_name in args.configs.split(","):
         config = Path("signoff") / f"{config_name}.toml"
         values_path = Path(args.build) / config_name / "spec" / "values.csv"
         if not values_path.exists():

@@ -127,16 +127,16 @@ later steps agree within 0.02 %, so no sample is lost. It is counted from X1 jus
 
 The model rows come from the real-number model (model/ganvar_model.sv), whose parameters the model bench measures at
 the same corner with block benches that simulate the extracted int1 (doc/datasheet.rst, section 9). The model figures
-come from `signoff sim signoff/ganvar.toml model` at each corner at commit c11900d, before the model read a2, f1 and f2
-from the netlist and took the leak out of int1_dc's steps (doc/design_notes.rst, sections 7.2 and 7.5). The agreement
-figures come from replays of the transistor records of `signoff sim ... agree` (tt at commit 884f5b7) and of the same
-deck at ss_cold and ff_hot (commit db34a5c), with the corrected parameters of each corner; the settling parameters of
-those replays were set to the tt figures. The decimator and flow figures come from `signoff sim` at commit c11900d.
+come from the model bench in the CI run of commit 1aa4b3b on a clean clone. The agreement figures come from replays of
+the transistor records of the agree deck (tt by signoff sim at commit 884f5b7, ss_cold and ff_hot at commit db34a5c)
+with the leak taken out of int1_dc's steps as the model now does (doc/design_notes.rst, section 7.5), and the settling
+parameters of those replays set to the tt figures. The decimator and flow figures come from `signoff sim` at commit
+c11900d.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Peak SNDR, wide range, model (dB) | >= 80 (stretch 86) | 84.7 | 85.4 | 83.8 | model |
-| Peak SNDR, low range, model (dB) | >= 70 | 82.2 | 83.7 | 81.0 | model |
+| Peak SNDR, wide range, model (dB) | >= 80 (stretch 86) | 85.0 | 84.3 | 83.5 | model |
+| Peak SNDR, low range, model (dB) | >= 70 | 82.7 | 83.1 | 80.6 | model |
 | Ideal loop over the same sweep, model (dB) | | 86.6 | 86.6 | 86.6 | model |
 | X1 of the model against the transistors (% FS rms) | <= 3 | 0.75 | 1.85 | 1.22 | agree (replays) |
 | Decimator bench failures | 0 | 0 | | | decimator |
