@@ -172,11 +172,9 @@ and the other blocks from their schematics with junction areas and estimated
 wire loads. ngspice has no periodic noise analysis, so every noise figure is
 an estimate from .noise.
 
-The model, agreement and decimator rows are given below. The model figures
-come from the model bench in the CI run of commit 1aa4b3b. The agreement
-figures come from replays of recorded transistor runs of the agree deck with
-the parameters that the model bench now derives (design notes, section 7.5),
-and the decimator and flow figures from signoff sim at commit c11900d.
+The model, agreement and decimator rows are given below. The model and
+agreement figures come from the CI run of commit 1aa4b3b, and the decimator
+and flow figures from signoff sim at commit c11900d.
 
 .. list-table::
    :header-rows: 1
@@ -214,10 +212,16 @@ and the decimator and flow figures from signoff sim at commit c11900d.
      - .noise estimate, through the model bench
    * - X1 of the model against the transistors (% FS rms)
      - <= 3
-     - 0.75
-     - 1.85
-     - 1.22
-     - replays of agree records
+     - 0.817
+     - 1.914
+     - 1.243
+     - agree, int1 extracted
+   * - Periods to recover from 1.2 times full scale, transistors and model
+     -
+     - 12, 8
+     - 12, 8
+     - 12, 8
+     - agree
    * - Decimator testbench and reset test (failures)
      - 0
      - 0

@@ -127,10 +127,8 @@ later steps agree within 0.02 %, so no sample is lost. It is counted from X1 jus
 
 The model rows come from the real-number model (model/ganvar_model.sv), whose parameters the model bench measures at
 the same corner with block benches that simulate the extracted int1 (doc/datasheet.rst, section 9). The model figures
-come from the model bench in the CI run of commit 1aa4b3b on a clean clone. The agreement figures come from replays of
-the transistor records of the agree deck (tt by signoff sim at commit 884f5b7, ss_cold and ff_hot at commit db34a5c)
-with the leak taken out of int1_dc's steps as the model now does (doc/design_notes.rst, section 7.5), and the settling
-parameters of those replays set to the tt figures. The decimator and flow figures come from `signoff sim` at commit
+come from the model bench in the CI run of commit 1aa4b3b on a clean clone. So do the agreement figures, from the agree bench,
+after the model took the leak out of int1_dc's steps (doc/design_notes.rst, section 7.5). The decimator and flow figures come from `signoff sim` at commit
 c11900d.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -138,7 +136,8 @@ c11900d.
 | Peak SNDR, wide range, model (dB) | >= 80 (stretch 86) | 85.0 | 84.3 | 83.5 | model |
 | Peak SNDR, low range, model (dB) | >= 70 | 82.7 | 83.1 | 80.6 | model |
 | Ideal loop over the same sweep, model (dB) | | 86.6 | 86.6 | 86.6 | model |
-| X1 of the model against the transistors (% FS rms) | <= 3 | 0.75 | 1.85 | 1.22 | agree (replays) |
+| X1 of the model against the transistors (% FS rms) | <= 3 | 0.817 | 1.914 | 1.243 | agree |
+| Periods to recover from 1.2 times full scale, transistors and model | | 12, 8 | 12, 8 | 12, 8 | agree |
 | Decimator bench failures | 0 | 0 | | | decimator |
 | Worst setup and hold slack, slow and fast library corners (ns) | >= 0 | 87.97, 0.168 | | | flow |
 | Routing and antenna violations | 0 | 0 | | | flow |
@@ -208,7 +207,7 @@ ngspice's own figure (cpu_min), and the others are the wall time of each run, al
 | Bench | Runs | Minutes each |
 |---|---|---|
 | mod_wide, mod_low | 3 each | 39.7 to 41.8 CPU |
-| agree (block benches, then 176 periods on transistors) | 3 | about 13 plus 22.5 to 24.9 CPU |
+| agree (block benches, then 176 periods on transistors) | 3 | about 13 plus 26.0 to 27.3 CPU |
 | model (block benches, then 48 sweeps of 65,536 periods in Icarus) | 3 | about 14 |
 | int1_dc | 30 samples at tt, then 3 | 3.7 to 4.9 |
 | boot_stress | 3 | 7.4 to 8.2 |
