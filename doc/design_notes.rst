@@ -679,8 +679,9 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    full scale the transistors' X2 rang down through -0.87 V and the states
    were still outside those bounds after the 48 periods of the run at
    ss_cold and ff_hot (agree runs at commit db34a5c). The
-   transistors keep every decision at +1 for 20 periods after the input
-   returns within full scale, the model with its hard clip for 16 to 17,
+   transistors keep every decision at +1 for 12 periods after the input
+   returns within full scale, the model with its hard clip for 8 (agree in
+   the CI run of commit 1aa4b3b, every corner),
    because a saturated switched-capacitor integrator keeps the charge that
    it could not pass to its output. Recovery is now counted to the first
    decision against the overload's sign.
@@ -700,7 +701,8 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    at D/2, 1.03 mV at tt with 0.69 % a period from int1_hold, and its DAC
    step half a leak as well. The model now takes both out, which brought
    the replay to 0.75, 1.85 and 1.22 % at tt, ss_cold and ff_hot on the
-   recorded runs. The same term sits in int1_dc's offset figure, which the
+   recorded runs, and the agree bench gave 0.817, 1.914 and 1.243 % in the
+   CI run of commit 1aa4b3b. The same term sits in int1_dc's offset figure, which the
    offset rows judge: on the low range it is about 0.5 mV of the 1.17 mV
    nominal offset at tt. The bench was left as it is, so the offset rows
    stay on the conservative side. Counting the steps from the level that

@@ -391,7 +391,7 @@ every row.
 
 The runs below cover the findings that belong to the model, the agreement
 and the decimator. Figures are given as tt, ss_cold and ff_hot and come from
-the runs named in README section 3.3 (the model bench in the CI run of commit 1aa4b3b, signoff sim at commits c11900d and 884f5b7, and replays of recorded agree runs) unless another run is named.
+the runs named in README section 3.3 (the model and agree benches in the CI run of commit 1aa4b3b, and signoff sim at commit c11900d) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -407,7 +407,7 @@ the runs named in README section 3.3 (the model bench in the CI run of commit 1a
        stretch row lies at the ideal loop's ceiling and is missed.
    * - DR6
      - agree, pytest
-     - X1 of the model replaying the transistors' DOUT differs by 0.75, 1.85 and 1.22 %
+     - X1 of the model replaying the transistors' DOUT differs by 0.817, 1.914 and 1.243 %
        of full scale rms over the periods before the overload, against 3 %.
        tests/test_model.py replays a recorded ss_cold run: the measured
        error is below 1 % with the nominal gain and above 3 % with a1 off by
@@ -419,7 +419,7 @@ the runs named in README section 3.3 (the model bench in the CI run of commit 1a
    * - DR9
      - agree
      - After 64 periods at 1.2 times full scale every decision keeps +1 for
-       12 (tt) and 20 (ss_cold and ff_hot) periods on the transistors and 8 (tt) and 16 to 17 periods
+       12 periods on the transistors and 8 periods
        in the free-running model, whose clip at the measured swing releases
        the integrators sooner than the circuit's saturation does (design
        notes, section 7.3).
@@ -438,4 +438,4 @@ the runs named in README section 3.3 (the model bench in the CI run of commit 1a
      - CI took 86 (CI run of commit 2b5bcaa, before the model and agreement benches) minutes on 8 cores against the 30 aimed at. The
        whole-modulator runs take about 40 CPU minutes each with int1
        extracted (pending list, mod_run_time), and each agree run about
-       22.5 to 24.9 CPU minutes of transistor simulation for 176 periods.
+       26.0 to 27.3 CPU minutes of transistor simulation for 176 periods.
