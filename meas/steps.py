@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from meas import MeasError, cli, wrdata
+from meas.leak import period_levels
 from meas.waveform import crossings, sample
 
 
@@ -30,15 +31,10 @@ def first_step(time, values, clock, vdd, count, guard=1e-9, after=0.0):
     """
     if count < 2:
         raise MeasError(f"a first step needs at least one later step, count is {count}")
-    rises = crossings(time, clock, vdd / 2, "rise")
-    rises = rises[rises > after]
-    if not len(rises):
-        raise MeasError(f"clock has no rise edge after {after * 1e9:.6g} ns")
-    falls = crossings(time, clock, vdd / 2, "fall")
-    falls = falls[falls > rises[0]]
-    if len(falls) < count:
-        raise MeasError(f"{len(falls)} clock pulses after {after * 1e9:.6g} ns, {count} needed")
-    levels = sample(time, values, np.concatenate(([rises[0] - guard], falls[:count] - guard)))
+    levels = period_levels(time, values, clock, vdd, guard, after)
+    if len(levels) - 1 < count:
+        raise MeasError(f"{len(levels) - 1} clock pulses after {after * 1e9:.6g} ns, {count} needed")
+    levels = levels[:count + 1]
     deltas = np.diff(levels)
     if abs(deltas[0]) < 1e-6:
         raise MeasError(f"first step of {deltas[0]:.3g} V is no step")
