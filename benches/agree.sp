@@ -3,18 +3,19 @@
 * agree.sp   Whole modulator for the model agreement and overload
 * ==============================================================================
 
-* EN is taken at 9 periods. About 64 periods of a 20 kHz sine at -6 dBFS
-* follow, then 64 periods at 1.2 times full scale (0.72 V differential) and
-* 48 periods of the sine again. Each change is a 2 ns ramp in the clock-low
-* half, so no sample sees it.
+* EN is taken at 4 periods. 64 periods of a 20 kHz sine at -6 dBFS follow,
+* then 16 periods at 1.2 times full scale (0.72 V differential), which
+* saturate both integrators, and 24 periods of the sine again for the
+* recovery. Each change is a 2 ns ramp in the clock-low half, so no sample
+* sees it.
 
 .include spice/ganvar.spice
 .include benches/sources.inc
 
-.param ten      = {8.75*tclk}
-.param tover    = {72.75*tclk}
-.param tback    = {136.75*tclk}
-.param tstop    = {185*tclk + 20n}
+.param ten      = {3.75*tclk}
+.param tover    = {ten + 64*tclk}
+.param tback    = {tover + 16*tclk}
+.param tstop    = {tback + 24.25*tclk + 20n}
 .param amp      = 0.3
 .param overload = 0.72
 

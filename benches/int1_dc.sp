@@ -62,13 +62,17 @@ RRNG   rngs  range 50
 * Run
 * ------------------------------------------------------------------------------
 
-.options method=gear reltol=1e-4
+* Solver settings of the whole-modulator benches. Against 1 ns steps at the
+* default truncation tolerance they halve the run and move the offset by
+* under 5 uV and the ratio by under 0.003 %.
+.options method=gear reltol=1e-4 trtol=50 klu itl4=100 vntol=1e-5 rshunt=1e12
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.p2)
-.tran 1n {tstop}
+.tran 2n {tstop} 0 2n
 
 .control
+set num_threads=1
 run
-rusage totime
+rusage time
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let p2 = v(xdut.p2)
 set wr_singlescale

@@ -22,12 +22,17 @@ def steps(time, values, clock, vdd, edge="fall", guard=1e-9):
     return instants, sample(time, values, instants)
 
 
-def first_step(time, values, clock, vdd, count, guard=1e-9, after=0.0):
+def first_step(time, values, clock, vdd, count, guard=1e-9, after=0.0, origin_after=None):
     """First step after a given time against the mean of the later ones of its sign.
 
     A step is the change of values from just before one clock fall to just
     before the next, the first one from just before the first rise. Steps of
     the other sign are left out, because an offset makes them differ in size.
+
+    With origin_after, the first step is counted instead from the level just
+    before the first fall after that time, which must come before the first
+    rise after the given time. A run that turns the amplifier on once with no
+    charge there gives the level that its offset alone sets.
     """
     if count < 2:
         raise MeasError(f"a first step needs at least one later step, count is {count}")
@@ -35,6 +40,16 @@ def first_step(time, values, clock, vdd, count, guard=1e-9, after=0.0):
     if len(levels) - 1 < count:
         raise MeasError(f"{len(levels) - 1} clock pulses after {after * 1e9:.6g} ns, {count} needed")
     levels = levels[:count + 1]
+    if origin_after is not None:
+        if origin_after >= after:
+            raise MeasError(f"the origin run at {origin_after * 1e9:.6g} ns must come before {after * 1e9:.6g} ns")
+        falls = crossings(time, clock, vdd / 2, "fall")
+        falls = falls[falls > origin_after]
+        rises = crossings(time, clock, vdd / 2, "rise")
+        first_rise = rises[rises > after][0]
+        if not len(falls) or falls[0] >= first_rise:
+            raise MeasError(f"no clock fall between {origin_after * 1e9:.6g} ns and the first step")
+        levels[0] = sample(time, values, np.array([falls[0] - guard]))[0]
     deltas = np.diff(levels)
     if abs(deltas[0]) < 1e-6:
         raise MeasError(f"first step of {deltas[0]:.3g} V is no step")
@@ -54,6 +69,8 @@ def main(argv=None):
     parser.add_argument("--name", help="figure prefix, the column name by default")
     parser.add_argument("--first-of", type=int, help="also compare the first of this many steps with the rest")
     parser.add_argument("--after-ns", type=float, default=0.0, help="steps start at the first pulse after this time")
+    parser.add_argument("--origin-after-ns", type=float,
+                        help="count the first step from the level before the first fall after this time")
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
 
@@ -68,7 +85,8 @@ def main(argv=None):
         figures = [(f"{prefix}_sample_{index}", value) for index, value in enumerate(values)]
         if args.first_of is not None:
             error, deltas = first_step(
-                time, column, clock, vdd, args.first_of, args.guard_ns * 1e-9, args.after_ns * 1e-9)
+                time, column, clock, vdd, args.first_of, args.guard_ns * 1e-9, args.after_ns * 1e-9,
+                None if args.origin_after_ns is None else args.origin_after_ns * 1e-9)
             figures += [(f"{prefix}_step_{index}", value) for index, value in enumerate(deltas)]
             figures.append(("first_step_error_pct", error))
         return figures

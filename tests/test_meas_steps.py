@@ -116,6 +116,46 @@ def test_first_step_needs_a_later_step_of_its_sign():
         first_step(time, x1, p2, VDD, 6)
 
 
+def offset_run(offset=0.0025, step=-0.12, count=5):
+    """One pulse that only sets the offset level, a reset to zero, then steps from that level."""
+    corners_t, clock_v, x1_v = [0.0], [0.0], [0.0]
+    levels = [offset, 0.0] + [offset + step * (k + 1) for k in range(count)]
+    for index, level in enumerate(levels):
+        start = index * 200 * NS
+        rise, fall = start + 100 * NS, start + 180 * NS
+        pulse = index != 1
+        corners_t += [rise - 0.25 * NS, rise + 0.25 * NS, rise + 40 * NS, fall + 0.25 * NS]
+        clock_v += [0.0, VDD if pulse else 0.0, VDD if pulse else 0.0, 0.0]
+        x1_v += [x1_v[-1], x1_v[-1], level, level]
+    corners_t, clock_v, x1_v = map(np.array, (corners_t, clock_v, x1_v))
+    time = np.unique(np.concatenate((corners_t, np.arange(0, len(levels) * 200 * NS, 3 * NS))))
+    return time, np.interp(time, corners_t, x1_v), np.interp(time, corners_t, clock_v)
+
+
+def test_first_step_from_the_offset_level():
+    time, x1, p2 = offset_run()
+    error, deltas = first_step(time, x1, p2, VDD, 5, after=300 * NS)
+    assert deltas[0] == pytest.approx(0.0025 - 0.12, abs=1e-9)
+    assert error == pytest.approx(100 * (0.1175 / 0.12 - 1), abs=1e-6)
+
+    error, deltas = first_step(time, x1, p2, VDD, 5, after=300 * NS, origin_after=50 * NS)
+    assert deltas[0] == pytest.approx(-0.12, abs=1e-9)
+    assert error == pytest.approx(0.0, abs=1e-6)
+
+    # an offset of the other sign moves the figure the other way
+    time, x1, p2 = offset_run(offset=-0.0025)
+    error, _ = first_step(time, x1, p2, VDD, 5, after=300 * NS)
+    assert error == pytest.approx(100 * (0.1225 / 0.12 - 1), abs=1e-6)
+
+
+def test_origin_must_precede_the_steps():
+    time, x1, p2 = offset_run()
+    with pytest.raises(MeasError, match="must come before"):
+        first_step(time, x1, p2, VDD, 5, after=300 * NS, origin_after=300 * NS)
+    with pytest.raises(MeasError, match="no clock fall between"):
+        first_step(time, x1, p2, VDD, 5, after=300 * NS, origin_after=290 * NS)
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -141,6 +181,16 @@ def test_command_line_first_step(wrdata_file, meas_command):
     assert result.returncode == 0, result.stderr
     assert result.figures["first_step_error_pct"] == pytest.approx(-30.0, abs=1e-4)
     assert result.figures["x1_step_0"] == pytest.approx(-0.084, abs=1e-7)
+
+
+def test_command_line_first_step_from_origin(wrdata_file, meas_command):
+    time, x1, p2 = offset_run(offset=0.003)
+    wrdata_file("int1.txt", {"time": time, "x1": x1, "p2": p2})
+    result = meas_command("steps", "--file", "int1.txt", "--column", "x1", "--clock", "p2",
+                          "--first-of", "5", "--after-ns", "300", "--origin-after-ns", "50")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["first_step_error_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert result.figures["x1_step_0"] == pytest.approx(-0.12, abs=1e-7)
 
 
 def test_missing_column_fails(wrdata_file, meas_command):
