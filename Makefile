@@ -28,11 +28,18 @@ $(STAMP): requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
-# Main job: whole modulator at tt on the wide range
+# Main job: short whole-modulator run at tt on the wide range
 # ------------------------------------------------------------------------------
 
-main: $(STAMP)
-	signoff sim $(CONFIG) mod_wide --corner tt
+# The run's own progress lines are followed in its log while signoff runs it.
+MAIN_LOG := build/main/spec/main/tt/run.log
+
+main: $(STAMP) layout
+	@echo "== whole modulator at tt, wide range, 112 periods (about 12 CPU minutes)"
+	@rm -rf build/main; signoff sim $(REVIEW) main --corner tt --out build/main > build/main.log 2>&1 & pid=$$!; \
+	while [ ! -f $(MAIN_LOG) ] && kill -0 $$pid 2>/dev/null; do sleep 1; done; \
+	tail --pid=$$pid -n +1 -F $(MAIN_LOG) 2>/dev/null | grep --line-buffered "^progress"; \
+	wait $$pid; status=$$?; cat build/main.log; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests of the project's own measurement code and faults

@@ -2,11 +2,12 @@
 * mod.inc   Whole-modulator testbench body, shared by both ranges
 * ==============================================================================
 
-* The including deck sets range_v and amp (differential peak of the input
-* sine in volts). EN is taken at 9 periods and 256 periods follow.
+* The including deck sets range_v, amp (differential peak of the input sine
+* in volts) and periods. EN is taken at 9 periods and the periods follow.
 
 .param ten   = {8.75*tclk}
-.param tstop = {266*tclk + 20n}
+.param tstop = {ten + (periods + 1.25)*tclk + 20n}
+.csparam tstop = {tstop}
 .include benches/sources.inc
 
 * ------------------------------------------------------------------------------
@@ -44,8 +45,25 @@ CDOUT  dout  0     50f
 +     v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
 .tran 2n {tstop} 0 2n
 
+* A deck that sets quarters runs the transient in four parts and prints
+* its progress after each.
 .control
-run
+if $?quarters
+  let part = 1
+  let mark = tstop/4
+  stop when time > $&mark
+  run
+  while part < 4
+    delete all
+    echo "progress: $&part of 4 quarters simulated"
+    let part = part + 1
+    let mark = part*tstop/4
+    stop when time > $&mark
+    resume
+  end
+else
+  run
+end
 rusage time
 let dout = v(dout)
 let p1e  = v(xdut.xcore.p1e)

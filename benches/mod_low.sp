@@ -5,6 +5,7 @@
 
 .param range_v = {vdd}
 .param amp     = 0.075
+.param periods = 256
 .include spice/ganvar.spice
 .include benches/mod.inc
 .end

@@ -5,6 +5,7 @@
 
 .param range_v = 0
 .param amp     = 0.3
+.param periods = 256
 .include spice/ganvar.spice
 .include benches/mod.inc
 .end
