@@ -707,3 +707,76 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    nominal offset at tt. The bench was left as it is, so the offset rows
    stay on the conservative side. Counting the steps from the level that
    each one starts at would remove the term from the bench itself.
+
+8 Sign-off cost
+===============
+
+The runs of this section were made by ``signoff sim`` at tt unless another
+corner is named, with the other workers' runs on the same 8 cores, so each
+CPU figure is a loaded one. ngspice's own analysis time is given.
+
+8.1 Joined segments ran faster than Magic's netlist
+   Joining int1's parallel MOS segments had given a settle step 3 ns faster
+   than Magic's netlist (section 3.6). Each joined device was compared with
+   the schematic's, flattened through svma1, bootsw and tgate. All 256 match
+   one for one in nets, length and total width, and differ only where the
+   schematic gives a switch as one finger (ng = 1) that the drawing splits
+   into several. A single device of 20 um in four segments against the same
+   device with ng = 4 then gave the same drain current but 7 % less gate
+   and 9 % less drain capacitance at tt. The kit divides the outer fringe
+   capacitance cfrw by ng (2e-16 F/um for nmos and 1e-16 F/um for pmos
+   divided by ng), while every ng = 1 segment of Magic's netlist carries it
+   whole. The join (layout/join.py) therefore writes the fringe that the
+   segments held beyond the joined device back as gate-drain and
+   gate-source capacitors, cfrw times the finger width times (ng - 1) per
+   side, which makes the joined device's gate and drain capacitance agree
+   with the segments' within 0.1 % (tests/test_layout_join.py). The
+   joined netlist gave the figures below against Magic's.
+
+   ==================================  =============  =============  =============
+   Figure, joined against Magic        tt             ss_cold        ff_hot
+   ==================================  =============  =============  =============
+   settle, t_settle_ns                 75.862, 75.864 73.630, 73.624 68.144, 68.144
+   settle, step_error_pct              -0.536, -0.536 -0.460, -0.459 -0.755, -0.754
+   int1_dc, offset_mv                  1.1727, 1.1756 1.1459, 1.1486 1.0714, 1.0726
+   int1_dc, ratio_error_pct            -0.0399,       0.0287,        0.2519,
+                                       -0.0409        0.0289         0.2518
+   ==================================  =============  =============  =============
+
+   Every difference is below a tenth of its row's margin (0.41 ns, 0.28 mV
+   and 0.0047 % at the tightest, ff_hot ratio). The int1_dc figures are on
+   the shortened deck of section 8.2. The joined netlist took 2.0 against
+   2.9 CPU minutes for settle, 5.3 against 7.7 for int1_dc on the old deck,
+   and 7.6 against 12.0 for a 50-period run of mod_low. The bitstream of
+   that run was the same bit for bit over its 41 periods.
+
+8.2 Shorter block benches
+   int1_dc and int1_hold ran with 1 ns and 0.5 ns steps at the default
+   truncation tolerance. On the whole-modulator settings (gear, reltol =
+   1e-4, trtol = 50, KLU, 2 ns steps) int1_dc took 2.7 against 5.3 CPU
+   minutes and moved the offset by under 0.005 mV and the ratio by
+   0.0027 %, and int1_hold took 4.6 against 10.7 and moved the first step by
+   0.02 % and the leak by 0.2 %. Both were changed. A reltol of 1e-3 in
+   int1_dc took 1.7 minutes but moved the ratio by 0.116 %, and 3e-4 saved
+   7 % for a 0.003 % move, so neither was taken. Taking EN at 4 periods
+   instead of 9 saved nothing in int1_dc, because the reset periods cost
+   little at 2 ns steps, and it made settle take 90.6 ns at ss_cold against
+   73.6 ns, because the circuit had not finished starting up two periods
+   after the clock began. Every bench keeps EN at 9 periods. The
+   whole-modulator runs now take steps of at most 4 ns, which left the
+   50-period bitstream unchanged and took 7 % less CPU time. The agreement
+   bench runs 64 periods of the sine, 16 at 1.2 times full scale and 24 for
+   the recovery, against 64, 64 and 48, and the planted circuit fault is
+   judged by a model row of the typical corner alone.
+
+8.3 First step counted from the offset level
+   The first step after EN read about 2 % large on the extracted int1
+   (section 6.8), because it was counted from X1 before SVMA1 first turns
+   on, and at that turn-on X1 moves by the offset times (Cint1 + Cp)/Cint1,
+   about 2.5 mV at tt, which no later step holds. int1_hold now turns the
+   amplifier on first for one period with u = +1 against y = +1, which
+   carries no charge, resets for two periods, and counts the first step of
+   its run from the level that charge-free period left. Counted from X1
+   before the first P2, the same runs read 1.92, 1.85 and 2.13 % at tt,
+   ss_cold and ff_hot, and counted from that level 0.24, 0.18 and -0.09 %,
+   against +/-1 %.
