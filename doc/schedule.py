@@ -3,7 +3,8 @@
 # ==============================================================================
 
 # Each run of signoff leaves the command it started (NAME.log.cmd) beside
-# that command's log (NAME.log). The run took the time between the two
+# that command's log (NAME.log), run.log for a deck and command.log for a
+# command bench. The run took the time between the two
 # files' last writes, on one thread unless the bench is named in THREADS.
 # The table groups the runs by bench and sums them.
 
@@ -31,7 +32,7 @@ def runs(folder):
         parts = run.relative_to(folder).parts
         if command.name == "post.log.cmd":
             group, bench, corner = "spec", "post scripts", "/".join(parts)
-        elif command.name != "run.log.cmd":
+        elif command.name not in ("run.log.cmd", "command.log.cmd"):
             group, bench, corner = "/".join(parts), command.name[:-len(".log.cmd")], "-"
         elif len(parts) < 3:
             raise ScheduleError(f"{run} is not GROUP/BENCH/CORNER below {folder}")
