@@ -1,13 +1,13 @@
-noise_low: in-band thermal noise estimate of the first integrator, low range
+noise_low: in-band noise estimate of the first integrator, low range
 * ==============================================================================
 * noise_low.sp   First-integrator noise estimate, low range
 * ==============================================================================
 
 * ngspice has no periodic noise analysis, so the figure is an estimate from
-* .noise with each phase's network held in its on state. Both integrals run
-* to 1 GHz, far past every bandwidth, which gives the variance of the sample
-* taken as the phase ends. A sample folds evenly over fs/2, so its in-band
-* part is the variance divided by OSR = 128.
+* .noise with each phase's network held in its on state. Both white integrals
+* run to 1 GHz, far past every bandwidth, which gives the variance of the
+* sample taken as the phase ends. A sample folds evenly over fs/2, so its
+* in-band part is the variance divided by OSR = 128.
 *
 * P2: svma1 integrating with unit A on VREFP and units B to D on VCM, all
 * four joined to the summing node, the X1 loads in and the wide-range load
@@ -17,6 +17,15 @@ noise_low: in-band thermal noise estimate of the first integrator, low range
 * switches, with their top plates on VCMI. The charge noise of the four
 * units, weighted by their capacitance, is input-referred as is.
 * The two add as the root sum of squares.
+*
+* Flicker does not fold. A slow error at SVMA1's input enters the charge of
+* every P2 as Cs times that error, so the flicker on X1 from 100 Hz to 20 kHz
+* is referred to the input by the low-frequency noise gain from SVMA1's input
+* (VGNP driven by ac) rather than by the charge gain of the white part. Only
+* the flicker entries of the summary are kept. The 1/f^2 rise below 1 kHz
+* from gate current integrated on Cint1 is left out, because the clocked
+* circuit samples that current every period (S_i*T^2/Cs^2 at the input,
+* under 0.1 uV in band). meas.noise adds the parts.
 
 * ------------------------------------------------------------------------------
 * Supplies and bench sources
@@ -44,7 +53,14 @@ XBIAS  ibias  vbn    vbp    vcmi   vdd    vss    bias
 * P2 network
 * ==============================================================================
 
-XDUT   sum_p  sum_n  op     on     hi     lo     vbn    vbp    vcm    vdd    vss    svma1
+XDUT   gin_p  sum_n  op     on     hi     lo     vbn    vbp    vcm    vdd    vss    svma1
+
+* ac 1 on VGNP gives the noise gain from SVMA1's input to X1. With gin_p as
+* its positive node the operating point of noise_low failed at tt. At ff_hot
+* leakage at the summing nodes lifts the continuous-time gain below about
+* 1 kHz (3.13 at 100 Hz on the wide range), which the clocked circuit resets
+* every period, so meas.noise reads the gain over the top decade of the band.
+VGNP   sum_p  gin_p  dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * Summing nodes, positive side
@@ -229,7 +245,7 @@ LBMN2  lb_mn2 bt_mn  1e12
 set num_threads=1
 
 * ------------------------------------------------------------------------------
-* P2 network
+* P2 network, folded white noise
 * ------------------------------------------------------------------------------
 
 noise v(op,on) vrps dec 20 1k 1g 1
@@ -241,21 +257,37 @@ echo "noise_p2_uv = $&p2_uv"
 set p2_held = "$&p2_uv"
 
 * ------------------------------------------------------------------------------
+* P2 network, in-band flicker and noise gain
+* ------------------------------------------------------------------------------
+
+noise v(op,on) vrps dec 20 100 20k 1
+setplot noise4
+print all > p2_band.txt
+
+alter @vrps[acmag] = 0
+alter @vgnp[acmag] = 1
+ac dec 10 100 20k
+let gain = v(op) - v(on)
+set wr_singlescale
+set wr_vecnames
+wrdata gain.txt gain
+
+* ------------------------------------------------------------------------------
 * P1 network
 * ------------------------------------------------------------------------------
 
 reset
 noise v(q) vins dec 20 1k 1g 1
-setplot noise4
+setplot noise6
 let p1_uv = 1e6*onoise_total/sqrt(128)
 echo "noise_p1_uv = $&p1_uv"
 
 * ------------------------------------------------------------------------------
-* Estimate
+* Folded white estimate
 * ------------------------------------------------------------------------------
 
-let noise_uv = sqrt(p1_uv^2 + $p2_held^2)
-echo "noise_uv = $&noise_uv"
+let noise_white_uv = sqrt(p1_uv^2 + $p2_held^2)
+print noise_white_uv > white.txt
 .endc
 
 .end

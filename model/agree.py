@@ -12,7 +12,9 @@ from meas.agreement import periods, recovery, rms_error_pct, segments
 from model import blocks, icarus
 from model.params import FULL_SCALE, loop_parameters
 
-PARAMETER_BLOCKS = ("settle", "int1_dc", "int1_hold", "amp_gain", "quant_resolve")
+# The wide range's settling comes from its excursions alone, so settle is
+# not run here.
+PARAMETER_BLOCKS = ("excursion", "int1_dc", "int1_hold", "amp_gain", "quant_resolve")
 
 
 def circuit_run(env, log):

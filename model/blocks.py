@@ -24,7 +24,7 @@ class BenchError(Exception):
 
 # Block benches of the model, each run with the deck and post script that its
 # configuration gives it, so the model sees what signoff judges.
-BLOCKS = ("settle", "int1_dc", "int1_hold", "amp_gain", "quant_resolve", "noise", "noise_low")
+BLOCKS = ("settle", "excursion", "int1_dc", "int1_hold", "amp_gain", "quant_resolve", "noise", "noise_low")
 CONFIGURATIONS = ("signoff/ganvar.toml", "benches/review.toml")
 
 

@@ -14,7 +14,7 @@ module ganvar_model #(
     parameter real OFFSET_STEP   = 0.0,      // o: X1 step with no input
     parameter real LEAK1         = 0.0,      // X1 lost per period per volt of X1
 
-    // First-integrator settling, from settle
+    // First-integrator settling of X1 from VCM, fitted per range
     parameter real TAU_NS        = 1.0,
     parameter real SLEW_V_NS     = 1.0e3,    // differential slew rate of X1
     parameter real WINDOW_NS     = 90.0,     // P2 time left once X1 starts to move
@@ -56,7 +56,7 @@ module ganvar_model #(
 
     int  seed = SEED;
     real noise_sigma;
-    real u, v, y, ylast, threshold, step, settled;
+    real u, v, y, ylast, threshold, step, target;
 
     initial noise_sigma = 1.0e-6 * NOISE_UV * $sqrt(OSR);
 
@@ -71,7 +71,8 @@ module ganvar_model #(
         return value;
     endfunction
 
-    // Step left after slewing and exponential settling in the P2 window
+    // Excursion reached after slewing and exponential settling in the P2
+    // window. X1 is parked at VCM in P1, so every P2 starts from zero.
     function automatic real settle(input real delta);
         real size, t_slew;
         size = (delta < 0.0) ? -delta : delta;
@@ -104,9 +105,9 @@ module ganvar_model #(
             dout  = (y > 0.0);
             if (replay) y = replay_bit ? 1.0 : -1.0;
 
-            step    = DAC_STEP * (INPUT_GAIN * u - y) + OFFSET_STEP;
-            settled = settle(step - LEAK1 * x1);
-            x1      = clip(x1 + settled, SWING1);
+            step   = DAC_STEP * (INPUT_GAIN * u - y) + OFFSET_STEP;
+            target = x1 + step - LEAK1 * x1;
+            x1     = clip(settle(target), SWING1);
         end
     end
 

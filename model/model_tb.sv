@@ -49,10 +49,13 @@ module model_tb #(
     );
 
     // Each run: a coherent tone of tone_bin cycles in record periods,
-    // preceded by lead periods that are not written.
+    // preceded by lead periods that are not written. An optional flicker
+    // file adds one input-referred value a period, lead periods first.
     real    amplitude_db, amplitude, x1_peak, x2_peak;
-    integer tone_bin, record, lead, file, n;
-    string  path;
+    real    flicker [];
+    real    value;
+    integer tone_bin, record, lead, file, source, n;
+    string  path, flicker_path;
 
     initial begin
         if (!$value$plusargs("amplitude_db=%f", amplitude_db) || !$value$plusargs("tone_bin=%d", tone_bin)
@@ -66,13 +69,31 @@ module model_tb #(
             $display("model_tb: cannot write %s", path);
             $fatal(1);
         end
+        flicker = new[lead + record];
+        foreach (flicker[index]) flicker[index] = 0.0;
+        if ($value$plusargs("flicker=%s", flicker_path)) begin
+            source = $fopen(flicker_path, "r");
+            if (source == 0) begin
+                $display("model_tb: cannot read %s", flicker_path);
+                $fatal(1);
+            end
+            // Icarus reads into a plain variable only
+            for (n = 0; n < lead + record; n++) begin
+                if ($fscanf(source, "%f\n", value) != 1) begin
+                    $display("model_tb: %s holds %0d values, %0d are needed", flicker_path, n, lead + record);
+                    $fatal(1);
+                end
+                flicker[n] = value;
+            end
+            $fclose(source);
+        end
         amplitude = FULL_SCALE * 10.0 ** (amplitude_db / 20.0);
         x1_peak = 0.0;
         x2_peak = 0.0;
 
         #(PERIOD_NS) rst_n = 1'b1;
         for (n = -lead; n < record; n++) begin
-            vin = amplitude * $sin(2.0 * PI * tone_bin * n / record);
+            vin = amplitude * $sin(2.0 * PI * tone_bin * n / record) + flicker[n + lead];
             #(PERIOD_NS / 2) clk = 1'b1;
             #(PERIOD_NS / 2) clk = 1'b0;
             if (n >= 0) begin

@@ -62,6 +62,42 @@ def test_leak_and_offset_follow_their_equation(tmp_path):
     assert np.allclose(out[:, 0], expected, atol=1e-9)
 
 
+def test_settling_acts_on_the_excursion_from_vcm(tmp_path):
+    # The first step takes X1 from 0 to 0.3 V, the second is zero. Both
+    # excursions are 0.3 V, so both periods fall short by slew * tau *
+    # exp(-(window - t_slew) / tau) of their targets.
+    slew, tau, window = 0.005, 5.0, 80.0
+    parameters = {"FULL_SCALE": 0.6, "DAC_STEP": 0.3, "SLEW_V_NS": slew, "TAU_NS": tau, "WINDOW_NS": window}
+    out = replay_run(tmp_path, parameters, [0.0, 0.6], [0, 1], "excursion")
+
+    def settled(target):
+        t_slew = abs(target) / slew - tau
+        return target - np.sign(target) * slew * tau * np.exp(-(window - t_slew) / tau)
+
+    first = settled(0.3)
+    assert 0.3 - first == pytest.approx(1.68e-4, rel=0.01)
+    assert out[:, 0] == pytest.approx([first, settled(first)], abs=1e-9)
+
+
+def test_flicker_file_enters_the_input(tmp_path):
+    from model.flicker import sequence, write
+    write(tmp_path / "flicker.txt", sequence(RECORD + 1024, 1000.0, 3))
+    image = icarus.compile_bench("model_tb", {"FULL_SCALE": 0.6, "DAC_STEP": 0.3}, tmp_path, "flicker")
+    icarus.run_bench(image, {"amplitude_db": -6.0, "tone_bin": 51, "record": RECORD, "lead": 1024,
+                             "out": "flicker.bits", "flicker": "flicker.txt"}, tmp_path)
+    bits = np.loadtxt(tmp_path / "flicker.bits")
+    # 1 mV rms in band, most of it at the low bins that the SNDR counts
+    assert sndr(2 * bits - 1, 51, BAND) == pytest.approx(46.5, abs=1.5)
+
+
+def test_a_short_flicker_file_fails(tmp_path):
+    (tmp_path / "short.txt").write_text("1e-6\n" * 100)
+    image = icarus.compile_bench("model_tb", {"FULL_SCALE": 0.6, "DAC_STEP": 0.3}, tmp_path, "short")
+    with pytest.raises(BenchError):
+        icarus.run_bench(image, {"amplitude_db": -6.0, "tone_bin": 51, "record": RECORD, "lead": 1024,
+                                 "out": "short.bits", "flicker": "short.txt"}, tmp_path)
+
+
 def test_clipping_holds_x1_at_its_swing(tmp_path):
     out = replay_run(tmp_path, {"FULL_SCALE": 0.6, "DAC_STEP": 0.3, "SWING1": 0.5}, [0.0] * 4, [0] * 4, "clip")
     assert np.allclose(out[:, 0], [0.3, 0.5, 0.5, 0.5])
@@ -73,10 +109,18 @@ def test_clipping_holds_x1_at_its_swing(tmp_path):
 
 FIGURES = {
     "int1_dc.dac_step_wide_mv": -600.0, "int1_dc.gain_wide": 1.001, "int1_dc.step_zero_wide_mv": 2.0,
-    "int1_hold.leak1_per_period": 0.006, "settle.tau_ns": 8.0, "settle.slew_v_per_ns": 0.02,
-    "settle.window_ns": 85.0, "amp_gain.a0_amp2_db": 40.0, "quant_resolve.comp_offset_mv": 0.5,
+    "int1_hold.leak1_per_period": 0.006, "excursion.wide_tau_ns": 8.0, "excursion.wide_slew_v_per_ns": 0.02,
+    "excursion.wide_window_ns": 85.0, "amp_gain.a0_amp2_db": 40.0, "quant_resolve.comp_offset_mv": 0.5,
     "quant_resolve.comp_hyst_mv": 0.2, "amp_gain.swing_amp1_v": 0.9, "amp_gain.swing_amp2_v": 1.0,
-    "noise.noise_uv": 12.0,
+    "noise.noise_white_uv": 12.0, "noise.noise_flicker_uv": 9.5,
+}
+
+LOW_FIGURES = {
+    "int1_dc.dac_step_low_mv": -600.0, "int1_dc.gain_low": 1.0, "int1_dc.step_zero_low_mv": 1.0,
+    "noise_low.noise_white_uv": 5.5, "noise_low.noise_flicker_uv": 8.1,
+    "excursion.low_tau_ns": 7.0, "excursion.low_slew_v_per_ns": 0.2, "excursion.low_window_ns": 94.0,
+    "settle.tau_ns": 6.0, "settle.slew_v_per_ns": 0.05, "settle.window_ns": 80.0,
+    "settle.start_ns": 14.0, "settle.t_settle_ns": 74.0, "settle.step_v": 0.59,
 }
 
 
@@ -124,11 +168,14 @@ def test_parameters_take_the_dac_sign_into_the_offset():
     assert parameters["OFFSET_STEP"] == pytest.approx(-(0.002 + 0.006 * 0.3 / 2))
     assert parameters["LEAK2"] == pytest.approx(0.0025, rel=0.01)
     assert parameters["NOISE_UV"] == 12.0
+    assert parameters["FLICKER_UV"] == 9.5
+    assert parameters["TAU_NS"] == 8.0
     flipped = dict(FIGURES, **{"int1_dc.dac_step_wide_mv": 600.0})
     assert loop_parameters(flipped, NETLIST, "wide")["OFFSET_STEP"] == pytest.approx(0.002 - 0.006 * 0.3 / 2)
 
 
-@pytest.mark.parametrize("change", [{"int1_hold.leak1_per_period": None}, {"settle.tau_ns": float("nan")},
+@pytest.mark.parametrize("change", [{"int1_hold.leak1_per_period": None}, {"excursion.wide_tau_ns": float("nan")},
+                                    {"noise.noise_flicker_uv": None},
                                     {"int1_dc.dac_step_wide_mv": 30.0}, {"amp_gain.swing_amp1_v": 5.0}])
 def test_missing_or_implausible_figures_fail(change):
     figures = dict(FIGURES)
@@ -139,6 +186,17 @@ def test_missing_or_implausible_figures_fail(change):
             figures[key] = value
     with pytest.raises(BenchError):
         loop_parameters(figures, NETLIST, "wide")
+
+
+def test_low_range_takes_the_slowest_of_settle_and_its_excursions():
+    parameters = loop_parameters(dict(FIGURES, **LOW_FIGURES), NETLIST, "low")
+    assert parameters["TAU_NS"] == 7.0
+    assert parameters["WINDOW_NS"] == 80.0
+    # settle's 0.59 V in 74 - 14 = 60 ns, with tau 7 ns: E/S - tau + tau ln(S tau / 1e-3 E) = 60 ns
+    slew = parameters["SLEW_V_NS"]
+    assert 0.59 / slew - 7 + 7 * np.log(slew * 7 / 0.59e-3) == pytest.approx(60.0, rel=1e-4)
+    # the wide range ignores settle
+    assert loop_parameters(dict(FIGURES, **LOW_FIGURES), NETLIST, "wide")["SLEW_V_NS"] == 0.02
 
 
 def test_low_range_needs_its_own_noise():
