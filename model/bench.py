@@ -64,6 +64,7 @@ def main():
     try:
         env = blocks.environment()
         folder = Path(env["DIR"]) / "model"
+        folder.mkdir(parents=True, exist_ok=True)
         netlist = Path(env["NETLIST"]).read_text()
         found = {}
         for name in blocks.BLOCKS:
