@@ -154,3 +154,29 @@ FORCE:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Whole modulator with DC inputs, outside CI
+# ------------------------------------------------------------------------------
+
+# Each run takes 12 to 30 CPU minutes, so run at most two at a time
+# (make -j2 dc). A failing run is logged and the others go on, since a stop
+# with a time step too small is itself a result for doc/dc_inputs.rst.
+DC_CONFIG   := benches/dc.toml
+DC_BENCHES  := dc_low dc_wide
+DC_LOGS     := build/dc
+
+DC_RUNS     := $(foreach b,$(DC_BENCHES),$(foreach c,$(CORNERS),$(DC_LOGS)/$(b).$(c).log))
+
+.PHONY: dc
+dc: $(DC_RUNS)
+	@for log in $(DC_RUNS); do \
+	  echo "== $$log"; grep -h "^\(periods\|dc_in_mv\|dc_out_mv\|error_pct\|mean_error_pct\|cpu_min\) = " \
+	    $(DC_LOGS)/$$(basename $$log .log)/spec/*/*/post.log 2>/dev/null || echo "no figures"; \
+	done
+
+$(DC_LOGS)/%.log: $(STAMP) layout FORCE
+	@mkdir -p $(DC_LOGS)
+	@bench=$$(echo $* | cut -d. -f1); corner=$$(echo $* | cut -d. -f2); \
+	if signoff sim $(DC_CONFIG) $$bench --corner $$corner --out $(DC_LOGS)/$* > $@ 2>&1; \
+	then echo "$$bench $$corner: done"; else echo "FAILED" >> $@; echo "$$bench $$corner: FAILED, see $@"; fi
