@@ -74,7 +74,7 @@ CDOUT  dout  0     50f
 * Run
 * ------------------------------------------------------------------------------
 
-* Solver settings of the sine benches. The sources start on their ramps, so
+* Solver settings of the sine benches. The supplies start on their ramps, so
 * the run starts from the unpowered circuit without an operating point.
 .options method=gear reltol=1e-4 trtol=50 klu itl4=100 vntol=1e-5 rshunt=1e12
 .save i(vpvcm) i(vpvrp) i(vpvrn) i(vpinp) i(vpinn)
