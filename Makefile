@@ -159,7 +159,7 @@ clean:
 # Whole modulator with DC inputs, outside CI
 # ------------------------------------------------------------------------------
 
-# Each run takes 12 to 30 CPU minutes, so run at most two at a time
+# Each run takes about 30 CPU minutes, so run at most two at a time
 # (make -j2 dc). A failing run is logged and the others go on, since a stop
 # with a time step too small is itself a result for doc/dc_inputs.rst.
 DC_CONFIG   := benches/dc.toml

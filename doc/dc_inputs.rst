@@ -42,7 +42,8 @@ which start after the first 32 periods, times full scale. Its error is the
 difference from the input in percent of full scale. The plain mean of the
 same decisions is given beside it. On the ideal loop the sinc2 reads within
 0.03 % of full scale at both inputs, while the plain mean is off by 0.39 to
-0.52 %, which is the figure to expect of it here as well.
+0.52 %. The plain mean moves with the loop's state at the ends of its window,
+which the sinc2 suppresses.
 
 Each figure comes from
 
@@ -51,7 +52,7 @@ Each figure comes from
 at commit e4b1070, which is the rule that ``make -j2 dc`` runs for every bench
 and corner. It calls ``signoff sim benches/dc.toml BENCH --corner CORNER --out
 build/dc/BENCH.CORNER``, and ``make dc`` prints the figures of every run. A
-run takes 27 to 32 CPU minutes, so at most two run at a time. A 16-period run
+run takes 27 to 33 CPU minutes, so at most two run at a time. A 16-period run
 of dc_low at tt (``--at periods=16``) took 3.9 CPU minutes.
 
 2 Results
@@ -81,6 +82,14 @@ message.
      - 0.525
      - 31.4
    * - dc_low
+     - ss_cold
+     - 160 periods
+     - 50.0
+     - 50.171
+     - 0.114
+     - -1.050
+     - 32.9
+   * - dc_low
      - ff_hot
      - 160 periods
      - 50.0
@@ -96,8 +105,26 @@ message.
      - 0.049
      - 0.394
      - 27.6
+   * - dc_wide
+     - ss_cold
+     - 160 periods
+     - -300.0
+     - -300.00
+     - 0.000
+     - 0.394
+     - 32.2
+   * - dc_wide
+     - ff_hot
+     - not run
+     -
+     -
+     -
+     -
+     -
 
-Every run finished its 160 periods, so the stop seen on the schematic did
-not recur on the drawn int1 at these corners. The decimated outputs lie
-within 0.12 % of full scale of their inputs. The plain means carry the
-expected error of a mean over 127 decisions.
+Every run that was made finished its 160 periods, so the stop seen on the
+schematic did not recur on the drawn int1 at these corners. The decimated
+outputs lie within 0.12 % of full scale of their inputs. dc_wide at ff_hot
+was not run. Note that these runs do not clear the bootstrap turn-off, which
+still draws 0.46 to 1.43 pC a period from VCM on the low range (int1_pins at
+the same commit), and a changed switch needs them again.
