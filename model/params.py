@@ -30,7 +30,7 @@ def loop_parameters(found, netlist, range_name, noise=True):
     noise_bench = "noise" if range_name == "wide" else "noise_low"
     timing = settling(found, range_name)
 
-    return {
+    parameters = {
         "FULL_SCALE":  FULL_SCALE[range_name],
         "DAC_STEP":    abs(dac_step) * (1 - leak / 2),
         "INPUT_GAIN":  need(found, f"int1_dc.gain_{range_name}", 0.8, 1.2),
@@ -49,8 +49,13 @@ def loop_parameters(found, netlist, range_name, noise=True):
         "SWING1":      need(found, "amp_gain.swing_amp1_v", 0.3, 2.4),
         "SWING2":      need(found, "amp_gain.swing_amp2_v", 0.3, 2.4),
         "NOISE_UV":    need(found, f"{noise_bench}.noise_white_uv", 0.5, 200) if noise else 0.0,
-        "FLICKER_UV":  need(found, f"{noise_bench}.noise_flicker_uv", 0.1, 200) if noise else 0.0,
     }
+
+    # The flicker is no parameter of the testbenches: the model bench writes
+    # its sequence to a file, and a replay runs with no noise.
+    if noise:
+        parameters["FLICKER_UV"] = need(found, f"{noise_bench}.noise_flicker_uv", 0.1, 200)
+    return parameters
 
 
 # Benches whose phases start X1 from VCM, from zero and from about 0.9 of

@@ -161,6 +161,14 @@ def test_a_summer_capacitor_on_the_wrong_nodes_fails():
         coefficients(NETLIST.replace("XCIP", "XCIX"), 0.6, False)
 
 
+def test_replay_parameters_compile_without_noise(tmp_path):
+    # the agreement replays DOUT with the noise off, through replay_tb
+    parameters = loop_parameters(FIGURES, NETLIST, "wide", noise=False)
+    assert "FLICKER_UV" not in parameters and parameters["NOISE_UV"] == 0.0
+    out = replay_run(tmp_path, parameters, [0.0, 0.3, -0.3], [1, 0, 1], "replay_parameters")
+    assert out.shape == (3, 3)
+
+
 def test_parameters_take_the_dac_sign_into_the_offset():
     parameters = loop_parameters(FIGURES, NETLIST, "wide")
     # int1_dc's steps carry the leak of X1 at half a DAC step
