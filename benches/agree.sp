@@ -49,7 +49,7 @@ CDOUT  dout  0     50f
 .options method=gear reltol=1e-4 trtol=50 klu itl4=100 vntol=1e-5 rshunt=1e12
 .save v(dout) v(xdut.xcore.p1e) v(xdut.xcore.p2) v(srcp) v(srcn)
 +     v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
-.tran 4n {tstop} 0 4n
+.tran 2n {tstop} 0 2n
 
 .control
 set num_threads=1

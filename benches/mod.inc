@@ -35,16 +35,15 @@ CDOUT  dout  0     50f
 * Run
 * ------------------------------------------------------------------------------
 
-* Gear at reltol = 1e-4 with a truncation tolerance of 50 and steps of at
-* most 4 ns. The default of 7, with steps of at most 0.5 ns, took about 35
-* CPU minutes a run on the schematic and gave the same bitstream, bit for
-* bit, over 41 periods at tt, and so did 2 ns steps on the extracted int1.
+* Gear at reltol = 1e-4 with a truncation tolerance of 50. The default of 7,
+* with steps of at most 0.5 ns, took about 35 CPU minutes a run on the
+* schematic and gave the same bitstream, bit for bit, over 41 periods at tt.
 * Trapezoidal steps and a reltol of 5e-4 both stopped the low range with a
 * time step too small at node vcm as P2 ended.
 .options method=gear reltol=1e-4 trtol=50 klu itl4=100 vntol=1e-5 rshunt=1e12
 .save v(dout) v(xdut.xcore.p1e) v(srcp) v(srcn) i(vvdd)
 +     v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
-.tran 4n {tstop} 0 4n
+.tran 2n {tstop} 0 2n
 
 * A deck that sets quarters runs the transient in four parts and prints
 * its progress after each.
