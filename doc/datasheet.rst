@@ -350,15 +350,17 @@ edge, with X1 and X2 in volts:
 
 ::
 
-   u      = (vin + n) / FS                                   input, with noise n
+   u      = (vin + n + nf) / FS                              input, with noise n and flicker nf
    X2     = clip((1 - e2) X2 + a2 X1, S2)                    int2, in P1
    v      = u + (f1 X1 + f2 X2) / 0.6 V                      summer
    y      = sign(v - (Vos - H y_last / 2) / k)               comparator
    dX1    = D (g u - y) + o - e1 X1                          charge of P2
-   X1     = clip(X1 + settle(dX1), S1)                       int1, in P2
+   X1     = clip(settle(X1 + dX1), S1)                       int1, in P2
 
-settle() leaves the part of a step that a slew rate SR and a time constant
-tau do not complete in the window T that P2 leaves once X1 starts to move.
+X1 is parked at VCM through P1, so every P2 drives it from VCM to its new
+value. settle() leaves the part of that excursion which a slew rate SR and a
+time constant tau do not complete in the window T that P2 leaves once X1
+starts to move, with SR, tau and T fitted per range.
 The summer weighs X1 and X2 against Cff0 times the full scale, which is
 0.06 pC/V on both ranges, so one unit of the loop state is 0.6 V. Each
 parameter is measured at the model's corner by the block bench below, and
@@ -378,8 +380,11 @@ the model bench (model/bench.py) runs those benches itself before every sweep.
      - X1 lost per period per volt of X1
      - int1_hold, extracted int1, X1 held at about +0.53, 0 and -0.53 V
    * - SR, tau, T
-     - slew rate and time constant of X1, window left in P2
-     - settle, extracted int1, low range
+     - slew rate and time constant of X1, window left in P2, per range, the
+       slowest of the fits
+     - excursion deck (both ranges, from zero and from about 0.9 of full
+       scale with a small step) and settle (low range, from zero), extracted
+       int1
    * - e2
      - leak of int2, a2 / A0
      - amp_gain, A0 of SVMA2 at +/-0.35 V per side
@@ -389,8 +394,10 @@ the model bench (model/bench.py) runs those benches itself before every sweep.
    * - Vos, H
      - comparator offset and hysteresis at QP - QN
      - quant_resolve
-   * - n
-     - white input noise whose in-band power equals the .noise estimate, seeded
+   * - n, nf
+     - white input noise whose in-band power equals the folded white
+       estimate, and a 1/f sequence whose power from 100 Hz to 20 kHz equals
+       the in-band flicker estimate, each seeded
      - noise (wide) and noise_low (low), .noise estimates
    * - a2, f1, f2, k
      - int2 gain, summer weights, comparator gain of v (0.042 V)
@@ -403,8 +410,8 @@ the ideal loop gives the ceiling of a second-order single-bit loop at OSR 128
 (sqnr_ideal_db), against which the 86 dB stretch row is read.
 
 The agreement bench (model/agree.py) runs the whole modulator on transistors
-for about 64 periods of a -6 dBFS sine on the wide range, then 64 periods at
-1.2 times full scale and 48 periods of the sine again (benches/agree.sp). The
+for 64 periods of a -6 dBFS sine on the wide range, then 16 periods at 1.2
+times full scale and 24 periods of the sine again (benches/agree.sp). The
 model, with its noise off, replays the transistors' DOUT into its DAC on the
 same input, and X1 is compared just before the end of each P2. The row takes
 the rms difference over the periods before the overload in percent of 0.6 V.

@@ -473,6 +473,54 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    about 1.2 ns before P2 ends (1.19 ns before and 1.21 ns after the change,
    copies of clkgen_phases at tt with EN taken low at edge 13).
 
+5.12 Pins joined to VSS at the switch edges
+   int1_pins showed the VCM pin delivering 0.785, 0.459 and 1.433 pC a
+   period beyond what units B to D need at tt, ss_cold and ff_hot (low
+   range, 50 mV DC input, int1 extracted, signoff sim at commit e4b1070),
+   0.454, 0.385 and 0.505 pC of it in the gap after P2. INP took 0.17 to
+   0.19 pC at the end of P1 and VREFP 0.15 to 0.18 pC at the end of P2. The
+   same deck with every bootstrap switch cut down to its sampling device
+   and an ideal gate at A + VDD gave 0.020 pC beyond the array's need (tt,
+   schematic, a run outside the project). XMI, whose gate is the boosted
+   gate, still conducts while XMB grounds the bottom plate at turn-off, so
+   the pin is joined to VSS through the plate link. At the start of P2 the
+   circuit draws +0.20 to +0.32 pC from VCM where the ideal gate gives
+   -0.27 to -0.35 pC, so the turn-on likely does the same while hold still
+   grounds the plate, which was not isolated.
+
+   A first mend gave XMI a gate of its own, driven by a latch powered from
+   the boot capacitor, set through a cascoded pull-down at turn-on and reset
+   at turn-off by a 6 um cap_cmim kicked from a new inverter output. The
+   narrower hold pull-up (0.5 um) then let the bottom plate go to ground
+   only after the link had opened. On a bench of the cell alone a VCM return
+   drew 33 fC at a 155 uA peak per turn-off against 117 fC and 657 uA, and in
+   the extracted core at tt the end-of-P2 charge from VCM fell from 0.44 to
+   0.20 pC and the VCM dip from 36 to 17 mV (a closed-loop copy of the
+   settle deck, 18 periods, outside the project). Settling held (68.1,
+   73.7 and 68.9 ns), but int1_dc read an offset of -14.06 mV and a ratio
+   error of 4.045 % at ss_cold and 0.367 % at ff_hot (signoff sim, samples
+   left out), with the low-range DAC step 665.6 mV against 596.5 mV. The
+   latch holds its on state at ss_cold only through a weak keeper, and the
+   extracted kick node couples 24 to 31 fF to the link, which likely flips
+   it during the phase. boot_stress rose to 1.300, 1.408 and 1.129 VDD,
+   because the slower hold left the node between its two pull-downs
+   floating and coupled to -0.36 V. The kick capacitor had first been drawn
+   in a capacitor column, where its tracks took about 140 fF, drained the
+   boot capacitor at turn-on and held int1 alone at 93 ns at ss_cold. The
+   mend was not taken, the switch is as before, and the VCM charge row
+   stands in the pending list. A keeper strong enough at ss_cold, a
+   shielded or cascoded kick and a pull-down on the hold stack are the next
+   steps.
+
+5.13 Top plates of units B to D opened with P2E
+   Driving P2L from P2E, so that the top plates of units B to D open ahead
+   of their VCM returns, took settling to 93.2 ns at every corner with a
+   -2.32 % step at ss_cold (settle, signoff sim), because the 160 um
+   switches opening while SVMA1 still integrates put charge on the summing
+   node late in P2. It was taken back. With the present phases the top
+   plates open about 2.4 ns before the return's gate comes down at tt,
+   which was not shown at the other corners.
+
 6 Drawn first integrator
 ========================
 
@@ -708,6 +756,36 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    stay on the conservative side. Counting the steps from the level that
    each one starts at would remove the term from the bench itself.
 
+7.6 Flicker in the noise figure
+   The noise figure counted folded white noise alone. Flicker does not fold,
+   and a slow error at SVMA1's input enters every P2 charge as Cs times that
+   error. noise and noise_low now add the flicker entries of a .noise
+   summary from 100 Hz to 20 kHz, referred to the input by the gain from
+   SVMA1's input to X1, read with ac on a 0 V source in series with that
+   input. This gave 9.50, 7.81 and 13.60 uV and totals of 15.16, 12.44 and
+   20.98 uV at tt, ss_cold and ff_hot (noise, signoff sim at commit cc62205),
+   so the 16 uV row fails at ff_hot until SVMA1 is chopped. At ff_hot the
+   continuous-time gain rises to 3.13 at 100 Hz from leakage at the summing
+   nodes, which the clocked circuit resets every period, so the gain is
+   read from 2 to 20 kHz. The gate-current rise below 1 kHz is printed
+   (x1_gate_current_uv) and not counted. The model adds a seeded 1/f input
+   of the flicker figure beside the white noise.
+
+7.7 Settling from VCM on each range
+   The model settled the step alone, with the low range's parameters. X1 is
+   parked at VCM in P1, so each P2 drives it from VCM, and on the wide range
+   the 8 pF load slews at about 0.011 V/ns at ss_cold. The excursion deck
+   shows the wide range's 0.567 V excursion from zero settling to 0.1 % in
+   90.85 ns at ss_cold and 91.84 ns at tt, against 80 ns (model bench by
+   signoff sim at commits cc62205 and 06cd402). The model now settles the
+   excursion with fits per range, and the wide-range settling row stands in
+   the pending list. With EN at the third clock edge the bias had not
+   settled and the first P2 ended 9 % short, so the deck keeps EN at 8.75
+   periods. The first model runs with the flicker sequence stopped because
+   the model's folder was made only after the sequence was written, and the
+   replay of the agreement failed to compile because the flicker figure was
+   passed to a testbench that has no such parameter. Both were mended.
+
 8 Sign-off cost
 ===============
 
@@ -762,9 +840,12 @@ CPU figure is a loaded one. ngspice's own analysis time is given.
    instead of 9 saved nothing in int1_dc, because the reset periods cost
    little at 2 ns steps, and it made settle take 90.6 ns at ss_cold against
    73.6 ns, because the circuit had not finished starting up two periods
-   after the clock began. Every bench keeps EN at 9 periods. The
-   whole-modulator runs now take steps of at most 4 ns, which left the
-   50-period bitstream unchanged and took 7 % less CPU time. The agreement
+   after the clock began. Every bench keeps EN at 9 periods. Steps of at
+   most 4 ns in the whole-modulator runs left the 50-period bitstream
+   unchanged and took 7 % less CPU time, but in the CI run of commit
+   5215cc4 mod_low stopped at tt with a time step too small at node vcm
+   after 165 periods (32.2 us), where the bootstrap switches tie VCM to VSS
+   at each end of P2 (section 5.12). The runs went back to 2 ns. The agreement
    bench runs 64 periods of the sine, 16 at 1.2 times full scale and 24 for
    the recovery, against 64, 64 and 48, and the planted circuit fault is
    judged by a model row of the typical corner alone.

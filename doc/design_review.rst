@@ -439,3 +439,124 @@ the runs named in README section 3.3 (the model and agree benches in the CI run 
        whole-modulator runs take about 40 CPU minutes each with int1
        extracted (pending list, mod_run_time), and each agree run about
        26.0 to 27.3 CPU minutes of transistor simulation for 176 periods.
+
+7 Findings of the review of the drawn first integrator
+======================================================
+
+The drawn int1, the model, the agreement and the decimator were read and run
+again at a later review, with .noise of the noise bench's P2 network broken
+down by device and two whole-modulator runs on the schematic outside the
+benches (a DC input with a RANGE change, and the same DC input on the low
+range with the VCM current saved). The revised sections of the plan were then
+read once more by one reviewer with the specification, the circuit and its
+stored results. Each finding below was shown with a failing case. The last
+column gives the bench or run that covers it and its state, with figures as
+tt, ss_cold and ff_hot from the CI run named in README section 3 unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and state
+   * - DR28
+     - serious
+     - The noise figure and the model counted folded white noise only.
+       Flicker lies in band as it is and refers to the input with a gain of
+       one: 9.5, 7.8 and 13.4 uV from 100 Hz to 20 kHz, so the in-band total
+       is about 15.2, 12.4 and 20.9 uV and the 16 uV budget fails at ff_hot.
+     - noise and noise_low print the white part, the in-band flicker and
+       their total, and the model draws a seeded 1/f sequence of the flicker
+       figure beside the white noise. Chopping SVMA1 removes the flicker.
+     - noise (white, flicker, total), model (sndr_wide_db, sndr_low_db,
+       noise_uv). The 16 uV row misses at ff_hot and stands in the pending
+       list until SVMA1 is chopped.
+   * - DR29
+     - serious
+     - At each turn-off the bootstrap switch grounds the boot capacitor's
+       bottom plate while the gate still holds the plate link on, so the
+       driven pin is tied to VSS: 0.37 pC from VCM a period at a 1.1 mA
+       peak, and the bottom plates of units B to D pulled down 138 mV. A
+       low-range run with a 50 mV DC input stopped at node VCM after 140
+       periods.
+     - The link opens first on a control of its own, then the bottom plate
+       is grounded, then the gate discharges. The top plates of units B to
+       D open before their VCM returns. A bench prints each pin's charge and
+       peak current per period.
+     - int1_pins with the row vcm_charge_to_vss (at most 0.3 pC a period),
+       which the present switch fails (0.785, 0.459 and 1.433 pC, commit
+       e4b1070). A first mend halved the VCM charge but broke int1_dc at
+       ss_cold and was not taken, and opening the top plates with P2E made
+       settling 93.2 ns (design notes, sections 5.12 and 5.13). make dc ran
+       160 periods of a 50 mV low-range input at every corner without a stop
+       (doc/dc_inputs.rst). Open, in the pending list.
+   * - DR30
+     - serious
+     - The sign-off took 743 single-thread minutes and CI 116 minutes on 8
+       cores, so one more bench or a 2-core machine stops every landing.
+     - A budget of 240 CPU minutes, summed over every bench, corner, sample
+       and fault, with the levers of the plan.
+     - README section 4 gives every bench's minutes and their sum from the
+       CI run that it names. The sum stays above 240 and stands in the
+       pending list (mod_run_time) with three recorded attempts (design
+       notes, section 8).
+   * - DR31
+     - minor
+     - The model took the low range's settling parameters for both ranges,
+       while the wide range carries the 8 pF load and a feedback factor of
+       about 0.63.
+     - Each range takes its settling from runs on that range.
+     - The model prints its parameters per range from the excursion deck
+       and settle.
+   * - DR32
+     - minor
+     - The first step after EN was counted from X1 before SVMA1 first turns
+       on, and that turn-on moves X1 by about 2.5 mV, which no later step
+       holds. The row read 1.7 to 2.1 %.
+     - The first step is counted from the level of a charge-free period run
+       in the same bench.
+     - int1_hold: 0.24, 0.18 and -0.09 % against +/-1 % (signoff sim at
+       commit dbed13b), and the row has left the pending list.
+   * - DR33
+     - minor
+     - Low-range settling on the extracted int1 is 75.9 ns at tt against
+       80 ns, so a switch added in SVMA1's loop or wiring spends the margin.
+     - Added switches keep R_on C within 0.3 ns at ss_cold, and every change
+       that touches int1 reports settle at every corner.
+     - settle and signoff/int1.toml at every corner. No switch was added in
+       this revision.
+   * - DR36
+     - serious
+     - Joining the segments removes at most the 1.75 times of the
+       extraction, so a 256-period run stays near 20 CPU minutes, and six of
+       them with 30 samples, the model, the agreement and the model fault
+       reach 240 CPU minutes before any addition.
+     - int1_dc shortened, a 64-period agreement, the model fault at one
+       corner, long records as make targets, and a CPU figure for each
+       addition.
+     - README section 4. The six runs alone take about 60 % of the budget
+       and the sum is pending (mod_run_time).
+   * - DR37
+     - serious
+     - X1 is parked at VCM in P1, so on the wide range every P2 recharges
+       about 8.8 pF per side from VCM to x1, 2.4 pC at 0.9 of full scale
+       with no step, while the model settled the step alone.
+     - The model settles the excursion from VCM with fits per range at zero
+       and about 0.9 of full scale, and the wide range gets a settling row
+       at ss_cold.
+     - excursion deck in the model bench and the row settling_wide, which
+       misses (90.85 ns against 80 ns at ss_cold, commit cc62205) and stands
+       in the pending list.
+   * - DR38
+     - serious
+     - Discharging the boot gate first also discharges the top plate through
+       XMT while XMI still ties the bottom plate to the pin, about 0.7 pC per
+       VCM return, and cutting XMT first lets XMC pull the top plate to VDD
+       with XMI on.
+     - XMI opens first on its own control, then the bottom plate is
+       grounded, then the gate discharges, and the bottom plate never floats.
+     - int1_pins and boot_stress. Open with DR29.

@@ -238,19 +238,20 @@ Two commands do all the set-up on a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make main` | runs the whole modulator at tt on the wide range and prints the bitstream error and supply current |
+| `make main` | builds the layout and its extraction, then runs 112 periods of the whole modulator at tt on the wide range and prints its progress, the bitstream error and the supply current |
 | `make test` | runs the tests of the project's own measurement code |
 
 The other targets are listed below.
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws int1 into build/gds/int1.gds and writes the LVS netlists to build/lvs |
+| `make layout` | draws int1 into build/gds/int1.gds, writes the LVS netlists to build/lvs, and Magic's extraction with its parallel segments joined to build/joined |
 | `make signoff` | runs `signoff run` on every configuration in signoff/ side by side, as CI does |
 | `make review` | runs the design-review benches of benches/review.toml at the three corners |
 | `make crossings` | runs each block's shortest bench at the corner crossings (doc/crossings.rst) |
 | `make model` | runs the model bench (block benches, then the SNDR sweeps) at CORNER, tt by default |
 | `make agree` | runs the agreement bench (transistors against the model) at CORNER |
+| `make dc` | runs the whole modulator with DC inputs on both ranges at tt, ss_cold and ff_hot for 160 periods (doc/dc_inputs.rst) |
 | `make decimator` | runs the decimator's Icarus testbench |
 | `make flow` | runs the decimator through the kit's OpenROAD flow into build/flow |
 
