@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all main test decimator layout signoff model agree review crossings clean FORCE
+.PHONY: all main test decimator drawing layout signoff model agree review crossings clean FORCE
 
 all: test main
 
@@ -59,7 +59,11 @@ decimator:
 # Layout of the first integrator
 # ------------------------------------------------------------------------------
 
-layout: build/gds/int1.gds build/lvs/int1.spice build/lvs/bootsw.spice build/joined/int1.spice
+# The drawing alone, which the planted layout fault rebuilds: its LVS
+# mismatch would stop the extraction that the layout target goes on to
+drawing: build/gds/int1.gds build/lvs/int1.spice build/lvs/bootsw.spice
+
+layout: drawing build/joined/int1.spice
 
 build/gds/int1.gds: layout/int1.py $(wildcard spice/*.spice)
 	mkdir -p build/gds
