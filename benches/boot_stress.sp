@@ -25,7 +25,7 @@ boot_stress: terminal voltages of the bootstrap switches at 1.2 times full scale
 * Input, enable, range and DAC level
 * ------------------------------------------------------------------------------
 
-VINP   srcp  vcms  pwl(0 {over} {12.7*tclk} {over} {12.7*tclk+20n} {-over})
+VINP   srcp  vcms  pwl(0 0 0.05u 0 {tramp} {over} {12.7*tclk} {over} {12.7*tclk+20n} {-over})
 EINN   srcn  vcms  srcp vcms -1
 RINP   srcp  inp   100
 RINN   srcn  inn   100
@@ -34,7 +34,7 @@ VEN    ens   0     pwl(0 0 {ten} 0 {ten+0.5n} {vdd})
 REN    ens   en    50
 VRNG   rngs  0     dc 0
 RRNG   rngs  range 50
-VDSL   dsls  0     pwl(0 {vdd} {13.25*tclk} {vdd} {13.25*tclk+1n} 0)
+VDSL   dsls  0     pwl(0 0 0.05u 0 {tramp} {vdd} {13.25*tclk} {vdd} {13.25*tclk+1n} 0)
 RDSL   dsls  dsel  50
 
 * ------------------------------------------------------------------------------
@@ -71,7 +71,10 @@ RDSL   dsls  dsel  50
 + v(xdut.xint1.xbann_lift) v(xdut.xint1.xbann_middle) v(xdut.xint1.xbann_on)
 + v(xdut.xint1.xbann_ready) v(xdut.xint1.xbann_hold)
 + v(xdut.xint1.xbann_hstack)
-.tran 0.1n {tstop}
+
+* Every source starts at zero on its ramp, so the unpowered state is the
+* start of the run and no operating-point search is made.
+.tran 0.1n {tstop} uic
 
 .control
 run
