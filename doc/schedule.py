@@ -30,6 +30,8 @@ def runs(folder):
         if not log.exists():
             raise ScheduleError(f"{run} has no {log.name}, so the run did not end")
         parts = run.relative_to(folder).parts
+        if parts[:1] == ("faults",) and len(parts) == 2 and command.name == "run.log.cmd":
+            continue        # a fault's whole run, whose own runs lie below it
         if command.name == "post.log.cmd":
             group, bench, corner = "spec", "post scripts", "/".join(parts)
         elif command.name not in ("run.log.cmd", "command.log.cmd"):

@@ -14,7 +14,7 @@ import schedule  # noqa: E402
 
 def run_folder(root, relative, seconds, name="run"):
     folder = root / relative
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     command, log = folder / f"{name}.log.cmd", folder / f"{name}.log"
     command.write_text("ngspice -b run.sp\n")
     log.write_text("done\n")
@@ -27,7 +27,12 @@ def test_runs_are_timed_and_summed(tmp_path):
     run_folder(tmp_path, "spec/int1_dc/tt_sample_1", 120)
     run_folder(tmp_path, "spec/settle/ss_cold", 60)
     run_folder(tmp_path, "spec/flow/tt", 90, name="command")
-    run_folder(tmp_path, "faults/cint2_from_cs2/spec/model/tt", 600, name="command")
+    run_folder(tmp_path, "faults/cint2_from_cs2/run/spec/model/tt", 600, name="command")
+    run_folder(tmp_path, "faults/cint2_from_cs2", 900)                  # the whole fault run
+    (tmp_path / "faults/cint2_from_cs2/build.log.cmd").write_text("make layout\n")
+    (tmp_path / "faults/cint2_from_cs2/build.log").write_text("done\n")
+    os.utime(tmp_path / "faults/cint2_from_cs2/build.log.cmd", (1000, 1000))
+    os.utime(tmp_path / "faults/cint2_from_cs2/build.log", (1012, 1012))
     run_folder(tmp_path, "cells/int1", 30, name="netgen")
     run_folder(tmp_path, "spec/settle/tt", 6, name="post")
     run_folder(tmp_path, "spec/int1_dc/ss_cold", 6, name="post")
@@ -36,11 +41,12 @@ def test_runs_are_timed_and_summed(tmp_path):
     assert found["int1_dc"] == (2, pytest.approx(2.0), pytest.approx(3.0), pytest.approx(5.0))
     assert found["settle"][3] == pytest.approx(1.0)
     assert found["flow"][3] == pytest.approx(3.0)       # two threads
-    assert found["model (faults/cint2_from_cs2/spec)"][3] == pytest.approx(10.0)
+    assert found["model (faults/cint2_from_cs2/run/spec)"][3] == pytest.approx(10.0)
     assert found["netgen (cells/int1)"][3] == pytest.approx(0.5)
     assert found["post scripts"] == (2, pytest.approx(0.1), pytest.approx(0.1), pytest.approx(0.2))
-    assert total == pytest.approx(5.0 + 1.0 + 3.0 + 10.0 + 0.5 + 0.2)
-    assert rows[0][0] == "model (faults/cint2_from_cs2/spec)"
+    assert found["build (faults/cint2_from_cs2)"][3] == pytest.approx(0.2)
+    assert total == pytest.approx(5.0 + 1.0 + 3.0 + 10.0 + 0.5 + 0.2 + 0.2)
+    assert rows[0][0] == "model (faults/cint2_from_cs2/run/spec)"
 
 
 def test_largest_and_least_in_both_orders(tmp_path):
