@@ -7,8 +7,8 @@ differential input ranges: RANGE switches the first integrator's sampling array 
 and four common-centroid units (+/-0.15 V, low), while the feedback DAC capacitor stays the same unit.
 
 Every block is a hand-written SPICE subcircuit at transistor level. The first integrator is also drawn in KLayout from
-the kit's device cells, and passes DRC and LVS. The modulator benches simulate its extraction, and the other blocks
-on their schematics (section 3.4). A real-number SystemVerilog model of the loop takes its parameters from block
+the kit's device cells, and passes DRC and LVS. The modulator benches simulate its extraction, with the parallel MOS
+segments of Magic's netlist joined, and the other blocks on their schematics (section 3.4). A real-number SystemVerilog model of the loop takes its parameters from block
 benches at each corner and gives the resolution rows, and a sinc3 decimator by 128 in SystemVerilog turns the bitstream
 into 22-bit words at 40 kHz. doc/datasheet.rst is the datasheet, with every row at every corner.
 
@@ -266,5 +266,6 @@ section 11, holds the same list.
 ## 7 Documents
 
 doc/datasheet.rst is the datasheet. doc/design_review.rst holds the findings against the plan with the run that covers each, doc/design_notes.rst the
-design failures met on the way with cause and fix, and doc/crossings.rst the block benches at the corner crossings.
+design failures met on the way with cause and fix, doc/crossings.rst the block benches at the corner crossings, and
+doc/dc_inputs.rst the whole modulator with DC inputs (make dc).
 doc/int1_layout.png shows the drawn first integrator.
