@@ -21,16 +21,17 @@ XC0LP  QP   B0LP cap_cmim w=14.1u l=14.1u
 XC0LN  QN   B0LN cap_cmim w=14.1u l=14.1u
 
 XS0P1  B0P  INP   P1   P1B   VDD VSS tgate wn=1u wp=2u
-XS0P2  B0P  VCM   PK2  PK2B  VDD VSS tgate wn=1u wp=1u
+XS0P2  B0P  VCM   PK2  PK2B  VDD VSS tgate wn=3u wp=3u
 XS0N1  B0N  INN   P1   P1B   VDD VSS tgate wn=1u wp=2u
-XS0N2  B0N  VCM   PK2  PK2B  VDD VSS tgate wn=1u wp=1u
+XS0N2  B0N  VCM   PK2  PK2B  VDD VSS tgate wn=3u wp=3u
 
 * The bottom plates return to VCM in P2 and rest there in reset. The
-* low-range part only loads QP and QN on the wide range.
+* low-range part only loads QP and QN on the wide range. The returns end at
+* mid-rail, so their NMOS is three times the input switch's.
 XS0LP1 B0LP INP   P1L  P1LB  VDD VSS tgate wn=2u wp=4u
-XS0LP2 B0LP VCM   PK2  PK2B VDD VSS tgate wn=2u wp=2u
+XS0LP2 B0LP VCM   PK2  PK2B  VDD VSS tgate wn=6u wp=6u
 XS0LN1 B0LN INN   P1L  P1LB  VDD VSS tgate wn=2u wp=4u
-XS0LN2 B0LN VCM   PK2  PK2B VDD VSS tgate wn=2u wp=2u
+XS0LN2 B0LN VCM   PK2  PK2B  VDD VSS tgate wn=6u wp=6u
 
 * ------------------------------------------------------------------------------
 * Integrator branches
@@ -47,8 +48,10 @@ XC2N   QN   X2N  cap_cmim w=23.1u l=23.1u
 * Reset
 * ------------------------------------------------------------------------------
 
-XSRP   QP   VCM   SR   SRB   VDD VSS tgate wn=2u wp=2u
-XSRN   QN   VCM   SR   SRB   VDD VSS tgate wn=2u wp=2u
+* Sized for ss_cold, where a gate at mid-rail barely conducts and X1 and X2
+* still step QP and QN through Cff1 and Cff2 during P2E
+XSRP   QP   VCM   SR   SRB   VDD VSS tgate wn=16u wp=16u
+XSRN   QN   VCM   SR   SRB   VDD VSS tgate wn=16u wp=16u
 
 * ------------------------------------------------------------------------------
 * Wire loads
