@@ -194,8 +194,8 @@ XSSN   cs_n   vcmi   p1     p1b    vdd    0      tgate wn=4u wp=4u
 * capacitors are left out, because SR holds QP and QN at VCM while X1 steps.
 XC1P   q_n    x1p    cap_cmim w=11.5u l=11.5u
 XC1N   q_p    x1n    cap_cmim w=11.5u l=11.5u
-XSRP   q_p    vcm    sr     srb    vdd    0      tgate wn=2u wp=2u
-XSRN   q_n    vcm    sr     srb    vdd    0      tgate wn=2u wp=2u
+XSRP   q_p    vcm    sr     srb    vdd    0      tgate wn=16u wp=16u
+XSRN   q_n    vcm    sr     srb    vdd    0      tgate wn=16u wp=16u
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -210,7 +210,7 @@ ETDN   rtd_n  0      vol='v(xdut.tail_n)'
 XRTN   rtd_n  rtg_n  0      0      sg13_lv_nmos w=135u l=0.5u ng=27 as=23.8p ad=23.8p ps=149.52u pd=149.52u
 ETGO   rog    0      vol='v(xdut.fold_n)'
 ETDO   rod    0      vol='v(vcm)-0.35'
-XROUT  rod    rog    0      0      sg13_lv_nmos w=20u l=2u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+XROUT  rod    rog    0      0      sg13_lv_nmos w=20u l=1.5u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from meas import MeasError, cli, wrdata
-from meas.waveform import check_time, p2_window, sample
+from meas.waveform import check_time, crossings, p2_window, sample
 
 SMALLEST_STEP = 1e-6
 
@@ -56,6 +56,15 @@ def settling(time, vout, p2, vdd, tolerance=1e-3, guard=1e-9, after=0.0):
     fraction = (target - level[last]) / (level[last + 1] - level[last])
     instant = grid[last] + fraction * (grid[last + 1] - grid[last])
     return instant - start, step, (start, stop)
+
+
+def phase_starts(time, p2, vdd, after, count, stride=1):
+    """Instants just before every stride-th rise of P2 after a given time, count of them."""
+    rises = crossings(check_time(time), p2, vdd / 2, "rise")
+    chosen = rises[rises > after][::stride][:count]
+    if len(chosen) < count:
+        raise MeasError(f"{len(chosen)} of the {count} P2 phases asked for follow {after * 1e9:.6g} ns")
+    return chosen - 1e-9
 
 
 def _last_exit(grid, error, band):
@@ -153,23 +162,38 @@ def main(argv=None):
     parser.add_argument("--array-ratio", type=float, help="array capacitance over the integrating capacitance")
     parser.add_argument("--parameters", action="store_true",
                         help="also print the tail time constant, slew rate, start and window")
+    parser.add_argument("--count", type=int, default=1,
+                        help="time this many P2 phases and report the slowest")
+    parser.add_argument("--stride", type=int, default=1, help="take every this many P2 phases")
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
 
     def measure():
+        if args.count < 1 or args.stride < 1:
+            raise MeasError(f"count and stride must be at least 1, got {args.count} and {args.stride}")
+        if args.parameters and args.count > 1:
+            raise MeasError("--parameters fits a single phase, so it needs a count of 1")
+        if (args.ideal_step is None) != (args.array_ratio is None):
+            raise MeasError("give both --ideal-step and --array-ratio, or neither")
         vdd = cli.supply(args.vdd)
         table = wrdata.read(cli.run_path(args.file))
         time = table.real("time")
-        duration, step, window = settling(
-            time, table.real("vout"), table.real("p2"), vdd,
-            args.tolerance, args.guard_ns * 1e-9, args.after_ns * 1e-9)
-        figures = [("t_settle_ns", 1e9 * duration), ("step_v", step)]
-        if (args.ideal_step is None) != (args.array_ratio is None):
-            raise MeasError("give both --ideal-step and --array-ratio, or neither")
+        timed = []
+        for after in phase_starts(time, table.real("p2"), vdd, args.after_ns * 1e-9, args.count, args.stride):
+            duration, step, window = settling(
+                time, table.real("vout"), table.real("p2"), vdd, args.tolerance, args.guard_ns * 1e-9, after)
+            checked = None
+            if args.ideal_step is not None:
+                checked = step_error(time, table.real("vsum"), step, window, args.ideal_step, args.array_ratio)
+            timed.append((duration, step, checked))
+
+        slowest = max(timed, key=lambda phase: phase[0])
+        figures = [("t_settle_ns", 1e9 * slowest[0]), ("step_v", slowest[1])]
         if args.ideal_step is not None:
-            error, expected = step_error(
-                time, table.real("vsum"), step, window, args.ideal_step, args.array_ratio)
+            error, expected = max((phase[2] for phase in timed), key=lambda check: abs(check[0]))
             figures += [("step_expected_v", expected), ("step_error_pct", error)]
+        if args.count > 1:
+            figures += [(f"t_settle_{number}_ns", 1e9 * phase[0]) for number, phase in enumerate(timed, 1)]
         if args.parameters:
             found = parameters(time, table.real("vout"), table.real("p2"), vdd,
                                args.guard_ns * 1e-9, args.after_ns * 1e-9)

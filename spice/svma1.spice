@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 * Input pair and switched tail
 * ------------------------------------------------------------------------------
-XM1   pgate_p    IP         tail_n     VSS        sg13_lv_nmos w=640u    l=2u    ng=32 as=115.6p ad=108.8p ps=691.56u pd=650.88u  ; weak inversion, 135 uA each
-XM2   pgate_n    IN         tail_n     VSS        sg13_lv_nmos w=640u    l=2u    ng=32 as=115.6p ad=108.8p ps=691.56u pd=650.88u
+XM1   pgate_p    IP         tail_n     VSS        sg13_lv_nmos w=480u    l=1.5u  ng=32 as=86.7p ad=81.6p ps=518.67u pd=488.16u  ; weak inversion, 135 uA each, short for less summing-node load
+XM2   pgate_n    IN         tail_n     VSS        sg13_lv_nmos w=480u    l=1.5u  ng=32 as=86.7p ad=81.6p ps=518.67u pd=488.16u
 XM5   tail_n     tailgate_n VSS        VSS        sg13_lv_nmos w=135u    l=0.5u  ng=27 as=23.8p ad=23.8p ps=149.52u pd=149.52u  ; 27x the bias copy, 270 uA
 XM6   tailgate_n EN         VBN        VSS        sg13_lv_nmos w=2u      l=0.13u       as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; tail gate settles in under 1 ns
 XM7   tailgate_n ENB        VSS        VSS        sg13_lv_nmos w=1u      l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -41,10 +41,10 @@ XM16  ON         pgate_n    VDD        VDD        sg13_lv_pmos w=22.2u   l=0.5u 
 * the difference.
 XM17  fold_p     pgate_p    VDD        VDD        sg13_lv_pmos w=27.75u  l=0.5u  ng=5  as=5.661p ad=5.661p ps=35.34u pd=35.34u
 XM18  fold_n     pgate_n    VDD        VDD        sg13_lv_pmos w=27.75u  l=0.5u  ng=5  as=5.661p ad=5.661p ps=35.34u pd=35.34u
-XM19  fold_p     fold_p     VSS        VSS        sg13_lv_nmos w=28u     l=2u    ng=4  as=7.14p ad=4.76p ps=44.04u pd=29.36u
-XM20  fold_n     fold_n     VSS        VSS        sg13_lv_nmos w=28u     l=2u    ng=4  as=7.14p ad=4.76p ps=44.04u pd=29.36u
-XM21  OP         fold_n     VSS        VSS        sg13_lv_nmos w=20u     l=2u    ng=4  as=5.1p ad=3.4p ps=32.04u pd=21.36u  ; long for output resistance
-XM22  ON         fold_p     VSS        VSS        sg13_lv_nmos w=20u     l=2u    ng=4  as=5.1p ad=3.4p ps=32.04u pd=21.36u
+XM19  fold_p     fold_p     VSS        VSS        sg13_lv_nmos w=28u     l=1.5u  ng=4  as=7.14p ad=4.76p ps=44.04u pd=29.36u
+XM20  fold_n     fold_n     VSS        VSS        sg13_lv_nmos w=28u     l=1.5u  ng=4  as=7.14p ad=4.76p ps=44.04u pd=29.36u
+XM21  OP         fold_n     VSS        VSS        sg13_lv_nmos w=20u     l=1.5u  ng=4  as=5.1p ad=3.4p ps=32.04u pd=21.36u  ; long for output resistance
+XM22  ON         fold_p     VSS        VSS        sg13_lv_nmos w=20u     l=1.5u  ng=4  as=5.1p ad=3.4p ps=32.04u pd=21.36u
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback

@@ -344,3 +344,62 @@ def test_parameters_of_a_missing_file_fail(meas_command):
     result = meas_command("settle", "--parameters", "--file", "absent.txt")
     assert result.returncode != 0 and "absent.txt" in result.stderr
     assert result.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# Several phases
+# ------------------------------------------------------------------------------
+
+def alternating_run(taus):
+    """X1 parked at zero between P2 phases of 100 ns every 200 ns.
+
+    Even phases step from zero to 0.3 V with the time constant taus[k // 2],
+    odd phases creep to 2 mV with a time constant of 20 ns.
+    """
+    count = 2 * len(taus)
+    edges = [edge for k in range(count) for edge in (k * 200 * NS + 10 * NS, k * 200 * NS + 110 * NS)]
+    time = grid(count * 200 * NS, np.random.default_rng(8), edges, 1500 * count)
+    p2 = clock(time, [(k * 200 * NS + 10 * NS, k * 200 * NS + 110 * NS) for k in range(count)])
+    vout = np.zeros_like(time)
+    for k in range(count):
+        start = k * 200 * NS + 10 * NS
+        inside = (time >= start) & (time < start + 100 * NS)
+        if k % 2 == 0:
+            vout[inside] = exponential(time[inside], start, taus[k // 2], 0.3)
+        else:
+            vout[inside] = exponential(time[inside], start, 20 * NS, 0.002)
+    return time, vout, p2
+
+
+@pytest.mark.parametrize("taus", [(4 * NS, 6 * NS, 5 * NS), (6 * NS, 4 * NS, 5 * NS)])
+def test_command_line_slowest_of_every_other_phase(wrdata_file, meas_command, taus):
+    time, vout, p2 = alternating_run(taus)
+    wrdata_file("settle.txt", {"time": time, "vout": vout, "p2": p2})
+    result = meas_command("settle", "--count", "3", "--stride", "2")
+    assert result.returncode == 0, result.stderr
+    expected = [1e9 * tau * math.log(1000) for tau in taus]
+    assert result.figures["t_settle_ns"] == pytest.approx(max(expected), rel=0.01)
+    assert [result.figures[f"t_settle_{k}_ns"] for k in (1, 2, 3)] == pytest.approx(expected, rel=0.01)
+    assert result.figures["step_v"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_command_line_stride_one_times_the_return(wrdata_file, meas_command):
+    # the return creeps to the end of its P2, so it is the slowest phase
+    time, vout, p2 = alternating_run((4 * NS, 6 * NS))
+    wrdata_file("settle.txt", {"time": time, "vout": vout, "p2": p2})
+    result = meas_command("settle", "--count", "2")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["t_settle_1_ns"] == pytest.approx(4 * math.log(1000), rel=0.01)
+    assert result.figures["t_settle_2_ns"] > 90
+    assert result.figures["t_settle_ns"] == result.figures["t_settle_2_ns"]
+    assert result.figures["step_v"] == pytest.approx(0.002, rel=0.05)
+
+
+def test_command_line_too_few_phases_or_bad_counts_fail(wrdata_file, meas_command):
+    time, vout, p2 = alternating_run((4 * NS, 6 * NS))
+    wrdata_file("settle.txt", {"time": time, "vout": vout, "p2": p2})
+    result = meas_command("settle", "--count", "3", "--stride", "2")
+    assert result.returncode != 0 and "2 of the 3 P2 phases" in result.stderr
+    for args in (("--count", "0"), ("--stride", "0"), ("--count", "2", "--stride", "2", "--parameters")):
+        result = meas_command("settle", *args)
+        assert result.returncode != 0 and result.stdout == ""
