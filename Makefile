@@ -147,7 +147,7 @@ review: $(STAMP) layout
 # the sweep goes on, so the table in doc/ can record it.
 CROSSINGS       := benches/crossings.toml
 CROSS_CORNERS   := ss_hot_low ff_hot_low ff_cold_high ss_cold_bcs ff_hot_wcs sf_typ fs_typ
-CROSS_BENCHES   := settle settle_steps stab1 stab2 amp_gain quant_resolve clkgen_phases boot_stress
+CROSS_BENCHES   := settle settle_steps summer_reset stab1 stab2 amp_gain quant_resolve clkgen_phases boot_stress
 CROSS_LOGS      := build/crossings
 
 CROSS_RUNS      := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),$(CROSS_LOGS)/$(b).$(c).log))
