@@ -245,6 +245,40 @@ and the fix that was made. Figures name the bench and corner that showed them.
    CPU minutes each (CI run of commit 2b5bcaa), without a stop. The
    whole-modulator run time stands in the pending list.
 
+3.7 Summer reset at ss_cold
+   The summer had no bench of its own, and the model takes it as its
+   capacitors alone, so nothing showed that QP and QN were not reset at
+   ss_cold. Each P2E must return them to VCM through a transmission gate at
+   mid-rail, which barely conducts at 1.08 V and -40 C (section 3.4), while
+   X1 and X2 step them through Cff1 and Cff2. What is left adds the last
+   comparator input to the next one, a pole in the loop filter that the
+   model does not have. summer_reset (datasheet, section 4) opens the loop
+   at DSEL and drives the comparator input to about 0.13 V on each range.
+   With the 2/2 um reset gates it left 45.96 mV on the wide range and
+   39.52 mV on the low range at ss_cold (signoff sim at commit 966461f
+   with the summer of commit 32a745a). Reset gates of 8, 12 and 16 um left 3.06, 0.72 and
+   0.22 mV on the wide range and 1.25, 0.31 and 0.15 mV on the low range
+   (the same deck at 0.5 ns steps). The plate returns of Cff0 (1/1 and
+   2/2 um) were read in a copy of that deck. At the end of P2 they left up
+   to 3.3 mV differential on the wide-range plates and 2.4 mV on the
+   low-range part, while the input switches followed the input within
+   0.08 mV at the fall of P1E. The reset gates are now 16/16 um and the
+   returns 3/3 and 6/6 um, which give the figures below (signoff sim
+   signoff/ganvar.toml summer_reset at commit 966461f, mV).
+
+   ==========================================  =======  =======  =======
+   Figure                                      tt       ss_cold  ff_hot
+   ==========================================  =======  =======  =======
+   QP - QN left, wide range                    0.012    0.288    0.0005
+   QP - QN left, low range                     0.0015   0.039    0.0012
+   Cff0 plates from VCM, wide range            0.0027   0.396    0.0005
+   Low-range part of Cff0 from VCM             0.0016   0.022    0.0011
+   ==========================================  =======  =======  =======
+
+   The wider gates hold QP and QN firmly at VCM in P2E, so X1 sees all of
+   Cff1 as load, and the low-range step of settle at ss, 1.08 V, 105 C with
+   capacitors wcs took 80.75 ns against 80.18 ns.
+
 4 Class-AB amplifier and noise
 ==============================
 
@@ -350,6 +384,45 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    and ff_hot converged. More iterations did not help. A shunt of 1e12 ohm
    on every node made it converge and left the tt and ff_hot estimates
    unchanged to the last digit printed.
+
+4.12 Low-range settling at 105 C and 1.08 V
+   make crossings had given 76.3 ns of low-range settling at ss, 1.08 V,
+   105 C, but benches/crossings.toml gave that crossing and ff_hot_low and
+   ff_cold_high typical resistors and capacitors, where the crossings are
+   meant to take the passives of their process corner. With capacitors wcs
+   settle gave 80.18 ns on the drawing of commit 32a745a, and a new bench,
+   settle_steps, which alternates full-scale steps up from zero and back
+   for eight periods, gave 80.18, 81.37, 81.21 and 81.06 ns for its four
+   steps up. With the summer of section 3.7 they rose to 80.75 and 81.92 ns.
+   In weak inversion the pair's gm falls with temperature, so the linear
+   tail is slowest there (tau 8.45 ns against 6.06 ns at tt), and X1 still
+   overshot by about 1.3 % and returned through the band late. The three
+   crossings now name their passives, and settle_steps stands with a row
+   in the crossings configuration. The attempts, each with int1 drawn anew
+   and extracted (signoff sim benches/crossings.toml at ss_hot_low on copies
+   of commit 966461f, ns):
+
+   ==========================================================  ======  ============
+   Attempt                                                     settle  settle_steps
+   ==========================================================  ======  ============
+   as drawn, summer of section 3.7                             80.75   81.92
+   tail 29x (290 uA)                                           76.87   not run
+   fold mirror and NMOS outputs at L = 1.5 um                  79.22   not run
+   both of the above                                           75.45   76.98
+   tail 28x, fold and outputs at L = 1.5 um                    77.29   78.72
+   fold and outputs at L = 1 um                                77.69   not run
+   pair 480/1.5 um, fold and outputs at L = 1.5 um (kept)      71.45   73.26
+   ==========================================================  ======  ============
+
+   A larger tail drew 519 uA while on at ff_hot (tail 29x) and 502 uA
+   (28x), above the plan's 500 uA. At L = 1 um the common-mode loop of
+   stab1 fell below unity gain at ff_hot. The kept pair has the same W/L
+   and current, and a quarter less gate area on the summing nodes, so the
+   feedback factor rises. It also lowered the noise estimate at ff_hot from
+   20.98 to 19.46 uV and the current while on at ff_hot from 484 to 481 uA,
+   and raised the 3 sigma offset at tt to 2.62 mV from 2.29 mV (int1_dc,
+   30 samples) and the settle step error at ff_hot to -1.38 %. The fold
+   mirror at 1.5 um lowers the Vdsat of the NMOS outputs.
 
 5 Bootstrapped switches and reset state
 =======================================
