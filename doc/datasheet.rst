@@ -172,9 +172,9 @@ and the other blocks from their schematics with junction areas and estimated
 wire loads. ngspice has no periodic noise analysis, so every noise figure is
 an estimate from .noise.
 
-The model, agreement and decimator rows are given below. The model and
-agreement figures come from the CI run of commit 1aa4b3b, and the decimator
-and flow figures from signoff sim at commit c11900d.
+The model, agreement and decimator rows are given below from the CI run of
+commit aece08a. The model takes the summer as its capacitors, with each
+reset complete, which summer_reset shows at every corner (section 9).
 
 .. list-table::
    :header-rows: 1
@@ -188,15 +188,15 @@ and flow figures from signoff sim at commit c11900d.
      - Source
    * - Peak SNDR, wide range (dB)
      - >= 80 (stretch 86)
-     - 85.0
-     - 84.3
-     - 83.5
+     - 84.4
+     - 85.4
+     - 83.0
      - model
    * - Peak SNDR, low range (dB)
      - >= 70
-     - 82.7
-     - 83.1
-     - 80.6
+     - 79.5
+     - 80.3
+     - 77.4
      - model
    * - Ideal loop over the same sweep (dB)
      -
@@ -204,23 +204,23 @@ and flow figures from signoff sim at commit c11900d.
      - 86.6
      - 86.6
      - model, ideal parameters
-   * - In-band thermal noise, wide range (uV rms)
+   * - In-band noise with flicker, wide range (uV rms)
      - stretch, no limit
-     - 11.82
-     - 9.68
-     - 15.98
+     - 14.22
+     - 11.75
+     - 19.46
      - .noise estimate, through the model bench
    * - X1 of the model against the transistors (% FS rms)
      - <= 3
-     - 0.817
-     - 1.914
-     - 1.243
+     - 1.035
+     - 2.095
+     - 1.623
      - agree, int1 extracted
    * - Periods to recover from 1.2 times full scale, transistors and model
      -
-     - 12, 8
-     - 12, 8
-     - 12, 8
+     - 14, 12
+     - 14, 11
+     - 14, 12
      - agree
    * - Decimator testbench and reset test (failures)
      - 0
@@ -247,12 +247,8 @@ and flow figures from signoff sim at commit c11900d.
      -
      - OpenROAD
 
-The transistor rows of signoff/ganvar.toml are given in README section 3.1
-and 3.2 from the CI run of commit 2b5bcaa, whose circuits are the present
-ones. doc/table.py writes the table of every row of both configurations from
-a finished sign-off run. The CI run of commit 1aa4b3b had not finished the
-modulator configuration when this revision was written, so the generated
-table below holds the rows of the drawn first integrator alone.
+The table below holds every row of both sign-off configurations from the
+same run, as doc/table.py writes it from the run's figures.
 
 .. include:: performance.rst
 
@@ -312,8 +308,7 @@ library corners with a 5 % derate.
 
 The mean supply current of the modulator, with bias, clock generator and
 drivers, is given below from the whole-modulator benches of the CI run of
-commit 2b5bcaa, whose circuits are the present ones. The limit of 420 uA
-holds at tt.
+commit aece08a. The limit of 420 uA holds at tt.
 
 .. list-table::
    :header-rows: 1
@@ -324,20 +319,20 @@ holds at tt.
      - ss_cold
      - ff_hot
    * - Wide range, -6 dBFS at 20 kHz
-     - 280
-     - 254
-     - 350
+     - 279
+     - 252
+     - 348
    * - Low range, -6 dBFS at 20 kHz
-     - 300
-     - 270
-     - 372
+     - 298
+     - 268
+     - 371
 
 8 Area
 ======
 
 The drawn first integrator, with its array, Cint1, the wide-range load, the
-bootstrap switches and SVMA1, measures 128,877 um2 as its bounding box
-(537.8 um by 239.7 um), against a target below 100,000 um2. The other analog
+bootstrap switches and SVMA1, measures 123,039 um2 as its bounding box
+(519.9 um by 236.7 um), against a target below 100,000 um2. The other analog
 blocks are not drawn. The routed decimator holds 1,665 cells (171 registers)
 in 24,625 um2 of cell area on a 102,160 um2 die at 31 % utilization, from
 the flow bench run by signoff sim at commit c11900d.
@@ -362,7 +357,11 @@ value. settle() leaves the part of that excursion which a slew rate SR and a
 time constant tau do not complete in the window T that P2 leaves once X1
 starts to move, with SR, tau and T fitted per range.
 The summer weighs X1 and X2 against Cff0 times the full scale, which is
-0.06 pC/V on both ranges, so one unit of the loop state is 0.6 V. Each
+0.06 pC/V on both ranges, so one unit of the loop state is 0.6 V. The model
+takes each reset of the summer as complete. summer_reset shows this at every
+corner with the loop opened at DSEL, where at most 1 mV of QP - QN and of
+each pair of Cff0 plates may remain after a reset that starts from about
+0.13 V at the comparator (section 4). Each
 parameter is measured at the model's corner by the block bench below, and
 the model bench (model/bench.py) runs those benches itself before every sweep.
 
@@ -421,8 +420,9 @@ also runs free on the same input to compare the recovery.
 10 Curves
 =========
 
-The curves below are drawn by doc/plots.py from the run folders of the CI run of commit 1aa4b3b: the SNDR sweeps and
-the spectrum from the model bench, and the settling step from signoff/int1.toml.
+The curves below are drawn by doc/plots.py from the run folders of the CI run of commit aece08a: the SNDR sweeps and
+the spectrum from the model bench, and the settling step from signoff/int1.toml. layout/int1_png.py draws the layout
+from build/gds/int1.gds of the same commit.
 
 .. image:: sndr_amplitude.png
 

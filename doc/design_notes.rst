@@ -424,6 +424,14 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    30 samples) and the settle step error at ff_hot to -1.38 %. The fold
    mirror at 1.5 um lowers the Vdsat of the NMOS outputs.
 
+   The excursion deck's low-range phases that drive X1 negative from a
+   positive state (P2 4 and 5) settle in 90.1 and 85.5 ns at tt against
+   90.5 and 86.5 ns on the drawing of commit 32a745a (signoff sim
+   benches/review.toml excursion, and the model bench in the CI run of
+   commit aece08a), with a tail of about 12 ns. Neither is the row's case,
+   whose step starts from zero, and the model takes the slowest of these
+   fits for the low range.
+
 5 Bootstrapped switches and reset state
 =======================================
 

@@ -66,10 +66,14 @@ def read_parameters(path):
 
 
 def spectrum_plot(spec, out, run, scratch):
-    parameters = read_parameters(spec / "model" / "tt" / "model" / "params_wide.txt")
+    # The flicker is a sequence file of the model bench, not a parameter.
+    folder = spec / "model" / "tt" / "model"
+    parameters = read_parameters(folder / "params_wide.txt")
+    parameters.pop("FLICKER_UV", None)
+    (scratch / "flicker_wide.txt").write_text((folder / "flicker_wide.txt").read_text())
     image = icarus.compile_bench("model_tb", parameters, scratch, "spectrum")
     icarus.run_bench(image, {"amplitude_db": -6.0, "tone_bin": 51, "record": RECORD, "lead": 1024,
-                             "out": "spectrum.bits"}, scratch)
+                             "out": "spectrum.bits", "flicker": "flicker_wide.txt"}, scratch)
     bits = 2 * np.loadtxt(scratch / "spectrum.bits") - 1
     window = hann(RECORD)
     power = np.abs(np.fft.rfft(bits * window)) ** 2

@@ -76,7 +76,7 @@ starts from zero state with a full P1 after EN is taken.
 ### 3.1 Specification rows
 
 The table below gives every transistor row of the specification at each corner. The figures come from `signoff run
-signoff/ganvar.toml` in the CI run of commit 2b5bcaa on a clean clone. int1 is simulated from its extraction
+signoff/ganvar.toml` in the CI run of commit aece08a on a clean clone. int1 is simulated from its extraction
 (capacitance only) in every bench that holds it, and the other blocks from their schematics with junction areas and
 estimated wire loads, which signoff reports as "met on the schematic". The mismatch rows come from 30 fixed-seed
 samples at tt. The bitstream error is the largest difference between DOUT and the ideal input after the same sinc2 of
@@ -84,72 +84,81 @@ length 64, over the 224 periods after the first 32, in percent of full scale (0.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Bitstream against input after sinc2, wide (% FS) | <= 2 | 0.119 | 0.168 | 0.120 | mod_wide |
-| Bitstream against input after sinc2, low (% FS) | <= 2 | 0.173 | 0.271 | 0.095 | mod_low |
-| Mean supply current, wide (uA) | <= 420 at tt | 280 | 254 | 350 | mod_wide |
-| Mean supply current, low (uA) | <= 420 at tt | 300 | 270 | 372 | mod_low |
-| First-integrator settling, low range (ns) | <= 80 | 75.9 | 73.6 | 68.1 | settle |
-| Input-referred offset, low range, mean -/+ 3 sigma (mV) | +/-4 (stretch +/-2) | 0.04 to 2.29 | | | int1_dc, 30 samples |
-| Low-to-wide ratio error, mean -/+ 3 sigma (%) | +/-0.3 | -0.130 to 0.069 | | | int1_dc, 30 samples |
-| SVMA1 phase margin, differential, worst phase and range (deg) | >= 45 | 66.8 | 70.9 | 65.0 | stab1 |
-| SVMA1 phase margin, common mode (deg) | >= 45 | 107.0 | 101.0 | 114.2 | stab1 |
+| Bitstream against input after sinc2, wide (% FS) | <= 2 | 0.108 | 0.119 | 0.140 | mod_wide |
+| Bitstream against input after sinc2, low (% FS) | <= 2 | 0.194 | 0.189 | 0.139 | mod_low |
+| Mean supply current, wide (uA) | <= 420 at tt | 279 | 252 | 348 | mod_wide |
+| Mean supply current, low (uA) | <= 420 at tt | 298 | 268 | 371 | mod_low |
+| First-integrator settling, low range (ns) | <= 80 | 62.5 | 70.1 | 52.3 | settle |
+| Input-referred offset, low range, mean -/+ 3 sigma (mV) | +/-4 (stretch +/-2) | -0.12 to 2.62 | | | int1_dc, 30 samples |
+| Low-to-wide ratio error, mean -/+ 3 sigma (%) | +/-0.3 | -0.114 to 0.027 | | | int1_dc, 30 samples |
+| SVMA1 phase margin, differential, worst phase and range (deg) | >= 45 | 70.4 | 72.8 | 68.6 | stab1 |
+| SVMA1 phase margin, common mode (deg) | >= 45 | 111.2 | 102.5 | 127.5 | stab1 |
 | SVMA2 phase margin, differential (deg) | >= 45 | 65.1 | 68.7 | 65.5 | stab2 |
 | SVMA2 phase margin, common mode (deg) | >= 45 | 92.8 | 96.1 | 93.8 | stab2 |
 
-The offset misses its stretch row, which gates nothing. The extraction raised it from 0.46 mV nominal on the schematic
-to 1.17 mV, through couplings of the channel's tracks (doc/design_notes.rst, section 6.6). The supply current is
-17 to 34 uA above the schematic's, from the wiring capacitance of the drawn clock lines. stab1, stab2 and the noise
-bench hold copies of int1's P2 network with its estimated wire loads, so their figures are on the schematic.
+The offset misses its stretch row, which gates nothing. The extraction raises it through couplings of the channel's
+tracks (doc/design_notes.rst, section 6.6). The supply current includes the wiring capacitance of the drawn clock lines.
+stab1, stab2 and the noise bench hold copies of int1's P2 network with its estimated wire loads, so their figures are
+on the schematic. The settling row is also held at the corner crossings with steady alternating steps
+(doc/crossings.rst), where the slowest step takes 73.3 ns at ss, 1.08 V, 105 C.
 
 ### 3.2 Rows of the project
 
 The project holds the plan's budgets with rows of its own in signoff/ganvar.toml, given below from the same run. The
 noise figure is an estimate from .noise (ngspice has no periodic noise analysis): the P2 network with SVMA1 and its
-switches plus the P1 sampling network, input-referred and in band, on the wide range.
+switches plus the P1 sampling network, input-referred and in band, on the wide range, with the flicker from 100 Hz to
+20 kHz counted. The summer rows come from summer_reset, which opens the loop at DSEL and drives the comparator input to
+about 0.13 V before each reset, and give what is left after the reset of QP and QN by SR and after the return of the
+Cff0 bottom plates to VCM, differential and the largest over six periods.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| In-band thermal noise, wide range, estimate (uV rms) | <= 16 | 11.82 | 9.68 | 15.98 | noise |
-| Slew drive, smallest peak over rest current of SVMA1's output devices | >= 3 | 3.13 | 3.15 | 3.03 | slew1 |
-| Slew drive, smallest peak current (uA) | >= 55 at ss_cold | 78.1 | 71.3 | 91.7 | slew1 |
-| Offset, low range, nominal (mV) | +/-4 | 1.17 | 1.15 | 1.07 | int1_dc |
-| Ratio error, nominal (%) | +/-0.3 | -0.042 | 0.028 | 0.253 | int1_dc |
-| First step after EN against the later ones (%) | +/-1 | 1.91 | 1.74 | 2.14 | int1_hold |
-| Settle step against the expected charge (%) | +/-2 | -0.54 | -0.46 | -0.75 | settle |
-| Largest bootstrap terminal voltage, 1.2 times full scale (VDD) | <= 1 | 1.150 | 1.170 | 1.134 | boot_stress |
+| In-band noise, wide range, estimate (uV rms) | <= 16 | 14.22 | 11.75 | 19.46 | noise |
+| Slew drive, smallest peak over rest current of SVMA1's output devices | >= 3 | 3.12 | 3.11 | 3.05 | slew1 |
+| Slew drive, smallest peak current (uA) | >= 55 at ss_cold | | 70.5 | | slew1 |
+| Offset, low range, nominal (mV) | +/-4 | 1.30 | 1.23 | 1.25 | int1_dc |
+| Ratio error, nominal (%) | +/-0.3 | -0.053 | 0.008 | 0.216 | int1_dc |
+| First step after EN against the later ones (%) | +/-1 | 0.55 | 0.48 | 0.45 | int1_hold |
+| Settle step against the expected charge (%) | +/-2 | -1.07 | -0.79 | -1.38 | settle |
+| QP - QN left after the summer reset, wide / low range (mV) | <= 1 | 0.002 / 0.001 | 0.158 / 0.038 | 0.0001 / 0.001 | summer_reset |
+| Cff0 plates left from VCM, wide / low-range part (mV) | <= 1 | 0.0002 / 0.002 | 0.271 / 0.022 | 0.0003 / 0.001 | summer_reset |
+| Largest bootstrap terminal voltage, 1.2 times full scale (VDD) | <= 1 | 1.123 | 1.151 | 1.092 | boot_stress |
+| Net VCM charge a period beyond the array's need, low range (pC) | +/-0.3 | 0.766 | 0.472 | 1.413 | int1_pins |
+| Wide-range settling from VCM at the largest excursion (ns) | <= 80 at ss_cold | | 91.66 | | model |
 
-Two rows are missed and stand in signoff/pending. The bootstrap stress exceeds VDD for about 0.1 ns at the switch
-edges. The first step after EN reads about 2 % large on the extracted int1 (0.18 to 0.32 % on the schematic), while the
-later steps agree within 0.02 %, so no sample is lost. It is counted from X1 just before the first P2, which moves by
-2.5 mV as SVMA1 turns on (doc/design_notes.rst, section 6.8).
+Four rows are missed and stand in signoff/pending with their reasons. The noise estimate misses at ff_hot, where the
+in-band flicker adds 12.0 uV to 15.3 uV of folded white noise. The bootstrap stress exceeds VDD
+for about 0.1 ns at the switch edges. The VCM pin carries extra charge to VSS through the boot capacitors' plate links
+as the bootstrap switches turn off. The wide range's largest excursion from VCM slews on the 8 pF load and settles late
+at ss_cold. The list also holds the area target of int1, the run time of the whole-modulator runs and the gain of SVMA2
+at 105 C with a 1.08 V supply.
 
 ### 3.3 Model, agreement and decimator
 
 The model rows come from the real-number model (model/ganvar_model.sv), whose parameters the model bench measures at
-the same corner with block benches that simulate the extracted int1 (doc/datasheet.rst, section 9). The model figures
-come from the model bench in the CI run of commit 1aa4b3b on a clean clone. So do the agreement figures, from the agree bench,
-after the model took the leak out of int1_dc's steps (doc/design_notes.rst, section 7.5). The decimator and flow figures come from `signoff sim` at commit
-c11900d.
+the same corner with block benches that simulate the extracted int1 (doc/datasheet.rst, section 9). The model takes
+the summer as its capacitors, with each reset complete, which the summer rows of section 3.2 show at every corner. The
+model, agreement, decimator and flow figures come from the same CI run of commit aece08a.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Peak SNDR, wide range, model (dB) | >= 80 (stretch 86) | 85.0 | 84.3 | 83.5 | model |
-| Peak SNDR, low range, model (dB) | >= 70 | 82.7 | 83.1 | 80.6 | model |
+| Peak SNDR, wide range, model (dB) | >= 80 (stretch 86) | 84.4 | 85.4 | 83.0 | model |
+| Peak SNDR, low range, model (dB) | >= 70 | 79.5 | 80.3 | 77.4 | model |
 | Ideal loop over the same sweep, model (dB) | | 86.6 | 86.6 | 86.6 | model |
-| X1 of the model against the transistors (% FS rms) | <= 3 | 0.817 | 1.914 | 1.243 | agree |
-| Periods to recover from 1.2 times full scale, transistors and model | | 12, 8 | 12, 8 | 12, 8 | agree |
+| X1 of the model against the transistors (% FS rms) | <= 3 | 1.035 | 2.095 | 1.623 | agree |
+| Periods to recover from 1.2 times full scale, transistors and model | | 14, 12 | 14, 11 | 14, 12 | agree |
 | Decimator bench failures | 0 | 0 | | | decimator |
 | Worst setup and hold slack, slow and fast library corners (ns) | >= 0 | 87.97, 0.168 | | | flow |
 | Routing and antenna violations | 0 | 0 | | | flow |
 
-The planted circuit fault (Cint2 drawn with the cell of Cs2, so a2 = 1) drops the model's wide-range peak to
-64.1 dB at tt (signoff sim on a patched copy of commit 44d7c23), and the planted logic fault (the positive saturation bound without its minus one) gives 22 failures
-in the decimator bench.
+The planted circuit fault (Cint2 drawn with the cell of Cs2, so a2 = 1) drops the model's wide-range peak to 63.5 dB at
+tt, and the planted logic fault (the positive saturation bound without its minus one) gives 22 failures in the
+decimator bench, both in the same run.
 
 ### 3.4 Drawn first integrator
 
 int1 is drawn by layout/int1.py and judged by `signoff run signoff/int1.toml`. DRC, LVS, the area, the settling
-of int1 alone and the fault below come from that command on this drawing, in the CI run of commit 2b5bcaa, and the offset and
+of int1 alone and the fault below come from that command on this drawing, in the CI run of commit aece08a, and the offset and
 ratio figures from `signoff run signoff/ganvar.toml` in the same run. The settle bench of
 int1 alone (benches/int1_settle.sp) drives its phases from sources at the clock generator's tt edges, its bias lines
 from the bias block's reference devices fed by ideal currents, and loads X1 with 0.48 pF per side for Cs2, Cff1 and
@@ -164,67 +173,66 @@ and bottom-plate verticals, so no top plate couples more than 1.6 fF to another 
 | DRC, kit's KLayout deck | no error | no error |
 | LVS against the schematics less their wire loads | match | match |
 | Extraction | capacitance only | |
-| Area (um2) | 128,877 | below 100,000 (target) |
-| Ratio error, nominal, tt, ss_cold, ff_hot (%) | -0.042, 0.028, 0.253 | +/-0.3 |
-| Ratio error, mean -/+ 3 sigma, tt, 30 samples (%) | -0.130 to 0.069 | +/-0.3 |
-| Offset, low range, nominal, tt, ss_cold, ff_hot (mV) | 1.17, 1.15, 1.07 | +/-4 |
-| Offset, low range, mean -/+ 3 sigma, tt, 30 samples (mV) | 0.04 to 2.29 | +/-4 (stretch +/-2) |
-| Low-range settling, int1 alone, tt, ss_cold, ff_hot (ns) | 75.8, 73.9, 68.2 | <= 80 |
-| Settle step of int1 alone against the expected charge (%) | -0.64, -0.55, -0.81 | +/-2 |
+| Area (um2) | 123,039 | below 100,000 (target) |
+| Ratio error, nominal, tt, ss_cold, ff_hot (%) | -0.053, 0.008, 0.216 | +/-0.3 |
+| Ratio error, mean -/+ 3 sigma, tt, 30 samples (%) | -0.114 to 0.027 | +/-0.3 |
+| Offset, low range, nominal, tt, ss_cold, ff_hot (mV) | 1.30, 1.23, 1.25 | +/-4 |
+| Offset, low range, mean -/+ 3 sigma, tt, 30 samples (mV) | -0.12 to 2.62 | +/-4 (stretch +/-2) |
+| Low-range settling, int1 alone, tt, ss_cold, ff_hot (ns) | 62.2, 69.9, 52.7 | <= 80 |
+| Settle step of int1 alone against the expected charge (%) | -1.03, -0.73, -1.29 | +/-2 |
 | Planted layout fault (half of unit A drawn as unit B) | caught by LVS | caught |
 
 ![int1 layout](doc/int1_layout.png)
 
-The ratio error was -1.1 to -1.4 % at tt before the shields, from top-plate tracks coupled to the bottom plates of other
-units (doc/design_notes.rst, section 6.4). The shields raised the settling at tt, which was about 68 ns. The other
-tracks of the channel, packed anew around the shield groups, raised the offset, which now misses its stretch row, and
-the ratio error at ff_hot (section 6.6).
+The shield tracks of the channel keep the ratio error within its row, and the tracks packed around them raise the
+offset, which misses its stretch row (doc/design_notes.rst, sections 6.4 and 6.6).
 
 ### 3.5 Block targets
 
 The design-review benches of benches/review.toml give the block targets of the plan below, each run with `signoff sim
-benches/review.toml BENCH --corner CORNER` at commit a3c5326. The EN1 gating added to the clock generator since then
-moves the gaps of clkgen_phases by at most 3 ps (doc/design_notes.rst, section 5.11). doc/crossings.rst gives the same benches at the corner
-crossings.
+benches/review.toml BENCH --corner CORNER` at commit aece08a, and the two margins from `signoff sim
+signoff/ganvar.toml stab1` with the same circuits. doc/crossings.rst gives the same benches at the corner crossings.
 
 | Figure | Target | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| SVMA1 open-loop gain at +/-0.35 V per side (dB) | >= 40 | 48.9 | 48.1 | 48.8 | amp_gain |
+| SVMA1 open-loop gain at +/-0.35 V per side (dB) | >= 40 | 47.8 | 47.2 | 47.7 | amp_gain |
 | SVMA2 open-loop gain at +/-0.35 V per side (dB) | >= 40 | 41.6 | 40.7 | 41.4 | amp_gain |
-| SVMA1 transconductance (mS) | >= 2.5 at ss_cold | 4.70 | 5.62 | 4.28 | amp_gain |
-| SVMA1 current while on (uA) | <= 500 | 411 | 398 | 484 | amp_gain |
+| SVMA1 transconductance (mS) | >= 2.5 at ss_cold | 4.57 | 5.43 | 4.18 | amp_gain |
+| SVMA1 current while on (uA) | <= 500 | 406 | 391 | 481 | amp_gain |
 | VCMI (V) | | 0.558 | 0.474 | 0.647 | amp_gain |
-| SVMA1 tail Vds - Vdsat (mV) | >= 50 | 197 | 69.3 | 327 | stab1 |
-| SVMA1 NMOS output Vds - Vdsat at VCM - 0.35 V (mV) | | 98.1 | 69.9 | 112 | stab1 |
-| Non-overlap gap, smallest and largest (ns) | 2 to 6 | 3.26, 3.37 | 3.86, 3.98 | 3.05, 3.15 | clkgen_phases |
+| SVMA1 tail Vds - Vdsat (mV) | >= 50 | 184 | 54.4 | 316 | stab1 |
+| SVMA1 NMOS output Vds - Vdsat at VCM - 0.35 V (mV) | | 107 | 77.6 | 125 | stab1 |
+| Non-overlap gap, smallest and largest (ns) | 2 to 6 | 3.26, 3.37 | 3.87, 3.98 | 3.05, 3.15 | clkgen_phases |
 
 ## 4 Run schedule
 
-Each bench runs at tt, ss_cold and ff_hot unless named otherwise. The CPU minutes of the whole-modulator runs are
-ngspice's own figure (cpu_min), and the others are the wall time of each run, all from the CI run of commit 2b5bcaa on
-8 cores.
+Each bench runs at tt, ss_cold and ff_hot unless named otherwise. The figures are the minutes of each single-thread
+run in the CI run of commit aece08a on 8 cores, from the times of its run folders (`python3 doc/schedule.py
+build/signoff/ganvar build/signoff/int1`), and the flow counts its 2 cores.
 
-| Bench | Runs | Minutes each |
-|---|---|---|
-| mod_wide, mod_low | 3 each | 39.7 to 41.8 CPU |
-| agree (block benches, then 176 periods on transistors) | 3 | about 13 plus 26.0 to 27.3 CPU |
-| model (block benches, then 48 sweeps of 65,536 periods in Icarus) | 3 | about 14 |
-| int1_dc | 30 samples at tt, then 3 | 3.7 to 4.9 |
-| boot_stress | 3 | 7.4 to 8.2 |
-| int1_hold | 3 | about 7 |
-| settle | 3 | 1.3 to 1.6 |
-| noise, slew1, stab1, stab2 | 3 each | under 1 |
-| flow (OpenROAD, 2 cores) | 1 | about 3 |
-| decimator (Icarus) | 1 | under 1 |
-| cint2_from_cs2 fault (model) | 3 | about 14 |
-| range_gate_p2 fault (make layout, then int1_dc) | 3 | about 5 |
-| sinc3_saturation_wrap fault (decimator) | 1 | under 1 |
-| signoff/int1.toml (DRC, LVS, extraction, settle, fault), beside signoff/ganvar.toml | 3 settle runs | about 1.5 |
+| Bench | Runs | Minutes each | Sum |
+|---|---|---|---|
+| mod_low | 3 | 29.7 to 31.3 | 92.1 |
+| mod_wide | 3 | 29.2 to 30.6 | 89.5 |
+| agree (block benches, then 104 periods on transistors) | 3 | 19.0 to 20.3 | 58.8 |
+| int1_dc | 30 samples at tt, then 3 | 1.3 to 2.0 | 55.7 |
+| model (block benches, then 48 sweeps of 65,536 periods in Icarus) | 3 | 8.9 to 9.9 | 28.2 |
+| boot_stress | 3 | 6.2 to 6.6 | 19.5 |
+| cint2_from_cs2 fault (model) | 1 | 9.5 | 9.5 |
+| int1_hold | 3 | 2.5 to 2.8 | 7.9 |
+| settle, in both configurations | 6 | 1.0 to 1.3 | 6.9 |
+| flow (OpenROAD, 2 cores) | 1 | 6.5 | 6.5 |
+| summer_reset | 3 | 1.7 to 2.1 | 5.9 |
+| range_gate_p2 fault (make layout, then int1_dc) | 3 | 1.6 to 1.9 | 5.2 |
+| int1_pins | 3 | 1.0 to 1.2 | 3.3 |
+| slew1, stab1, stab2, noise, decimator, DRC, LVS, extraction, other faults, post scripts | | under 0.4 | 2.6 |
+| Sum | | | 391.6 |
 
-The six whole-modulator runs set the CI time. Gear at a truncation tolerance of 50 halved their CPU time on the
-schematic with the same bitstream (doc/design_notes.rst, section 3.6), but the extracted int1 holds 556 MOS segments
-against 213 devices in its schematic, so each run takes about 40 CPU minutes against about 14 aimed at. The case stands
-in signoff/pending.
+The six whole-modulator runs set the CI time, which was 60 minutes for that run. The sum is above the 240 CPU minutes
+of the plan, because each whole-modulator run takes about 30 CPU minutes against about 14 aimed at, and the case stands
+in signoff/pending. Gear at a truncation tolerance of 50 halved their CPU time on the schematic with the same bitstream
+(doc/design_notes.rst, section 3.6), but the extracted int1 holds 556 MOS segments against 213 devices in its
+schematic.
 
 ## 5 Use
 
