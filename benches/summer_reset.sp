@@ -6,8 +6,9 @@ summer_reset: comparator inputs at the end of the summer reset, both ranges
 * The loop is opened at DSEL and the same six periods run on each range, so
 * the summer's inputs reach the largest values that the loop gives. With
 * u = +/-0.8 of full scale against the DAC levels below, X1 moves from VCM
-* to 0.9 of full scale in every other P2 and the comparator input reaches
-* 2.8 units of v (about 0.2 V differential) before a reset.
+* to 0.9 of full scale in every other P2 and v reaches 2.8 units before a
+* reset, about 0.13 V differential at the comparator on the wide range and
+* 0.09 to 0.10 V on the low range.
 *
 *   Period   u       y     X1 after   v at the decision
 *   0        +0.8    -1    +0.9       +0.8

@@ -332,7 +332,8 @@ commit aece08a. The limit of 420 uA holds at tt.
 
 The drawn first integrator, with its array, Cint1, the wide-range load, the
 bootstrap switches and SVMA1, measures 123,039 um2 as its bounding box
-(519.9 um by 236.7 um), against a target below 100,000 um2. The other analog
+(519.9 um by 236.7 um, CI run of commit aece08a), against a target below
+100,000 um2. The other analog
 blocks are not drawn. The routed decimator holds 1,665 cells (171 registers)
 in 24,625 um2 of cell area on a 102,160 um2 die at 31 % utilization, from
 the flow bench run by signoff sim at commit c11900d.
@@ -360,7 +361,7 @@ The summer weighs X1 and X2 against Cff0 times the full scale, which is
 0.06 pC/V on both ranges, so one unit of the loop state is 0.6 V. The model
 takes each reset of the summer as complete. summer_reset shows this at every
 corner with the loop opened at DSEL, where at most 1 mV of QP - QN and of
-each pair of Cff0 plates may remain after a reset that starts from about
+each pair of Cff0 plates may remain after a reset that starts from up to
 0.13 V at the comparator (section 4). Each
 parameter is measured at the model's corner by the block bench below, and
 the model bench (model/bench.py) runs those benches itself before every sweep.

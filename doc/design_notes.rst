@@ -253,12 +253,13 @@ and the fix that was made. Figures name the bench and corner that showed them.
    X1 and X2 step them through Cff1 and Cff2. What is left adds the last
    comparator input to the next one, a pole in the loop filter that the
    model does not have. summer_reset (datasheet, section 4) opens the loop
-   at DSEL and drives the comparator input to about 0.13 V on each range.
+   at DSEL and drives the comparator input to about 0.1 V on each range.
    With the 2/2 um reset gates it left 45.96 mV on the wide range and
    39.52 mV on the low range at ss_cold (signoff sim at commit 966461f
    with the summer of commit 32a745a). Reset gates of 8, 12 and 16 um left 3.06, 0.72 and
    0.22 mV on the wide range and 1.25, 0.31 and 0.15 mV on the low range
-   (the same deck at 0.5 ns steps). The plate returns of Cff0 (1/1 and
+   (signoff sim at ss_cold on copies of commit 32a745a with the deck at
+   0.5 ns steps). The plate returns of Cff0 (1/1 and
    2/2 um) were read in a copy of that deck. At the end of P2 they left up
    to 3.3 mV differential on the wide-range plates and 2.4 mV on the
    low-range part, while the input switches followed the input within
@@ -277,7 +278,15 @@ and the fix that was made. Figures name the bench and corner that showed them.
 
    The wider gates hold QP and QN firmly at VCM in P2E, so X1 sees all of
    Cff1 as load, and the low-range step of settle at ss, 1.08 V, 105 C with
-   capacitors wcs took 80.75 ns against 80.18 ns.
+   capacitors wcs took 80.75 ns against 80.18 ns (signoff sim
+   benches/crossings.toml on copies of commit 966461f with the summer
+   before and after).
+
+   The first crossing runs of summer_reset left every row unmeasured,
+   because signoff takes a figure a hundred times below its limit for one
+   printed in another unit. The bench now names its four figures in
+   as_printed, and its bench and rows live in benches/summer.toml, which the
+   sign-off and crossings configurations both include.
 
 4 Class-AB amplifier and noise
 ==============================
@@ -328,7 +337,8 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
 
 4.5 Input pair width
    A 320 um pair gave 16.75 uV at ff_hot (noise) and 51 mV of tail margin,
-   480 um gave 15.89 uV. The pair is 640 um.
+   480 um gave 15.89 uV, each at L = 2 um. The pair was made 640 um, and is
+   480 um at L = 1.5 um since section 4.12.
 
 4.6 Short tail device
    A tail at L = 0.35 um, to cut its gate charge, drew 221 uA instead of
@@ -421,8 +431,17 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    feedback factor rises. It also lowered the noise estimate at ff_hot from
    20.98 to 19.46 uV and the current while on at ff_hot from 484 to 481 uA,
    and raised the 3 sigma offset at tt to 2.62 mV from 2.29 mV (int1_dc,
-   30 samples) and the settle step error at ff_hot to -1.38 %. The fold
-   mirror at 1.5 um lowers the Vdsat of the NMOS outputs.
+   30 samples) and the settle step error at ff_hot to -1.38 %. The bias
+   block's pair replicas stay at L = 2 um with SVMA2's pair, and against
+   them the shorter pair needs more gate voltage at the same VCMI, so the
+   tail margin of SVMA1 at ss_cold fell from 69.3 mV (stab1, CI run of
+   commit 2b5bcaa) to 54.4 mV (CI run of commit aece08a), still above the
+   plan's 50 mV. The fold
+   mirror at 1.5 um lowers the Vdsat of the NMOS outputs. The trial
+   stab1 runs first read that margin from the bench's replica of XM21,
+   still at L = 2 um. The replica now follows svma1, as
+   tests/test_bench_copies.py requires, and the margins in
+   doc/crossings.rst come from the corrected bench.
 
    The excursion deck's low-range phases that drive X1 negative from a
    positive state (P2 4 and 5) settle in 90.1 and 85.5 ns at tt against
@@ -866,6 +885,13 @@ named. Settling figures are given as tt / ss_cold / ff_hot.
    the model's folder was made only after the sequence was written, and the
    replay of the agreement failed to compile because the flicker figure was
    passed to a testbench that has no such parameter. Both were mended.
+
+7.8 Spectrum plot and the flicker sequence
+   doc/plots.py reran the model for the spectrum with every entry of the
+   model bench's parameter record, which since section 7.6 holds FLICKER_UV,
+   and Icarus stopped because model_tb has no such parameter. The plot now
+   leaves it out and passes the bench's flicker sequence file instead, as
+   the model bench does.
 
 8 Sign-off cost
 ===============

@@ -29,9 +29,10 @@ TRANSISTORS = ("transistors, int1 extracted", "signoff run signoff/ganvar.toml")
 def rows_of(config):
     """Rows of a configuration and the files it includes, in their order."""
     data = tomllib.loads(config.read_text())
+    included = data.get("include", [])
     rows = []
-    if "include" in data:
-        rows += rows_of(Path(data["include"]))
+    for path in [included] if isinstance(included, str) else included:
+        rows += rows_of(Path(path))
     return rows + data.get("spec", [])
 
 

@@ -187,6 +187,7 @@ def main(argv=None):
                 checked = step_error(time, table.real("vsum"), step, window, args.ideal_step, args.array_ratio)
             timed.append((duration, step, checked))
 
+        # The step is the slowest phase's, the charge check the worst phase's.
         slowest = max(timed, key=lambda phase: phase[0])
         figures = [("t_settle_ns", 1e9 * slowest[0]), ("step_v", slowest[1])]
         if args.ideal_step is not None:

@@ -41,6 +41,9 @@ XM16  ON         pgate_n    VDD        VDD        sg13_lv_pmos w=22.2u   l=0.5u 
 * the difference.
 XM17  fold_p     pgate_p    VDD        VDD        sg13_lv_pmos w=27.75u  l=0.5u  ng=5  as=5.661p ad=5.661p ps=35.34u pd=35.34u
 XM18  fold_n     pgate_n    VDD        VDD        sg13_lv_pmos w=27.75u  l=0.5u  ng=5  as=5.661p ad=5.661p ps=35.34u pd=35.34u
+* At 1.5 um the fold pole is fast enough for the hot, low-supply settling,
+* and the outputs keep saturation at VCM - 0.35 V there. At 1 um the
+* common-mode loop lost its gain at ff_hot.
 XM19  fold_p     fold_p     VSS        VSS        sg13_lv_nmos w=28u     l=1.5u  ng=4  as=7.14p ad=4.76p ps=44.04u pd=29.36u
 XM20  fold_n     fold_n     VSS        VSS        sg13_lv_nmos w=28u     l=1.5u  ng=4  as=7.14p ad=4.76p ps=44.04u pd=29.36u
 XM21  OP         fold_n     VSS        VSS        sg13_lv_nmos w=20u     l=1.5u  ng=4  as=5.1p ad=3.4p ps=32.04u pd=21.36u  ; long for output resistance

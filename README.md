@@ -100,15 +100,17 @@ The offset misses its stretch row, which gates nothing. The extraction raises it
 tracks (doc/design_notes.rst, section 6.6). The supply current includes the wiring capacitance of the drawn clock lines.
 stab1, stab2 and the noise bench hold copies of int1's P2 network with its estimated wire loads, so their figures are
 on the schematic. The settling row is also held at the corner crossings with steady alternating steps
-(doc/crossings.rst), where the slowest step takes 73.3 ns at ss, 1.08 V, 105 C.
+(doc/crossings.rst), where the slowest step takes 73.3 ns at ss, 1.08 V, 105 C (make crossings at commit e1570d7).
 
 ### 3.2 Rows of the project
 
-The project holds the plan's budgets with rows of its own in signoff/ganvar.toml, given below from the same run. The
+The project holds the plan's budgets with rows of its own in signoff/ganvar.toml, and the summer's in
+benches/summer.toml, which both the sign-off and the crossings configurations include. They are given below from the
+same run. The
 noise figure is an estimate from .noise (ngspice has no periodic noise analysis): the P2 network with SVMA1 and its
 switches plus the P1 sampling network, input-referred and in band, on the wide range, with the flicker from 100 Hz to
 20 kHz counted. The summer rows come from summer_reset, which opens the loop at DSEL and drives the comparator input to
-about 0.13 V before each reset, and give what is left after the reset of QP and QN by SR and after the return of the
+about 0.13 V on the wide range and 0.09 to 0.10 V on the low range before a reset, and give what is left after the reset of QP and QN by SR and after the return of the
 Cff0 bottom plates to VCM, differential and the largest over six periods.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
