@@ -565,11 +565,12 @@ another run is named.
      - At ss_cold the 2 um summer reset gates left 46 of 96 mV at the
        comparator after P2E, a memory the model lacked.
      - 16 um reset gates, Cff0 returns tripled.
-     - summer_reset, 1 mV rows at every corner, met.
+     - summer_reset, 1 mV rows at every corner, met (CI run of commit
+       aece08a).
    * - DR40
      - serious
      - Low-range steps at ss, 1.08 V, 105 C, capacitors wcs, settled in
        80.2 to 81.4 ns; the crossing had typical passives.
      - Crossings name their passives. SVMA1 pair 480/1.5 um, fold mirror
        1.5 um.
-     - settle_steps row, make crossings, met.
+     - settle_steps row, met (make crossings at commit e1570d7).

@@ -130,7 +130,7 @@ Cff0 bottom plates to VCM, differential and the largest over six periods.
 
 Four rows are missed and stand in signoff/pending with their reasons. The noise estimate misses at ff_hot, where the
 in-band flicker adds 12.0 uV to 15.3 uV of folded white noise. The bootstrap stress exceeds VDD
-for about 0.1 ns at the switch edges. The VCM pin carries extra charge to VSS through the boot capacitors' plate links
+for about 0.1 ns at the switch edges (doc/design_notes.rst, section 5.10). The VCM pin carries extra charge to VSS through the boot capacitors' plate links
 as the bootstrap switches turn off. The wide range's largest excursion from VCM slews on the 8 pF load and settles late
 at ss_cold. The list also holds the area target of int1, the run time of the whole-modulator runs and the gain of SVMA2
 at 105 C with a 1.08 V supply.
